@@ -5,19 +5,34 @@ XSCHEMRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/xschem/xschemrc
 CELLS := spurt_ls spurt_mux spurt_iref spurt_pump spurt_buffer spurt_comp
 NETLISTS := $(CELLS:%=build/xschem/%.spice)
 
-.PHONY: all netlists clean
+.PHONY: all netlists rtl test signoff clean
 
-all: netlists
+all: netlists rtl
 
 netlists: $(NETLISTS)
 
 # netlist one leaf cell as a subcircuit
-build/xschem/%.spice: xschem/%.sch $(wildcard xschem/*.sym)
+build/xschem/%.spice: xschem/%.sch $(wildcard xschem/*.sym) $(wildcard xschem/*.sch)
 	@mkdir -p build/xschem $(HOME)/.xschem
-	xschem -n -s -q -x --rcfile $(XSCHEMRC) \
+	XSCHEM_USER_LIBRARY_PATH=$(CURDIR)/xschem xschem -n -s -q -x --rcfile $(XSCHEMRC) \
 	  --tcl 'set undo_type memory; set top_is_subckt 1' \
 	  -o build/xschem --netlist_filename $*.spice $<
 	@grep -q '^\.subckt $*' $@ || { echo "no subcircuit in $@"; rm -f $@; exit 1; }
+
+test:
+	python3 -m pytest -q tests
+
+# whole sign-off of the channel
+signoff: all
+	signoff run signoff/spurt.toml
+
+
+# controller for d_cosim
+rtl: build/rtl/spurt_ctrl.vvp
+
+build/rtl/spurt_ctrl.vvp: rtl/spurt_ctrl.sv bench/spurt_ctrl_cosim.sv
+	@mkdir -p build/rtl
+	iverilog -g2012 -Wall -o $@ bench/spurt_ctrl_cosim.sv rtl/spurt_ctrl.sv
 
 clean:
 	rm -rf build

@@ -1,0 +1,140 @@
+comparator delay through the trip latch
+
+.param slope=1e6
+.param rin=3k cin=140p
+.param tstart=200n
+.param tau={rin*cin}
+
+* supplies
+vdda vdda_src 0 {vdd}
+vidd vdda_src vdda 0
+vddl vddl 0 {vddl}
+
+* bench reference
+vrefsrc ref 0 2.0
+rvth ref vth 1k
+rref1 ref vref 10k
+rref2 vref 0 10k
+cvth vth 0 10p
+cvref vref 0 10p
+
+* comparator bias
+* spurt_iref is not in this library yet, so this source stands in for its ibias_comp sink
+ibias ibias 0 2.5u
+
+* vinp ramp
+* The source steps by slope*tau as the ramp starts, so the 140 pF node ramps from 1.9 V with no lag.
+vramp src 0 pwl(0 1.9 {tstart} 1.9 {tstart+1n} {1.9+slope*(tau+1n)} {tstart+1n+2/slope} {1.9+slope*(tau+1n+2/slope)})
+rin src vinp {rin}
+cin vinp 0 {cin}
+
+* charge enable
+vchg chg_src 0 pulse(0 {vdd} 50n 1n 1n 1 2)
+rchg chg_src chg_h 1k
+
+* device under test
+xdut vinp vth chg_h trip_h csen ibias vddl vdda 0 spurt_comp
+
+* steering gate and logic load
+xsteer steer trip_h 0 0 sg13_hv_nmos w=1u l=0.45u ng=1 m=1
+csteer steer 0 1f
+xload loadout csen vddl 0 sg13g2_buf_1
+cloadout loadout 0 2f
+
+* trip sequence
+* A 5 uA pump charges 22 pF behind 3 kOhm and stops when trip_h rises, so vc falls back by 15 mV.
+vdda_seq vdda_seq 0 {vdd}
+ibias_seq ibias_seq 0 2.5u
+vchg_seq chg_seq_src 0 pulse(0 {vdd} 100n 1n 1n 2.4u 10u)
+rchg_seq chg_seq_src chg_seq 1k
+bpump 0 vc_seq i=5u*max(0, min(1, v(chg_seq)/{vdd}))*max(0, min(1, 1 - v(trip_seq)/{vdd}))
+cvc_seq vc_seq 0 0.3p
+rtrace_seq vc_seq el_seq 3k
+cel_seq el_seq 0 22p
+xseq vc_seq vth chg_seq trip_seq csen_seq ibias_seq vddl vdda_seq 0 spurt_comp
+xsteer_seq steer_seq trip_seq 0 0 sg13_hv_nmos w=1u l=0.45u ng=1 m=1
+csteer_seq steer_seq 0 1f
+xload_seq loadout_seq csen_seq vddl 0 sg13g2_buf_1
+cloadout_seq loadout_seq 0 2f
+* Start the electrode at 1.8 V through 1 GOhm, which leaks under 0.3 nA while charging.
+vstart_seq start_seq 0 1.8
+rstart_seq start_seq el_seq 1g
+
+* noise at the trip point
+vdda_noise vdda_noise 0 {vdd}
+ibias_noise ibias_noise 0 2.5u
+vnoise vinp_noise 0 dc 2.0 ac 1
+vinn_noise vinn_noise 0 dc 2.0
+xnoise vinp_noise vinn_noise 0 trip_noise csen_noise ibias_noise vddl vdda_noise 0 spurt_comp
+
+.include sg13g2_stdcell.spice
+
+.control
+set num_threads=1
+save v(vinp) v(vth) v(csen) v(vddl) i(vidd) v(csen_seq) v(vc_seq) v(trip_seq)
+
+* delay at each slope
+let slopes = vector(5)
+let delays = vector(5)
+let slopes[0] = 0.025e6
+let slopes[1] = 0.1e6
+let slopes[2] = 0.3e6
+let slopes[3] = 1e6
+let slopes[4] = 1.5e6
+let k = 0
+while k < 5
+  let slope_now = slopes[k]
+  alterparam slope = $&slope_now
+  reset
+  let t_stop = 200n + 0.1/slope_now + 400n
+  tran 0.2n $&t_stop 0 0.5n
+  let t_cross = -1
+  let t_csen = -1
+  let csen_half = 0.5*v(vddl)[0]
+  meas tran t_cross when v(vinp)=v(vth) rise=1
+  meas tran t_csen when v(csen)=$&csen_half rise=1
+  if t_cross gt 0 and t_csen gt 0
+    let delays[k] = (t_csen - t_cross)*1e9
+  else
+    echo "missing crossing or csen edge at slope $&slope_now"
+    let delays[k] = 1e3
+  end
+  let k = k + 1
+end
+
+* idle supply current, before the last ramp starts
+meas tran idd_avg avg i(vidd) from=100n to=190n
+let idd_ua = idd_avg*1e6
+
+let delay_s0p025_ns = delays[0]
+let delay_s0p1_ns = delays[1]
+let delay_s0p3_ns = delays[2]
+let delay_ns = delays[3]
+let delay_s1p5_ns = delays[4]
+let dspread_ns = maximum(delays) - minimum(delays)
+print delay_ns delay_s0p025_ns delay_s0p1_ns delay_s0p3_ns delay_s1p5_ns dspread_ns idd_ua
+
+* rising csen edges over the trip sequence
+alterparam slope = 1e6
+reset
+tran 0.2n 3.5u 0 0.5n
+let csen_high = v(csen_seq) gt 0.5*v(vddl)[0]
+let points = length(csen_high)
+let rises = csen_high[1,points-1] gt csen_high[0,points-2]
+let edges = mean(rises)*(points-1)
+meas tran vc_peak max v(vc_seq)
+meas tran vc_parked find v(vc_seq) at=2.45u
+meas tran csen_end find v(csen_seq) at=3.4u
+let fallback_mv = (vc_peak - vc_parked)*1e3
+print edges fallback_mv
+
+* input-referred noise, preamplifier output over its bandwidth
+* Take the preamplifier gain from an ac point first, because the noise plots lose the spectra.
+ac dec 1 1k 1k
+let gain_preamp = mag(v(xnoise.outp)-v(xnoise.outn))
+set gain_preamp = "$&gain_preamp"
+noise v(xnoise.outp, xnoise.outn) vnoise dec 20 1k 10g
+let noise_uv = 1e6*onoise_total/$gain_preamp
+print noise_uv
+.endc
+.end

@@ -1,0 +1,46 @@
+"""Figures of the convert bench from its waveform files."""
+
+import os
+import sys
+from pathlib import Path
+
+sys.path.insert(0, str(Path(__file__).resolve().parents[1]))
+
+from spurt.measure import MeasureError, conversions, judge_scan, mean_between, read_wrdata
+
+ELECTRODES_PF = [10.0, 22.0, 5.0, 5.0]
+
+
+def main():
+    folder = Path(os.environ.get("SIGNOFF_DIR", "."))
+    try:
+        vddl = float(os.environ["SIGNOFF_VDDL"])
+    except (KeyError, ValueError):
+        print("convert_post: SIGNOFF_VDDL is not set", file=sys.stderr)
+        return 2
+    try:
+        digital = read_wrdata(folder / "convert_digital.txt")
+        analog = read_wrdata(folder / "convert_analog.txt")
+        found = conversions(digital, analog["time"], analog["v(csen)"], vddl)
+        if not found:
+            raise MeasureError("no conversion finished")
+        for channel, conversion in enumerate(found[:len(ELECTRODES_PF)]):
+            print(f"count{channel} = {conversion.count}")
+            print(f"address{channel} = {conversion.address}")
+            print(f"csen_edges{channel} = {conversion.csen_edges}")
+        print(f"channels_ok = {judge_scan(found, ELECTRODES_PF)}")
+        if len(found) >= 2:
+            gain = (found[1].count - found[0].count) / (ELECTRODES_PF[1] - ELECTRODES_PF[0])
+            print(f"gain_cpf = {gain:.4f}")
+        supply = -(analog["i(vdda)"] + analog["i(vddl)"])
+        last = found[min(len(found), len(ELECTRODES_PF)) - 1].latch_time
+        idd = mean_between(analog["time"], supply, found[0].start, last)
+        print(f"idd_ua = {idd * 1e6:.3f}")
+    except (MeasureError, KeyError) as error:
+        print(f"convert_post: {error}", file=sys.stderr)
+        return 1
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

@@ -1,0 +1,201 @@
+// SPURT conversion controller
+
+module spurt_ctrl #(
+    parameter int N_DSW   = 4,
+    parameter int N_GAP   = 160,
+    parameter int N_RANGE = 160
+) (
+    input  logic        clk,
+    input  logic        rst_n,
+    input  logic        csen,
+    input  logic [1:0]  rng,
+    input  logic [11:0] c_er,
+    input  logic [3:0]  chan_en,
+    input  logic        restart,
+    output logic [3:0]  sel,
+    output logic        dsw,
+    output logic        chg,
+    output logic        d1,
+    output logic        d0,
+    output logic        cstart,
+    output logic [1:0]  cadr,
+    output logic        cnt_en,
+    output logic        latch_valid,
+    output logic        cend,
+    output logic        cerr,
+    output logic [11:0] count,
+    output logic [1:0]  swad
+);
+
+    localparam int WAIT_BITS = 8;
+    localparam logic [11:0] COUNT_MAX = 12'hfff;
+
+    typedef enum logic [2:0] {
+        S_WAIT,
+        S_START,
+        S_CHARGE,
+        S_STOP,
+        S_DISCHARGE,
+        S_END
+    } state_t;
+
+    state_t state;
+
+    logic [1:0] csen_meta;
+    logic       csen_sync;
+    logic [1:0] channel;
+    logic [3:0] skip;
+    logic [1:0] rng_applied;
+    logic [WAIT_BITS-1:0] settle;
+    logic [WAIT_BITS-1:0] discharge;
+    logic [WAIT_BITS-1:0] gap [4];
+    logic       dsw_request;
+    logic       scan_start;
+    logic [1:0] next_channel;
+    logic       any_active;
+
+    // csen synchroniser
+    always_ff @(posedge clk or negedge rst_n) begin
+        if (!rst_n) csen_meta <= 2'b00;
+        else        csen_meta <= {csen_meta[0], csen};
+    end
+    assign csen_sync = csen_meta[1];
+
+    // next enabled channel after the current one
+    logic [3:0] active;
+    assign active = chan_en & ~skip;
+
+    always_comb begin
+        any_active   = |active;
+        next_channel = channel;
+        for (int step = 4; step >= 1; step--) begin
+            if (active[2'(channel + step)]) next_channel = 2'(channel + step);
+        end
+    end
+
+    // a scan starts whenever the order wraps back past the last channel
+    assign scan_start = next_channel <= channel;
+
+    // reset gap of every channel, counted while its switch is closed
+    always_ff @(posedge clk or negedge rst_n) begin
+        if (!rst_n) begin
+            for (int n = 0; n < 4; n++) gap[n] <= '0;
+        end else begin
+            for (int n = 0; n < 4; n++) begin
+                if (sel[n])                        gap[n] <= '0;
+                else if (gap[n] != {WAIT_BITS{1'b1}}) gap[n] <= gap[n] + 1'b1;
+            end
+        end
+    end
+
+    // sequence
+    always_ff @(posedge clk or negedge rst_n) begin
+        if (!rst_n) begin
+            state       <= S_WAIT;
+            channel     <= 2'd3;
+            skip        <= '0;
+            rng_applied <= 2'b00;
+            settle      <= WAIT_BITS'(N_GAP > N_RANGE ? N_GAP : N_RANGE);
+            discharge   <= '0;
+            sel         <= '0;
+            chg         <= 1'b0;
+            cstart      <= 1'b0;
+            cadr        <= 2'd0;
+            cnt_en      <= 1'b0;
+            latch_valid <= 1'b0;
+            cend        <= 1'b0;
+            cerr        <= 1'b0;
+            count       <= '0;
+            swad        <= 2'd0;
+            dsw_request <= 1'b1;
+        end else begin
+            cstart      <= 1'b0;
+            latch_valid <= 1'b0;
+            cend        <= 1'b0;
+
+            if (settle != 0) settle <= settle - 1'b1;
+
+            case (state)
+                S_WAIT: begin
+                    if (restart || ((scan_start || !any_active) && rng != rng_applied)) begin
+                        // a new range code, or a restart, clears the skipped channels
+                        skip        <= '0;
+                        rng_applied <= rng;
+                        settle      <= WAIT_BITS'(N_RANGE);
+                    end else if (any_active && settle == 0 && discharge >= WAIT_BITS'(N_DSW)
+                                 && gap[next_channel] >= WAIT_BITS'(N_GAP)) begin
+                        state   <= S_START;
+                        channel <= next_channel;
+                        cadr    <= next_channel;
+                        sel     <= 4'b0001 << next_channel;
+                        cstart  <= 1'b1;
+                        cerr    <= 1'b0;
+                        dsw_request <= 1'b0;
+                        count   <= '0;
+                    end
+                end
+
+                S_START: begin
+                    if (!csen_sync) begin
+                        chg    <= 1'b1;
+                        cnt_en <= 1'b1;
+                        state  <= S_CHARGE;
+                    end else begin
+                        cerr           <= 1'b1;
+                        skip[channel]  <= 1'b1;
+                        state          <= S_STOP;
+                    end
+                end
+
+                S_CHARGE: begin
+                    if (count != COUNT_MAX) count <= count + 1'b1;
+                    if (csen_sync) begin
+                        cnt_en <= 1'b0;
+                        state  <= S_STOP;
+                    end else if (count > c_er || count == COUNT_MAX) begin
+                        cnt_en        <= 1'b0;
+                        cerr          <= 1'b1;
+                        skip[channel] <= 1'b1;
+                        state         <= S_STOP;
+                    end
+                end
+
+                S_STOP: begin
+                    chg         <= 1'b0;
+                    sel         <= '0;
+                    latch_valid <= 1'b1;
+                    swad        <= channel;
+                    dsw_request <= 1'b1;
+                    state       <= S_DISCHARGE;
+                end
+
+                S_DISCHARGE: begin
+                    if (discharge >= WAIT_BITS'(N_DSW)) state <= S_END;
+                end
+
+                S_END: begin
+                    cend  <= 1'b1;
+                    state <= S_WAIT;
+                end
+
+                default: state <= S_WAIT;
+            endcase
+        end
+    end
+
+    // DSW moves on the falling edge
+    always_ff @(negedge clk or negedge rst_n) begin
+        if (!rst_n) begin
+            dsw       <= 1'b1;
+            discharge <= '0;
+        end else begin
+            dsw <= dsw_request;
+            if (!dsw_request)                       discharge <= '0;
+            else if (discharge != {WAIT_BITS{1'b1}}) discharge <= discharge + 1'b1;
+        end
+    end
+
+    assign d1 = rng_applied[1];
+    assign d0 = rng_applied[0];
+
+endmodule
