@@ -5,7 +5,7 @@ XSCHEMRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/xschem/xschemrc
 CELLS := spurt_ls spurt_mux spurt_iref spurt_pump spurt_buffer spurt_comp
 NETLISTS := $(CELLS:%=build/xschem/%.spice)
 
-.PHONY: all netlists rtl test signoff clean
+.PHONY: all netlists rtl convert test signoff clean
 
 all: netlists rtl
 
@@ -19,13 +19,17 @@ build/xschem/%.spice: xschem/%.sch $(wildcard xschem/*.sym) $(wildcard xschem/*.
 	  -o build/xschem --netlist_filename $*.spice $<
 	@grep -q '^\.subckt $*' $@ || { echo "no subcircuit in $@"; rm -f $@; exit 1; }
 
+# one conversion of the four electrodes at typical
+convert: all
+	signoff sim signoff/spurt.toml convert --corner tt --samples 0
+
 test:
-	python3 -m pytest -q tests
+	python3 -m pip install --quiet --disable-pip-version-check -r requirements.txt
+	python3 -m pytest -q
 
 # whole sign-off of the channel
 signoff: all
 	signoff run signoff/spurt.toml
-
 
 # controller for d_cosim
 rtl: build/rtl/spurt_ctrl.vvp

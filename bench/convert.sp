@@ -95,7 +95,7 @@ aobs [dcstart dcadr1 dcadr0 dlv dcend dcerr dq11 dq10 dq9 dq8 dq7 dq6 dq5 dq4 dq
 .control
 set wr_singlescale
 set wr_vecnames
-tran 2n 21.6u
+tran 5n 26u
 wrdata convert_analog.txt v(csen) i(vdda) i(vddl)
 linearize cstart cadr1 cadr0 lv cend cerr q11 q10 q9 q8 q7 q6 q5 q4 q3 q2 q1 q0 swad1 swad0
 wrdata convert_digital.txt cstart cadr1 cadr0 lv cend cerr q11 q10 q9 q8 q7 q6 q5 q4 q3 q2 q1 q0 swad1 swad0

@@ -3,7 +3,8 @@
 module spurt_ctrl #(
     parameter int N_DSW   = 4,
     parameter int N_GAP   = 160,
-    parameter int N_RANGE = 160
+    parameter int N_RANGE = 160,
+    parameter int N_SENSE = 4
 ) (
     input  logic        clk,
     input  logic        rst_n,
@@ -53,6 +54,8 @@ module spurt_ctrl #(
     logic       scan_start;
     logic [1:0] next_channel;
     logic       any_active;
+    logic       restart_pending;
+    logic [2:0] sense;
 
     // csen synchroniser
     always_ff @(posedge clk or negedge rst_n) begin
@@ -108,17 +111,21 @@ module spurt_ctrl #(
             count       <= '0;
             swad        <= 2'd0;
             dsw_request <= 1'b1;
+            restart_pending <= 1'b0;
+            sense       <= '0;
         end else begin
             cstart      <= 1'b0;
             latch_valid <= 1'b0;
             cend        <= 1'b0;
 
             if (settle != 0) settle <= settle - 1'b1;
+            if (restart) restart_pending <= 1'b1;
 
             case (state)
                 S_WAIT: begin
-                    if (restart || ((scan_start || !any_active) && rng != rng_applied)) begin
+                    if (restart_pending || ((scan_start || !any_active) && rng != rng_applied)) begin
                         // a new range code, or a restart, clears the skipped channels
+                        restart_pending <= 1'b0;
                         skip        <= '0;
                         rng_applied <= rng;
                         settle      <= WAIT_BITS'(N_RANGE);
@@ -129,14 +136,19 @@ module spurt_ctrl #(
                         cadr    <= next_channel;
                         sel     <= 4'b0001 << next_channel;
                         cstart  <= 1'b1;
+                        sense   <= '0;
                         cerr    <= 1'b0;
                         dsw_request <= 1'b0;
                         count   <= '0;
                     end
                 end
 
+                // The synchroniser must first see the selected electrode, so a charged
+                // electrode is caught here and not read as a count of one or two.
                 S_START: begin
-                    if (!csen_sync) begin
+                    if (sense != 3'(N_SENSE - 1)) begin
+                        sense <= sense + 1'b1;
+                    end else if (!csen_sync) begin
                         chg    <= 1'b1;
                         cnt_en <= 1'b1;
                         state  <= S_CHARGE;

@@ -1,0 +1,74 @@
+Design review
+=============
+
+The plan was read before design by reviewers who had only the specification and the plan. Each finding below was worked as a concrete case against the plan's own numbers, and the plan was fixed before the circuits were drawn. A second reading of the plan added the cases S1 and S2. No limit was eased.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 40 8 27 20
+
+   * - Case
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - R1
+     - 22 pF behind 3 kOhm: vc sits Ip R above the electrode while charging, more than the overshoot at the trip, so vc falls back below VTH when the pump parks and csen chatters.
+     - high
+     - Set-dominant trip latch in the 3.3 V domain, set by the comparator and cleared by chg_h low, drives the steering and csen.
+     - convert (one csen edge a channel), comp_delay edges case
+   * - R2
+     - vc left charged by power-up order, a reset or the operating point makes the first count 1 or 2 with LatchValid.
+     - high
+     - DSW high through reset and for N_DSW cycles before every Cstart. chg rises only when the synchronised csen is low, otherwise cerr.
+     - convert starts from vc at 2.1 V and ch0 at 1.0 V; logic case with a charged electrode at Cstart
+   * - R3
+     - vc node charge, TG and trace resistance, level-shifter delay and synchroniser latency are missing from the model, which then misses the transistor count at 22 pF by 0.7 to 2.9 %.
+     - high
+     - The model also reads the vc charge, the TG resistance at VTH, the level-shifter delay and the RTL latency.
+     - not yet: the model is not built (pending row model_agreement)
+   * - R4
+     - Neither planted circuit fault moves a model figure, because start charge and a bent pump current do not depend on Cs.
+     - high
+     - The model-moving fault is the comparator's second-stage bias cut to a quarter. The buffer fault is caught by buffer_tracking.
+     - not yet: the faults are not built (pending)
+   * - R5
+     - At vc = 0.05 V with the 10 uA bench load the buffer must source or sink about 15 uA, since the dump leg is in triode.
+     - medium
+     - Buffer output rated at ±20 uA over 0.05 to 2.0 V at ss_cold. buffer_dc runs both steering states and both load signs.
+     - buffer_dc
+   * - R6
+     - C_ER = 4095, or range 01 with 140 pF: a 12-bit counter wraps, a shorted channel never ends and a large one reads small.
+     - medium
+     - Saturating counter, cerr at C_ER or at terminal count, and the scan goes on.
+     - logic cases with C_ER of 4094 and 4095 and csen never rising
+   * - R7
+     - A range change in mid-conversion latches a wrong count, and 140 ns is too short for Iref to settle.
+     - medium
+     - rng is applied only at the start of a scan and followed by N_RANGE cycles.
+     - logic case with rng changed mid-conversion; N_RANGE from an iref step run is not yet measured (pending row iref_step)
+   * - R8
+     - One channel reconverted at 140 pF behind 2 kOhm: 128 cycles leave 0.3 count.
+     - low
+     - N_GAP = 160 cycles.
+     - logic case with one channel enabled
+   * - R9
+     - Slopes of 0.033 to 1.04 V/us over the corners fall outside a delay table of 0.036 to 1 V/us.
+     - low
+     - Comparator delay tabled over 0.025 to 1.5 V/us.
+     - comp_delay prints 0.025 to 1.5 V/us; the model's table is not yet built
+   * - R10
+     - Pump output resistance of 40 MOhm gives 0.975 % against the 1.0 % row, with no room for layout.
+     - low
+     - Design for more than 100 MOhm (0.4 %).
+     - pump; the schematic at tt gives 0.53 %, so the 0.4 % target is not yet met
+   * - S1
+     - A one-cycle reset during a 140 pF conversion at 1.9 V: the electrode discharges only through its own reset switch, and with 4 DSW cycles before the next Cstart it reads about 940 counts with no flag.
+     - high
+     - After every reset all sel stay low and DSW high for the larger of N_GAP and N_RANGE before the first Cstart, and each channel's reset gap is counted across the reset.
+     - logic case with a reset in mid-conversion
+   * - S2
+     - After one scan at range 01 with four 140 pF electrodes every channel overruns and is skipped, and nothing short of a full reset brings them back when the range returns to 00.
+     - medium
+     - A restart input and any new range code clear the skipped channels. rng is still sampled while no channel is active.
+     - logic cases with an overrun followed by a range return and by a restart

@@ -1,0 +1,79 @@
+Design failures
+===============
+
+Each entry gives what failed, why, and the fix. Entries are grouped by block and kept in the order they were met.
+
+Reference generator (spurt_iref)
+--------------------------------
+
+No output headroom at ss_cold
+   With a 10u/2u pass device and a 10u/4u input pair, the pass gate sat at 2.06 V and the op-amp tail at 2.20 V, which left 0.14 V across the output device. The pass device has body effect (its source is at 1.0 V) and the wide pair pulled the tail low. The pass device was widened to 20u/1u and the pair narrowed and lengthened to 4u/16u, which gives 0.40 V of margin at ss_cold.
+
+Core current 26 % high
+   With 118 um of rppd the beta multiplier ran at 1.58 uA, so each bias output gave 3.15 uA instead of 2.5 uA. The hand estimate of the weak-inversion current was off. The resistor is now 140 um long, which gives 2.45 uA at tt.
+
+Loop gain near 55 dB
+   The PMOS pair is in strong inversion and its load near the edge of saturation, so a longer pair did not help. A 2u/16u load mirror gained 4 dB. The rest is accepted, because the finite gain costs only -0.15 % of Iref.
+
+Class-AB buffer (spurt_buffer)
+------------------------------
+
+Bottom mirror in triode
+   5u/20u devices put the mirror gate at 1.7 V, and the loop gain collapsed. The devices now have a W/L of 2 and a higher NMOS cascode bias, which sets the mirror drains near 0.4 V.
+
+PMOS pair and cascodes in triode at ff_hot with vc at 0.05 V
+   The pair drains at 0.56 V were too high for the low PMOS threshold, and the PMOS cascodes were left 0.1 V. Tracking error was 6.4 mV and gain 24 dB. The mirror drains were lowered, the PMOS mirrors run at half the overdrive, the floating-source PMOS was widened, the cascode bias diode was retuned and the PMOS output device was made smaller, which lowers its gate node.
+
+Phase margin of 51 degrees at ff_hot with vc at 1.0 V
+   The 400 um2 of gate of the bottom mirror put a pole near 10 MHz, and the current switch makes a common-mode path through that pole in the transition region. The mirror was shrunk to 10u/5u, which raised the margin to 67.6 degrees and the offset sigma from 2.1 to 3.05 mV.
+
+Phase margin of 51 to 53 degrees with a 5 kOhm nulling resistor
+   The resistor was raised to 26 kOhm, which moves the left-half-plane zero onto the second pole.
+
+Supply trimmed the wrong way
+   Shrinking the output replica diode raised the quiescent current. The quiescent current is the replica current times the output-to-replica ratio, so the replica was widened to 3u instead, which gives 44.9 uA at tt.
+
+Comparator (spurt_comp)
+-----------------------
+
+Preamplifier loads too weak
+   Loads of 1u/6u needed 2.0 V of source-to-gate voltage at ss_cold. The preamplifier outputs fell to 1.0 V, the input pair went into triode and the preamplifier gain was 0.6. Loads of 1u/2.5u give a gain of about 6.
+
+Delay too long at slow slopes
+   With L = 1u in the second and third stages the delay at 0.025 V/us was 44 ns at tt and 92 ns at ss_cold. At slow slopes each high-gain node's delay is its capacitance over its output conductance. L = 0.5u in the second stage and in its PMOS follower brings that delay to about 21 ns with a total gain still near 20,000.
+
+Short third-stage sink
+   An L = 1u sink did not mirror its 4u reference, so the third stage sat at 0.15 V with zero input. That added 0.5 mV of offset and pushed the slow-slope delay from 21 to 36 ns at ss_cold. The sink keeps the reference length.
+
+Noise over 300 uV
+   With 1u/1.25u loads the input-referred noise was 324 uV at tt. The noise integrated at the preamplifier output falls with its gain, so the loads were made 1u/2.5u (219 to 255 uV).
+
+Controller (spurt_ctrl)
+-----------------------
+
+Charged electrode read as a count of two
+   The logic bench selects an electrode that is already above VTH. The plan checks the synchronised csen one cycle after Cstart, but the two-stage synchroniser still holds the value from before sel rose, so the conversion started, stopped two cycles later and returned a count of 2 with LatchValid and no cerr. The controller now waits N_SENSE = 4 cycles after Cstart, which covers the falling edge of DSW, the comparator delay and both synchroniser stages, before it decides between chg and cerr. The count does not change, because counting starts with chg.
+
+Restart pulse lost
+   A one-cycle restart that arrived while a conversion was finishing was ignored, and the skipped channels stayed skipped. The request is now held until the controller is between conversions.
+
+Channel assembly and benches
+----------------------------
+
+Level shifters missing from the mux netlist
+   xschem did not find the project's own spurt_ls symbol and left the eight shifters out of spurt_mux with only a comment. The Makefile now passes the project's xschem folder through XSCHEM_USER_LIBRARY_PATH, and the build fails on any netlist without its subcircuit.
+
+Level shifters missing from the bench netlist
+   The sign-off tool follows only subcircuit instances whose names start with a lower-case x, so spurt_ls was not included under the mux, the DSW gate floated and the operating point failed. The shifter instances in spurt_mux are named xsel0 and so on.
+
+Pump parked during a DC sweep
+   The set-dominant trip latch has two stable states while chg_h is high and vc is below VTH, and the DC operating point picked the set state, so the pump bench read 0.04 uA. The pump and buffer_dc benches now run as transients that raise chg_h after the latch has been cleared and step vc through its range.
+
+Counter ran 1.5 times too fast
+   The adc_bridge into d_cosim had two thresholds, so every clock edge passed through an unknown state, and Verilog takes both 0 to X and X to 1 as a posedge. The bridges now have one threshold at vddl/2.
+
+Convert bench stopped at ff_hot
+   With a 2 ns output step, four of six ff_hot runs stopped with "timestep too small" at a level-shifter input in the mux, each time just after a controller output changed. The same deck with a 5 ns output step ran to the end with counts equal to those of a 1 ns step, so the bench uses 5 ns. The stop is not yet understood, so the row conversion stays open until every corner and every mismatch run has passed.
+
+Too short a record at ss_cold
+   At ss_cold the gain is 9 % higher, and the fourth channel had not finished within 24 us. The record is now 26 us long, which leaves room for the 30 % gain spread.

@@ -1,0 +1,99 @@
+# SPURT
+
+SPURT is a capacitance-to-time converter channel for the touch controller of a mobile SoC, designed at transistor level on IHP SG13G2 (sg13_hv devices, 3.0 to 3.6 V, -20 to 85 C). It reads a touch electrode of 5 to 140 pF as a 12-bit count at 20 counts per pF from a 50 MHz count clock.
+
+A cascoded PMOS pump charges the selected electrode from ground with Ip = VREF / R_T = 5 uA until a comparator sees vc reach VTH = 2.0 V, and the controller counts the clock meanwhile:
+
+    count = Cs * VTH * R_T * fclk / VREF   (plus a fixed latency of a few counts)
+
+While a channel is not charging, the pump current is steered into the dump node vcp, which a rail-to-rail class-AB buffer holds at vc. The buffer has NMOS and PMOS input pairs under constant-gm control, so it follows vc from 0.05 V to 2.0 V and the pump output never changes voltage when it switches. A single-pair buffer cannot follow the ramp near ground, which is why the usual charge-pump sensor bends at the low end.
+
+## Block diagram
+
+```
+ ch0..ch3 --> spurt_mux --vc--> spurt_core: spurt_pump --Ip--> vc or vcp
+              4 TGs, resets,               spurt_buffer   vc --> vcp follower, class AB
+              DSW, 8 level                 spurt_comp     vc against vth, trip latch --> csen
+              shifters                     ^ iref_p, ibias
+ vref, d1, d0 ----------------> spurt_iref (op-amp forces VREF on R_T in rppd, bias core)
+ clk --> spurt_ctrl (SystemVerilog, 1.2 V) --> sel[3:0] dsw chg d1 d0 ; reads csen, rng, c_er
+```
+
+| Cell | Form | Contents |
+|---|---|---|
+| spurt_ls | xschem | 1.2-to-3.3 V level shifter with true and complement outputs |
+| spurt_mux | xschem | four transmission gates, four reset switches, the DSW switch and eight level shifters |
+| spurt_iref | xschem | beta-multiplier bias core with start-up, PMOS-input op-amp, NMOS pass device, R_T of 200 to 500 kOhm in rppd |
+| spurt_pump | xschem | cascoded 1:1 PMOS mirror, steering pair to vc and vcp, cascoded NMOS dump leg |
+| spurt_buffer | xschem | complementary input pairs with constant-gm current switch, folded cascode, Monticelli class-AB output |
+| spurt_comp | xschem | NMOS-input preamplifier, second stage, set-dominant trip latch, csen driver on vddl |
+| spurt_core | SPICE | pump, buffer and comparator |
+| spurt_channel | SPICE | mux, reference and core |
+| spurt_ctrl | SystemVerilog | conversion sequence, synchroniser, 12-bit saturating counter |
+
+## Ports of spurt_channel
+
+| Port | Direction | Level | Description |
+|---|---|---|---|
+| vdda, vssa | supply | 3.0 to 3.6 V | analog supply and ground |
+| vddl | supply | 1.08 to 1.32 V | level-shifter inputs and the csen output |
+| ch0..ch3 | inout | 0 to 2.0 V | electrode pads |
+| vref | input | 1.0 V | reference for Ip |
+| vth | input | 2.0 V | comparator threshold |
+| sel0..sel3, dsw, chg, d1, d0 | input | 1.2 V | one-hot select, discharge, charge enable, range code |
+| csen | output | 1.2 V | high once vc has reached vth |
+
+## Controller
+
+| Port | Direction | Description |
+|---|---|---|
+| clk, rst_n | input | 50 MHz count clock, asynchronous reset |
+| csen | input | comparator output, through a two-stage synchroniser |
+| rng[1:0] | input | range code, applied at the start of a scan |
+| c_er[11:0] | input | overrun limit |
+| chan_en[3:0] | input | enabled channels |
+| restart | input | clears the channels skipped after an overrun |
+| sel[3:0], dsw, chg, d1, d0 | output | channel controls (DSW changes on the falling edge) |
+| cstart, cadr[1:0], cnt_en, latch_valid, cend, cerr | output | conversion status |
+| count[11:0], swad[1:0] | output | result and its channel, valid with latch_valid |
+
+After reset every sel stays low and DSW high for N_GAP = 160 cycles. Each conversion starts with Cstart, waits N_SENSE = 4 cycles for the synchronised csen to show the selected electrode, then raises chg and CNT_EN together. A channel whose csen is already high, or whose count passes c_er or reaches 4095, raises cerr and is skipped until a restart or a new range code.
+
+## Results
+
+Every figure below is from the schematic (no layout is drawn yet) and was made by `signoff run signoff/spurt.toml`, the run that CI makes. The model figures do not exist yet.
+
+| Row | Limit | tt | ss_cold | ff_hot |
+|---|---|---|---|---|
+| conversion_tt, channels converted | 4 | 4 | | |
+| conversion, channels converted | 4 | 4 | see pending | see pending |
+| gain, counts/pF (nominal sample) | 14 to 26 | 19.9 | 21.8 | 18.2 |
+| supply_current, uA | 130 max | 84.0 | | |
+| pump_flatness at 3.0 V, % | 1.0 max | 0.19 | 0.17 | 0.20 |
+| buffer_tracking at 3.0 V, mV, mean + 3 sigma of 30 | 10 max | 9.1 | 9.0 | 9.2 |
+| buffer_pm, degrees | 55 min | 75.4 | 78.3 | 70.6 |
+| iref_pm, degrees | 55 min | 79.5 | 80.5 | 78.3 |
+| startup, uA (tramp 1 us and 100 us) | 3.5 to 6.5 | 4.99 | 4.57 | 5.48 |
+| logic_bench, failures | 0 | 0 | | |
+| logic_reset, unknown outputs | 0 | 0 | | |
+
+The stretch row for buffer tracking (3 mV) is missed at 9.2 mV. Open rows, with their reasons, are listed in `signoff/pending`.
+
+## Getting started
+
+You need the machine's ngspice with d_cosim and Icarus, xschem, Icarus Verilog, the IHP SG13G2 kit under `$PDK_ROOT` and the `signoff` command, which the project needs for its sign-off. Only a last line of `SIGNOFF PASS` from `signoff run` is signed off.
+
+Build the netlists and the controller, then run one conversion of the four electrodes at the typical corner:
+
+    make convert
+
+Install the Python requirements and run the test suite:
+
+    make test
+
+CI runs `.ci/run`, which builds everything from source, runs `make test`, runs `signoff run` on each configuration in `signoff/` and prints `signoff/pending`.
+
+## Documents
+
+- `doc/design_review.rst` lists the cases found in the plan and what covers each.
+- `doc/failures.rst` lists the design failures met so far, with cause and fix.
