@@ -41,7 +41,8 @@ xcsen csen_l csen vddlc 0 sg13g2_buf_1
 * controller
 * one threshold, because an unknown between two thresholds is a second posedge in Verilog
 .model adc_l adc_bridge in_low={0.5*vddl} in_high={0.5*vddl} rise_delay=50p fall_delay=50p
-.model dac_l dac_bridge out_low=0 out_high={vddl} out_undef={vddl/2} t_rise=100p t_fall=100p
+* 500 ps edges into the interface cells, as from the controller's own output cells
+.model dac_l dac_bridge out_low=0 out_high={vddl} out_undef={vddl/2} t_rise=500p t_fall=500p
 .model ctrl d_cosim simulation="ivlng" sim_args=["$ROOT/build/rtl/spurt_ctrl.vvp"]
 .model tie_hi d_pullup load=1f
 .model tie_lo d_pulldown load=1f

@@ -73,7 +73,7 @@ Counter ran 1.5 times too fast
    The adc_bridge into d_cosim had two thresholds, so every clock edge passed through an unknown state, and Verilog takes both 0 to X and X to 1 as a posedge. The bridges now have one threshold at vddl/2.
 
 Convert bench stopped at ff_hot
-   With a 2 ns output step, four of six ff_hot runs stopped with "timestep too small" at a level-shifter input in the mux, each time just after a controller output changed. The same deck with a 5 ns output step ran to the end with counts equal to those of a 1 ns step, so the bench uses 5 ns. The stop is not yet understood, so the row conversion stays open until every corner and every mismatch run has passed.
+   With a 2 ns output step, four of six ff_hot runs stopped with "timestep too small" at a level-shifter input in the mux, each time just after a controller output changed. A 5 ns output step gave the same counts as a 1 ns step and let the nominal ff_hot run finish, but in the next full run six of fifteen mismatch runs of the gain row still stopped the same way. The bridges from d_cosim drove the interface cells with 100 ps edges. With 500 ps edges, the four ff_hot samples that had stopped all ran to the end, with gains of 18.1 to 18.3 counts/pF. A slower bridge delay (200 ps) did not help. The gain row stays open until every mismatch run has passed in CI.
 
 Too short a record at ss_cold
    At ss_cold the gain is 9 % higher, and the fourth channel had not finished within 24 us. The record is now 26 us long, which leaves room for the 30 % gain spread.

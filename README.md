@@ -65,10 +65,10 @@ Every figure below is from the schematic (no layout is drawn yet) and was made b
 
 | Row | Limit | tt | ss_cold | ff_hot |
 |---|---|---|---|---|
-| conversion_tt, channels converted | 4 | 4 | | |
-| conversion, channels converted | 4 | 4 | see pending | see pending |
-| gain, counts/pF (nominal sample) | 14 to 26 | 19.9 | 21.8 | 18.2 |
-| supply_current, uA | 130 max | 84.0 | | |
+| conversion_tt, channels converted (counts 206, 445, 106, 106) | 4 | 4 | | |
+| conversion, channels converted | 4 | 4 | 4 | 4 |
+| gain, counts/pF, nominal and 5 mismatch runs | 14 to 26 | 19.8 to 20.2 | 21.6 to 22.0, one run fails (pending) | 18.1 to 18.3 |
+| supply_current, uA | 130 max | 83.9 | | |
 | pump_flatness at 3.0 V, % | 1.0 max | 0.19 | 0.17 | 0.20 |
 | buffer_tracking at 3.0 V, mV, mean + 3 sigma of 30 | 10 max | 9.1 | 9.0 | 9.2 |
 | buffer_pm, degrees | 55 min | 75.4 | 78.3 | 70.6 |
