@@ -61,7 +61,7 @@ After reset every sel stays low and DSW high for N_GAP = 160 cycles. Each conver
 
 ## Results
 
-Every figure below is from the schematic (no layout is drawn yet) and was made by `signoff run signoff/spurt.toml`, the run that CI makes. The model figures do not exist yet.
+Every figure below is from the schematic, because no layout is drawn yet. Each was made by `signoff run signoff/spurt.toml` in a run of `.ci/run` on a clean clone. The model rows have no figures yet.
 
 | Row | Limit | tt | ss_cold | ff_hot |
 |---|---|---|---|---|
@@ -77,7 +77,7 @@ Every figure below is from the schematic (no layout is drawn yet) and was made b
 | logic_bench, failures | 0 | 0 | | |
 | logic_reset, unknown outputs | 0 | 0 | | |
 
-The stretch row for buffer tracking (3 mV) is missed at 9.2 mV. Open rows, with their reasons, are listed in `signoff/pending`.
+The stretch row for buffer tracking (3 mV) is missed at 9.2 mV. One convert run at tt, timed alone with `make convert`, took 5.5 CPU-minutes for 26 us of simulated time, and the whole of `.ci/run` took 14 minutes on 8 cores. Open rows, with their reasons, are listed in `signoff/pending`.
 
 ## Getting started
 
