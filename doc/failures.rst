@@ -77,3 +77,6 @@ Convert bench stopped at ff_hot
 
 Too short a record at ss_cold
    At ss_cold the gain is 9 % higher, and the fourth channel had not finished within 24 us. The record is now 26 us long, which leaves room for the 30 % gain spread.
+
+CI judged an open sign-off as failed
+   The CI script accepted only a last line of exactly "SIGNOFF OPEN", but the line goes on with a summary, so a run with nothing but pending items exited 1. The check now takes the verdict word followed by a space.
