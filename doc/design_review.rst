@@ -65,7 +65,7 @@ The plan was read before design by reviewers who had only the specification and 
    * - S1
      - A one-cycle reset during a 140 pF conversion at 1.9 V: the electrode discharges only through its own reset switch, and with 4 DSW cycles before the next Cstart it reads about 940 counts with no flag.
      - high
-     - After every reset all sel stay low and DSW high for the larger of N_GAP and N_RANGE before the first Cstart, and each channel's reset gap is counted across the reset.
+     - Every channel's reset gap restarts at reset, and the range settling time starts there too, so all sel stay low and DSW high for the larger of N_GAP and N_RANGE before the first Cstart.
      - logic case with a reset in mid-conversion
    * - S2
      - After one scan at range 01 with four 140 pF electrodes every channel overruns and is skipped, and nothing short of a full reset brings them back when the range returns to 00.

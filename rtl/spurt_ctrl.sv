@@ -80,6 +80,7 @@ module spurt_ctrl #(
     assign scan_start = next_channel <= channel;
 
     // reset gap of every channel, counted while its switch is closed
+    // It restarts at reset, so no channel is selected within N_GAP cycles of a reset.
     always_ff @(posedge clk or negedge rst_n) begin
         if (!rst_n) begin
             for (int n = 0; n < 4; n++) gap[n] <= '0;
@@ -98,7 +99,7 @@ module spurt_ctrl #(
             channel     <= 2'd3;
             skip        <= '0;
             rng_applied <= 2'b00;
-            settle      <= WAIT_BITS'(N_GAP > N_RANGE ? N_GAP : N_RANGE);
+            settle      <= WAIT_BITS'(N_RANGE);
             discharge   <= '0;
             sel         <= '0;
             chg         <= 1'b0;

@@ -111,10 +111,15 @@ def make_record(plan, step=1e-9, period=20e-9):
     return digital, time, csen
 
 
+def scan(plan):
+    """Conversions read back from a record made from plan."""
+    digital, time, csen = make_record(plan)
+    return conversions(digital, time, csen, VDDL, settle=10e-9)
+
+
 def test_conversions_read_back_a_known_scan():
     plan = [(0, 200, 1, 0), (1, 440, 1, 0), (2, 101, 1, 0), (3, 99, 1, 0)]
-    digital, time, csen = make_record(plan)
-    found = conversions(digital, time, csen, VDDL, settle=10e-9)
+    found = scan(plan)
     assert [c.address for c in found] == [0, 1, 2, 3]
     assert [c.swad for c in found] == [0, 1, 2, 3]
     assert [c.count for c in found] == [200, 440, 101, 99]
@@ -123,23 +128,20 @@ def test_conversions_read_back_a_known_scan():
 
 def test_double_csen_edge_fails_its_channel_only():
     plan = [(0, 200, 1, 0), (1, 440, 2, 0), (2, 101, 1, 0), (3, 99, 1, 0)]
-    digital, time, csen = make_record(plan)
-    found = conversions(digital, time, csen, VDDL, settle=10e-9)
+    found = scan(plan)
     assert [c.csen_edges for c in found] == [1, 2, 1, 1]
     assert judge_scan(found, [10, 22, 5, 5]) == 3
 
 
 def test_count_outside_thirty_percent_fails():
     plan = [(0, 139, 1, 0), (1, 573, 1, 0), (2, 129, 1, 0), (3, 71, 1, 0)]
-    digital, time, csen = make_record(plan)
-    found = conversions(digital, time, csen, VDDL, settle=10e-9)
+    found = scan(plan)
     assert judge_scan(found, [10, 22, 5, 5]) == 2
 
 
 def test_swapped_address_and_error_flag_fail():
     plan = [(1, 200, 1, 0), (0, 440, 1, 0), (2, 100, 1, 1), (3, 100, 1, 0)]
-    digital, time, csen = make_record(plan)
-    found = conversions(digital, time, csen, VDDL, settle=10e-9)
+    found = scan(plan)
     assert judge_scan(found, [10, 22, 5, 5]) == 1
 
 

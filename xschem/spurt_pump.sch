@@ -70,7 +70,7 @@ C {lab_pin.sym} 1320 230 0 1 {name=l37 lab=pcas}
 C {lab_pin.sym} 1280 200 0 0 {name=l38 lab=pcas}
 C {lab_pin.sym} 1320 170 0 1 {name=l39 lab=vdda}
 C {lab_pin.sym} 1320 200 0 1 {name=l40 lab=vdda}
-T {weak diode, sets Vsd of MP0 and MP1 near 0.25 V} 1340 245 0 0 0.15 0.15 {}
+T {weak diode, sets Vsd of MP0 and MP1 near 0.17 V at 3.0 V} 1340 245 0 0 0.15 0.15 {}
 C {sg13g2_pr/sg13_hv_pmos.sym} 1700 200 0 0 {name=MP5 l=4u w=1u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {lab_pin.sym} 1720 230 0 1 {name=l41 lab=ncas}
 C {lab_pin.sym} 1680 200 0 0 {name=l42 lab=iref_p}

@@ -189,6 +189,12 @@ module spurt_ctrl_tb;
         rst_n = 1'b1;
     endtask
 
+    task automatic start_case(input string name, input bit with_reset);
+        case_name = name;
+        $display("case %s", case_name);
+        if (with_reset) reset_for(3);
+    endtask
+
     initial begin
         // reset test: every output known within the reset
         cycles(2);
@@ -196,34 +202,26 @@ module spurt_ctrl_tb;
         $display("reset test: %0d unknown output bits", unknown_outputs);
         @(negedge clk) rst_n = 1'b1;
 
-        case_name = "scan";
-        $display("case %s", case_name);
+        start_case("scan", 0);
         wait_conversions(8, 20000);
 
-        case_name = "charged electrode at Cstart";
-        $display("case %s", case_name);
+        start_case("charged electrode at Cstart", 0);
         precharged = 4'b0010;
         wait_conversions(4, 20000);
         precharged = '0;
 
-        case_name = "C_ER 4094 with csen never rising";
-        $display("case %s", case_name);
-        reset_for(3);
+        start_case("C_ER 4094 with csen never rising", 1);
         charge = '{NEVER, 100, 100, 100};
         c_er = 12'd4094;
         wait_conversions(4, 20000);
 
-        case_name = "C_ER 4095 with csen never rising";
-        $display("case %s", case_name);
-        reset_for(3);
+        start_case("C_ER 4095 with csen never rising", 1);
         c_er = 12'd4095;
         wait_conversions(4, 20000);
         charge = '{200, 440, 100, 100};
         c_er = 12'd4000;
 
-        case_name = "range changed mid-conversion";
-        $display("case %s", case_name);
-        reset_for(3);
+        start_case("range changed mid-conversion", 1);
         wait_conversions(1, 5000);
         cycles(100);
         rng = 2'b11;
@@ -231,15 +229,12 @@ module spurt_ctrl_tb;
         rng = 2'b00;
         wait_conversions(4, 20000);
 
-        case_name = "one channel back to back";
-        $display("case %s", case_name);
-        reset_for(3);
+        start_case("one channel back to back", 1);
         chan_en = 4'b0100;
         wait_conversions(4, 20000);
         chan_en = 4'hf;
 
-        case_name = "reset in mid-conversion";
-        $display("case %s", case_name);
+        start_case("reset in mid-conversion", 0);
         charge = '{2800, 2800, 2800, 2800};
         wait_conversions(1, 20000);
         cycles(1500);
@@ -247,9 +242,7 @@ module spurt_ctrl_tb;
         wait_conversions(2, 20000);
         charge = '{200, 440, 100, 100};
 
-        case_name = "overrun then range returned";
-        $display("case %s", case_name);
-        reset_for(3);
+        start_case("overrun then range returned", 1);
         c_er = 12'd3900;
         charge = '{4200, 4200, 4200, 4200};
         rng = 2'b01;
@@ -258,8 +251,7 @@ module spurt_ctrl_tb;
         rng = 2'b00;
         wait_conversions(4, 40000);
 
-        case_name = "overrun then restart";
-        $display("case %s", case_name);
+        start_case("overrun then restart", 0);
         charge = '{4200, 4200, 4200, 4200};
         wait_conversions(4, 40000);
         charge = '{200, 440, 100, 100};
