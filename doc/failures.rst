@@ -80,3 +80,6 @@ Too short a record at ss_cold
 
 CI judged an open sign-off as failed
    The CI script accepted only a last line of exactly "SIGNOFF OPEN", but the line goes on with a summary, so a run with nothing but pending items exited 1. The check now takes the verdict word followed by a space.
+
+Operating point of one ss_cold mismatch run
+   The fourth mismatch run of convert at ss_cold fails gmin stepping, source stepping and the transient start of its operating point, so the gain row has no value there. The same deck reaches an operating point when it is run as a plain op analysis. The cause is not found yet, and the gain row stays open.
