@@ -75,7 +75,6 @@ vnoise vinp_noise 0 dc 2.0 ac 1
 vinn_noise vinn_noise 0 dc 2.0
 xnoise vinp_noise vinn_noise 0 trip_noise csen_noise ibias_noise vddl vdda_noise 0 spurt_comp
 
-.include sg13g2_stdcell.spice
 
 .control
 set num_threads=1

@@ -1,6 +1,5 @@
 * convert: four electrodes through spurt_channel and spurt_ctrl
 .include $ROOT/spice/spurt_channel.spice
-.include /opt/pdk/ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice
 
 * supplies: channel pins apart from the controller's interface cells
 vdda  vdda  0 {vdd}
@@ -72,7 +71,7 @@ arst drestart tie_lo
 
 actrl [dclk drst dcsen drng1 drng0 dcer11 dcer10 dcer9 dcer8 dcer7 dcer6 dcer5 dcer4 dcer3 dcer2 dcer1 dcer0
 + den3 den2 den1 den0 drestart]
-+ [dsel3 dsel2 dsel1 dsel0 ddsw dchg dd1 dd0 dcstart dcadr1 dcadr0 dcnt_en dlv dcend dcerr
++ [ddone dsel3 dsel2 dsel1 dsel0 ddsw dchg dd1 dd0 dcstart dcadr1 dcadr0 dcnt_en dlv dcend dcerr
 + dq11 dq10 dq9 dq8 dq7 dq6 dq5 dq4 dq3 dq2 dq1 dq0 dswad1 dswad0] ctrl
 
 * channel inputs through interface cells
@@ -87,8 +86,8 @@ xbd1 d1   d1_l   vddlc 0 sg13g2_buf_2
 xbd0 d0   d0_l   vddlc 0 sg13g2_buf_2
 
 * controller status, observed only
-aobs [dcstart dcadr1 dcadr0 dlv dcend dcerr dq11 dq10 dq9 dq8 dq7 dq6 dq5 dq4 dq3 dq2 dq1 dq0 dswad1 dswad0]
-+ [cstart cadr1 cadr0 lv cend cerr q11 q10 q9 q8 q7 q6 q5 q4 q3 q2 q1 q0 swad1 swad0] dac_l
+aobs [ddone dcstart dcadr1 dcadr0 dlv dcend dcerr dq11 dq10 dq9 dq8 dq7 dq6 dq5 dq4 dq3 dq2 dq1 dq0 dswad1 dswad0]
++ [done cstart cadr1 cadr0 lv cend cerr q11 q10 q9 q8 q7 q6 q5 q4 q3 q2 q1 q0 swad1 swad0] dac_l
 
 * precharged vc and ch0
 .ic v(xdut.vc)=2.1 v(e0)=1.0 v(ch0)=1.0
@@ -96,7 +95,9 @@ aobs [dcstart dcadr1 dcadr0 dlv dcend dcerr dq11 dq10 dq9 dq8 dq7 dq6 dq5 dq4 dq
 .control
 set wr_singlescale
 set wr_vecnames
-tran 5n 26u
+* stop a few cycles after the fourth Cend, or at the end of the longest record
+stop when v(done) > 0.5
+tran 5n 40u
 wrdata convert_analog.txt v(csen) i(vdda) i(vddl)
 linearize cstart cadr1 cadr0 lv cend cerr q11 q10 q9 q8 q7 q6 q5 q4 q3 q2 q1 q0 swad1 swad0
 wrdata convert_digital.txt cstart cadr1 cadr0 lv cend cerr q11 q10 q9 q8 q7 q6 q5 q4 q3 q2 q1 q0 swad1 swad0

@@ -1,5 +1,4 @@
 * spurt_ls delay from a standard-cell driver
-.include /opt/pdk/ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice
 
 * supplies
 vdda vdda 0 {vdd}

@@ -4,7 +4,7 @@
 
 module spurt_ctrl_cosim (
     input  logic [21:0] din,
-    output logic [28:0] dout
+    output logic [29:0] dout
 );
 
     logic [3:0]  sel;
@@ -35,6 +35,24 @@ module spurt_ctrl_cosim (
         .swad       (swad)
     );
 
-    assign dout = {sel, dsw, chg, d1, d0, cstart, cadr, cnt_en, latch_valid, cend, cerr, count, swad};
+    // flag the end of the first scan, a few cycles after its fourth Cend
+    logic [2:0] cends;
+    logic [3:0] tail;
+    logic       done;
+
+    always_ff @(posedge din[21] or negedge din[20]) begin
+        if (!din[20]) begin
+            cends <= '0;
+            tail  <= '0;
+        end else if (cends < 3'd4) begin
+            if (cend) cends <= cends + 3'd1;
+        end else if (tail != 4'hf) begin
+            tail <= tail + 4'd1;
+        end
+    end
+
+    assign done = (tail == 4'hf);
+
+    assign dout = {done, sel, dsw, chg, d1, d0, cstart, cadr, cnt_en, latch_valid, cend, cerr, count, swad};
 
 endmodule

@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan was read before design by reviewers who had only the specification and the plan. Each finding below was worked as a concrete case against the plan's own numbers, and the plan was fixed before the circuits were drawn. A second reading of the plan added the cases S1 and S2. No limit was eased.
+The plan was read before design by reviewers who had only the specification and the plan. Each finding below was worked as a concrete case against the plan's own numbers, and the plan was fixed before the circuits were drawn. A second reading of the plan added the cases S1 and S2, and a reading of the steps that draw the core and build the model added T1 to T5. No limit was eased.
 
 .. list-table::
    :header-rows: 1
@@ -61,7 +61,7 @@ The plan was read before design by reviewers who had only the specification and 
      - Pump output resistance of 40 MOhm gives 0.975 % against the 1.0 % row, with no room for layout.
      - low
      - Design for more than 100 MOhm (0.4 %).
-     - pump; the schematic at tt gives 0.53 %, so the 0.4 % target is not yet met
+     - pump and pump_flatness on the extracted core; the schematic gives 0.19 % at tt
    * - S1
      - A one-cycle reset during a 140 pF conversion at 1.9 V: the electrode discharges only through its own reset switch, and with 4 DSW cycles before the next Cstart it reads about 940 counts with no flag.
      - high
@@ -72,3 +72,28 @@ The plan was read before design by reviewers who had only the specification and 
      - medium
      - A restart input and any new range code clear the skipped channels. rng is still sampled while no channel is active.
      - logic cases with an overrun followed by a range return and by a restart
+   * - T1
+     - Once the core has its layout key, every bench simulates the netlist extracted from the GDS, so a circuit fault that patches only an xschem cell changes nothing that is simulated and the faults check fails.
+     - high
+     - Each circuit fault in the core patches the schematic and the layout script with the same slip, so that LVS still matches in the copy, and its build remakes the netlists and the layout.
+     - the faults check of both configurations, run after the core is drawn
+   * - T2
+     - The comparator fault of R4 (second-stage bias cut to a quarter) changes the delay by about 74 ns, of which at most a fifth appears as INL, far short of the 0.3 % row.
+     - high
+     - The model-moving fault is aimed at count noise, with the noise estimate shown before the fault is built.
+     - not yet: the model is not built (pending)
+   * - T3
+     - The kit's LU.b flags an N+ area only when all of it lies beyond 20 um of every tie, so leaving out the ring beside the buffer pairs can pass it while the far end of a pair is 26 um from a tie.
+     - high
+     - The layout fault is caught by the per-point LU.b measurement of the project's own layout rules script.
+     - the layout fault, a fault entry whose command is that script
+   * - T4
+     - The drawn core, the model, the flow and five faults push CI to about 250 CPU-minutes, over the 30 minutes on 8 cores.
+     - medium
+     - buffer_dc holds each level 1 us, and convert stops a few cycles after its fourth Cend.
+     - the wall time of the CI run
+   * - T5
+     - The controller's wait counters were 8 bits wide, so an N_RANGE of 256 or more wrapped to a few cycles, and the logic bench, which passed its own copy of the waits, could not see it.
+     - medium
+     - The counters are sized from their parameters, elaboration fails on a wait that the sequence cannot run, and the logic bench reads the waits from the controller it tests.
+     - the logic bench run again with N_RANGE = 300

@@ -30,6 +30,9 @@ Phase margin of 51 degrees at ff_hot with vc at 1.0 V
 Phase margin of 51 to 53 degrees with a 5 kOhm nulling resistor
    The resistor was raised to 26 kOhm, which moves the left-half-plane zero onto the second pole.
 
+Tracking error close to its row
+   The first cut tracked within 9.1 mV as mean plus three sigma, against the 10 mV row, which left no room for the layout. Mismatch runs with one pair mismatched at a time gave these offset sigmas at vc = 0.05 V: bottom mirror MN1/MN2 2.5 mV, PMOS pair 1.9 mV, top sources MP1/MP2 1.0 mV, and at vc = 2.0 V the NMOS pair 1.8 mV. Every other device gave under 0.1 mV. The mirror's share is its threshold spread times the ratio of its gm (57 uS) to the PMOS pair's (30 uS), and its W/L is set by the 0.4 V drains, so only its area can grow. The PMOS pair was widened to 40u/1u, which raises its gm in weak inversion, the NMOS pair was made 25u/4u, MN1/MN2 20u/10u and MP1/MP2 48u/8u. The larger NMOS pair cut the phase margin to 45 degrees at ff_hot with vc at 1.5 V, and the Miller capacitors were raised from 12u x 12u to 18u x 18u, which gives 67 degrees. Tracking is now 3.5 mV at tt as mean plus three sigma.
+
 Supply trimmed the wrong way
    Shrinking the output replica diode raised the quiescent current. The quiescent current is the replica current times the output-to-replica ratio, so the replica was widened to 3u instead, which gives 44.9 uA at tt.
 
@@ -82,4 +85,4 @@ CI judged an open sign-off as failed
    The CI script accepted only a last line of exactly "SIGNOFF OPEN", but the line goes on with a summary, so a run with nothing but pending items exited 1. The check now takes the verdict word followed by a space.
 
 Operating point of one ss_cold mismatch run
-   The fourth mismatch run of convert at ss_cold fails gmin stepping, source stepping and the transient start of its operating point, so the gain row has no value there. The same deck reaches an operating point when it is run as a plain op analysis. The cause is not found yet, and the gain row stays open.
+   The fourth mismatch run of convert at ss_cold failed gmin stepping, source stepping and the transient start of its operating point, so the gain row had no value there. At time zero the controller drives every select and DSW low, so vc was joined to nothing but off transistors and gates, and its voltage was set only by picoamperes of leakage, which are smallest at ss_cold. A channel-only deck with every select low showed the same failure, and one with DSW high reached its operating point by gmin stepping. The mux now holds vc at ground through a stack of four NMOS devices, gated by the complements of the four selects, whenever no channel is selected. The stack is off during every conversion, and vc always has a DC path.

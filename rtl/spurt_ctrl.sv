@@ -28,8 +28,21 @@ module spurt_ctrl #(
     output logic [1:0]  swad
 );
 
-    localparam int WAIT_BITS = 8;
+    // wait counters as wide as their parameters need
+    localparam int SETTLE_BITS    = $clog2(N_RANGE + 1);
+    localparam int GAP_BITS       = $clog2(N_GAP + 1);
+    localparam int DISCHARGE_BITS = $clog2(N_DSW + 1);
+    localparam int SENSE_BITS     = $clog2(N_SENSE + 1);
     localparam logic [11:0] COUNT_MAX = 12'hfff;
+
+    // refuse waits that the sequence cannot run
+    if (N_DSW < 1 || N_GAP < 1 || N_RANGE < 1 || N_SENSE < 2) begin : bad_wait
+        $error("spurt_ctrl: N_DSW, N_GAP and N_RANGE must be at least 1 and N_SENSE at least 2");
+    end
+    if (N_RANGE >= 2 ** SETTLE_BITS || N_GAP >= 2 ** GAP_BITS || N_DSW >= 2 ** DISCHARGE_BITS
+        || N_SENSE >= 2 ** SENSE_BITS) begin : wait_overflow
+        $error("spurt_ctrl: a wait does not fit its counter");
+    end
 
     typedef enum logic [2:0] {
         S_WAIT,
@@ -47,15 +60,15 @@ module spurt_ctrl #(
     logic [1:0] channel;
     logic [3:0] skip;
     logic [1:0] rng_applied;
-    logic [WAIT_BITS-1:0] settle;
-    logic [WAIT_BITS-1:0] discharge;
-    logic [WAIT_BITS-1:0] gap [4];
+    logic [SETTLE_BITS-1:0] settle;
+    logic [DISCHARGE_BITS-1:0] discharge;
+    logic [GAP_BITS-1:0] gap [4];
     logic       dsw_request;
     logic       scan_start;
     logic [1:0] next_channel;
     logic       any_active;
     logic       restart_pending;
-    logic [2:0] sense;
+    logic [SENSE_BITS-1:0] sense;
 
     // csen synchroniser
     always_ff @(posedge clk or negedge rst_n) begin
@@ -87,7 +100,7 @@ module spurt_ctrl #(
         end else begin
             for (int n = 0; n < 4; n++) begin
                 if (sel[n])                        gap[n] <= '0;
-                else if (gap[n] != {WAIT_BITS{1'b1}}) gap[n] <= gap[n] + 1'b1;
+                else if (gap[n] != {GAP_BITS{1'b1}})  gap[n] <= gap[n] + 1'b1;
             end
         end
     end
@@ -99,7 +112,7 @@ module spurt_ctrl #(
             channel     <= 2'd3;
             skip        <= '0;
             rng_applied <= 2'b00;
-            settle      <= WAIT_BITS'(N_RANGE);
+            settle      <= SETTLE_BITS'(N_RANGE);
             discharge   <= '0;
             sel         <= '0;
             chg         <= 1'b0;
@@ -129,9 +142,9 @@ module spurt_ctrl #(
                         restart_pending <= 1'b0;
                         skip        <= '0;
                         rng_applied <= rng;
-                        settle      <= WAIT_BITS'(N_RANGE);
-                    end else if (any_active && settle == 0 && discharge >= WAIT_BITS'(N_DSW)
-                                 && gap[next_channel] >= WAIT_BITS'(N_GAP)) begin
+                        settle      <= SETTLE_BITS'(N_RANGE);
+                    end else if (any_active && settle == 0 && discharge >= DISCHARGE_BITS'(N_DSW)
+                                 && gap[next_channel] >= GAP_BITS'(N_GAP)) begin
                         state   <= S_START;
                         channel <= next_channel;
                         cadr    <= next_channel;
@@ -147,7 +160,7 @@ module spurt_ctrl #(
                 // The synchroniser must first see the selected electrode, so a charged
                 // electrode is caught here and not read as a count of one or two.
                 S_START: begin
-                    if (sense != 3'(N_SENSE - 1)) begin
+                    if (sense != SENSE_BITS'(N_SENSE - 1)) begin
                         sense <= sense + 1'b1;
                     end else if (!csen_sync) begin
                         chg    <= 1'b1;
@@ -183,7 +196,7 @@ module spurt_ctrl #(
                 end
 
                 S_DISCHARGE: begin
-                    if (discharge >= WAIT_BITS'(N_DSW)) state <= S_END;
+                    if (discharge >= DISCHARGE_BITS'(N_DSW)) state <= S_END;
                 end
 
                 S_END: begin
@@ -204,7 +217,7 @@ module spurt_ctrl #(
         end else begin
             dsw <= dsw_request;
             if (!dsw_request)                       discharge <= '0;
-            else if (discharge != {WAIT_BITS{1'b1}}) discharge <= discharge + 1'b1;
+            else if (discharge != {DISCHARGE_BITS{1'b1}}) discharge <= discharge + 1'b1;
         end
     end
 

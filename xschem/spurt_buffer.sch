@@ -106,18 +106,18 @@ C {lab_pin.sym} 1520 630 0 1 {name=l62 lab=nab}
 C {lab_pin.sym} 1480 600 0 0 {name=l63 lab=vabn}
 C {lab_pin.sym} 1520 600 0 1 {name=l64 lab=vssa}
 T {MB replica} 1460 650 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_pmos.sym} 1900 600 0 0 {name=MPI1 l=1u w=10u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_pmos.sym} 1900 600 0 0 {name=MPI1 l=1u w=40u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {lab_pin.sym} 1920 630 0 1 {name=l65 lab=b1}
 C {lab_pin.sym} 1920 570 0 1 {name=l66 lab=tailp}
 C {lab_pin.sym} 1880 600 0 0 {name=l67 lab=vinn}
 C {lab_pin.sym} 1920 600 0 1 {name=l68 lab=tailp}
-T {10 um2, moderate inversion, interdigitated} 1860 650 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_pmos.sym} 2300 600 0 0 {name=MPI2 l=1u w=10u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+T {40 um2, weak inversion, sets 1 mV of the offset sigma} 1860 650 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 2300 600 0 0 {name=MPI2 l=1u w=40u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {lab_pin.sym} 2320 630 0 1 {name=l69 lab=b2}
 C {lab_pin.sym} 2320 570 0 1 {name=l70 lab=tailp}
 C {lab_pin.sym} 2280 600 0 0 {name=l71 lab=vinp}
 C {lab_pin.sym} 2320 600 0 1 {name=l72 lab=tailp}
-T {10 um2, moderate inversion, interdigitated} 2260 650 0 0 0.2 0.2 {}
+T {40 um2, weak inversion, sets 1 mV of the offset sigma} 2260 650 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_pmos.sym} 300 850 0 0 {name=MSW l=1u w=10u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {lab_pin.sym} 320 880 0 1 {name=l73 lab=swd}
 C {lab_pin.sym} 320 820 0 1 {name=l74 lab=tailp}
@@ -136,30 +136,30 @@ C {lab_pin.sym} 1120 880 0 1 {name=l82 lab=vssa}
 C {lab_pin.sym} 1080 850 0 0 {name=l83 lab=swd}
 C {lab_pin.sym} 1120 850 0 1 {name=l84 lab=vssa}
 T {1:1 tail mirror, Vdsat 0.2 V} 1060 900 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 1500 850 0 0 {name=MNI1 l=2u w=12.5u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_nmos.sym} 1500 850 0 0 {name=MNI1 l=4u w=25u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} 1520 820 0 1 {name=l85 lab=fa1}
 C {lab_pin.sym} 1520 880 0 1 {name=l86 lab=tailn}
 C {lab_pin.sym} 1480 850 0 0 {name=l87 lab=vinn}
 C {lab_pin.sym} 1520 850 0 1 {name=l88 lab=vssa}
-T {25 um2, weak inversion, interdigitated} 1460 900 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 1900 850 0 0 {name=MNI2 l=2u w=12.5u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+T {100 um2, long L keeps the vcp load small} 1460 900 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 1900 850 0 0 {name=MNI2 l=4u w=25u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} 1920 820 0 1 {name=l89 lab=fa2}
 C {lab_pin.sym} 1920 880 0 1 {name=l90 lab=tailn}
 C {lab_pin.sym} 1880 850 0 0 {name=l91 lab=vinp}
 C {lab_pin.sym} 1920 850 0 1 {name=l92 lab=vssa}
-T {25 um2, weak inversion, interdigitated} 1860 900 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_pmos.sym} 2300 850 0 0 {name=MP1 l=4u w=24u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+T {100 um2, long L keeps the vcp load small} 1860 900 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 2300 850 0 0 {name=MP1 l=8u w=48u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {lab_pin.sym} 2320 880 0 1 {name=l93 lab=fa1}
 C {lab_pin.sym} 2320 820 0 1 {name=l94 lab=vdda}
 C {lab_pin.sym} 2280 850 0 0 {name=l95 lab=ibias}
 C {lab_pin.sym} 2320 850 0 1 {name=l96 lab=vdda}
-T {7.5 uA, 96 um2 for offset} 2260 900 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_pmos.sym} 300 1100 0 0 {name=MP2 l=4u w=24u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+T {7.2 uA, 384 um2, W/L held for headroom} 2260 900 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 300 1100 0 0 {name=MP2 l=8u w=48u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {lab_pin.sym} 320 1130 0 1 {name=l97 lab=fa2}
 C {lab_pin.sym} 320 1070 0 1 {name=l98 lab=vdda}
 C {lab_pin.sym} 280 1100 0 0 {name=l99 lab=ibias}
 C {lab_pin.sym} 320 1100 0 1 {name=l100 lab=vdda}
-T {7.5 uA, 96 um2 for offset} 260 1150 0 0 0.2 0.2 {}
+T {7.2 uA, 384 um2, W/L held for headroom} 260 1150 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_pmos.sym} 700 1100 0 0 {name=MP3 l=1u w=12u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {lab_pin.sym} 720 1130 0 1 {name=l101 lab=c1}
 C {lab_pin.sym} 720 1070 0 1 {name=l102 lab=fa1}
@@ -208,18 +208,18 @@ C {lab_pin.sym} 1120 1380 0 1 {name=l130 lab=b2}
 C {lab_pin.sym} 1080 1350 0 0 {name=l131 lab=vbnc}
 C {lab_pin.sym} 1120 1350 0 1 {name=l132 lab=vssa}
 T {cascode} 1060 1400 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 1500 1350 0 0 {name=MN1 l=5u w=10u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_nmos.sym} 1500 1350 0 0 {name=MN1 l=10u w=20u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} 1520 1320 0 1 {name=l133 lab=b1}
 C {lab_pin.sym} 1520 1380 0 1 {name=l134 lab=vssa}
 C {lab_pin.sym} 1480 1350 0 0 {name=l135 lab=d1}
 C {lab_pin.sym} 1520 1350 0 1 {name=l136 lab=vssa}
-T {50 um2, mirror pole kept at 3 x UGB} 1460 1400 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 1900 1350 0 0 {name=MN2 l=5u w=10u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+T {200 um2, W/L 2 for 0.4 V drains, ratio gm/gm_in sets offset} 1460 1400 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 1900 1350 0 0 {name=MN2 l=10u w=20u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} 1920 1320 0 1 {name=l137 lab=b2}
 C {lab_pin.sym} 1920 1380 0 1 {name=l138 lab=vssa}
 C {lab_pin.sym} 1880 1350 0 0 {name=l139 lab=d1}
 C {lab_pin.sym} 1920 1350 0 1 {name=l140 lab=vssa}
-T {50 um2, mirror pole kept at 3 x UGB} 1860 1400 0 0 0.2 0.2 {}
+T {200 um2, W/L 2 for 0.4 V drains, ratio gm/gm_in sets offset} 1860 1400 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_pmos.sym} 2300 1350 0 0 {name=MPO l=1u w=20u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {lab_pin.sym} 2320 1380 0 1 {name=l141 lab=vout}
 C {lab_pin.sym} 2320 1320 0 1 {name=l142 lab=vdda}
@@ -232,18 +232,18 @@ C {lab_pin.sym} 320 1630 0 1 {name=l146 lab=vssa}
 C {lab_pin.sym} 280 1600 0 0 {name=l147 lab=d2}
 C {lab_pin.sym} 320 1600 0 1 {name=l148 lab=vssa}
 T {sinks 20 uA at vout = 0.05 V in triode} 260 1650 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cmim.sym} 300 1850 0 0 {name=CC1 model=cap_cmim w=12u l=12u m=1 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 300 1850 0 0 {name=CC1 model=cap_cmim w=18u l=18u m=1 spiceprefix=X}
 C {lab_pin.sym} 300 1820 0 1 {name=l149 lab=c2}
 C {lab_pin.sym} 300 1880 0 1 {name=l150 lab=cz1}
-T {0.22 pF, UGB 10 MHz} 320 1850 0 0 0.2 0.2 {}
+T {0.5 pF, UGB 2 to 9 MHz over the pair regions} 320 1850 0 0 0.2 0.2 {}
 C {sg13g2_pr/rppd.sym} 700 1850 0 0 {name=RZ1 w=1u l=100u model=rppd body=vssa spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 700 1820 0 1 {name=l151 lab=cz1}
 C {lab_pin.sym} 700 1880 0 1 {name=l152 lab=vout}
 T {26k, LHP zero near 2 x UGB} 720 1850 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cmim.sym} 1100 1850 0 0 {name=CC2 model=cap_cmim w=12u l=12u m=1 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 1100 1850 0 0 {name=CC2 model=cap_cmim w=18u l=18u m=1 spiceprefix=X}
 C {lab_pin.sym} 1100 1820 0 1 {name=l153 lab=d2}
 C {lab_pin.sym} 1100 1880 0 1 {name=l154 lab=cz2}
-T {0.22 pF, UGB 10 MHz} 1120 1850 0 0 0.2 0.2 {}
+T {0.5 pF, UGB 2 to 9 MHz over the pair regions} 1120 1850 0 0 0.2 0.2 {}
 C {sg13g2_pr/rppd.sym} 1500 1850 0 0 {name=RZ2 w=1u l=100u model=rppd body=vssa spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 1500 1820 0 1 {name=l155 lab=cz2}
 C {lab_pin.sym} 1500 1880 0 1 {name=l156 lab=vout}

@@ -101,6 +101,30 @@ C {lab_pin.sym} 80 400 0 0 {name=l50 lab=dsw_h}
 C {lab_pin.sym} 120 430 0 1 {name=l51 lab=vssa}
 C {lab_pin.sym} 120 400 0 1 {name=l52 lab=vssa}
 T {empties vc and the TG drains in one cycle} 140 445 0 0 0.15 0.15 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 100 1000 0 0 {name=MNH0 l=0.45u w=1u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {lab_pin.sym} 120 970 0 1 {name=lh0d lab=vc}
+C {lab_pin.sym} 80 1000 0 0 {name=lh0g lab=sel0_hb}
+C {lab_pin.sym} 120 1030 0 1 {name=lh0s lab=hold1}
+C {lab_pin.sym} 120 1000 0 1 {name=lh0b lab=vssa}
+T {holds vc at ground while no channel is selected, so vc always has a DC path} 140 1045 0 0 0.15 0.15 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 500 1000 0 0 {name=MNH1 l=0.45u w=1u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {lab_pin.sym} 520 970 0 1 {name=lh1d lab=hold1}
+C {lab_pin.sym} 480 1000 0 0 {name=lh1g lab=sel1_hb}
+C {lab_pin.sym} 520 1030 0 1 {name=lh1s lab=hold2}
+C {lab_pin.sym} 520 1000 0 1 {name=lh1b lab=vssa}
+T {stack of four, off whenever one channel is selected} 540 1045 0 0 0.15 0.15 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 900 1000 0 0 {name=MNH2 l=0.45u w=1u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {lab_pin.sym} 920 970 0 1 {name=lh2d lab=hold2}
+C {lab_pin.sym} 880 1000 0 0 {name=lh2g lab=sel2_hb}
+C {lab_pin.sym} 920 1030 0 1 {name=lh2s lab=hold3}
+C {lab_pin.sym} 920 1000 0 1 {name=lh2b lab=vssa}
+T {stack} 940 1045 0 0 0.15 0.15 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 1300 1000 0 0 {name=MNH3 l=0.45u w=1u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {lab_pin.sym} 1320 970 0 1 {name=lh3d lab=hold3}
+C {lab_pin.sym} 1280 1000 0 0 {name=lh3g lab=sel3_hb}
+C {lab_pin.sym} 1320 1030 0 1 {name=lh3s lab=vssa}
+C {lab_pin.sym} 1320 1000 0 1 {name=lh3b lab=vssa}
+T {stack} 1340 1045 0 0 0.15 0.15 {}
 C {spurt_ls.sym} 500 400 0 0 {name=xsel0}
 C {lab_pin.sym} 560 340 0 1 {name=l53 lab=sel0}
 C {lab_pin.sym} 560 360 0 1 {name=l54 lab=sel0_h}

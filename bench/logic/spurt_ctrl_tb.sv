@@ -4,9 +4,6 @@
 
 module spurt_ctrl_tb;
 
-    localparam int N_DSW   = 4;
-    localparam int N_GAP   = 160;
-    localparam int N_RANGE = 160;
     localparam int LATENCY = 3;
     localparam int NEVER   = 100000;
 
@@ -22,7 +19,16 @@ module spurt_ctrl_tb;
     logic [1:0]  cadr, swad;
     logic [11:0] count;
 
-    spurt_ctrl #(.N_DSW(N_DSW), .N_GAP(N_GAP), .N_RANGE(N_RANGE)) dut (.*);
+    spurt_ctrl dut (.*);
+
+    // waits as the controller was built, defaults or overridden
+    int n_dsw, n_gap, n_range;
+    initial begin
+        n_dsw   = dut.N_DSW;
+        n_gap   = dut.N_GAP;
+        n_range = dut.N_RANGE;
+        $display("controller waits: N_DSW %0d, N_GAP %0d, N_RANGE %0d", n_dsw, n_gap, n_range);
+    end
 
     always #10 clk = ~clk;
 
@@ -101,11 +107,11 @@ module spurt_ctrl_tb;
                 int n;
                 n = cadr;
                 if (sel != 4'b0001 << n) fail($sformatf("sel %b does not match cadr %0d", sel, n));
-                if (dsw_high < N_DSW) fail($sformatf("DSW high only %0d cycles before Cstart", dsw_high));
-                if (gap[n] < N_GAP) fail($sformatf("channel %0d reselected after %0d cycles", n, gap[n]));
-                if (since_reset < (N_GAP > N_RANGE ? N_GAP : N_RANGE))
+                if (dsw_high < n_dsw) fail($sformatf("DSW high only %0d cycles before Cstart", dsw_high));
+                if (gap[n] < n_gap) fail($sformatf("channel %0d reselected after %0d cycles", n, gap[n]));
+                if (since_reset < (n_gap > n_range ? n_gap : n_range))
                     fail($sformatf("Cstart %0d cycles after reset", since_reset));
-                if (cycle - range_change_cycle < N_RANGE)
+                if (cycle - range_change_cycle < n_range)
                     fail($sformatf("Cstart %0d cycles after a range change", cycle - range_change_cycle));
                 if (expected_channel >= 0 && n != expected_channel)
                     fail($sformatf("channel %0d converted, %0d expected", n, expected_channel));
