@@ -1,13 +1,15 @@
 # SPURT build
 
 PDK_ROOT ?= /opt/pdk
+PYTHON_EXE ?= /opt/eda/bin/python3
 XSCHEMRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/xschem/xschemrc
+MAGICRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
 CELLS := spurt_ls spurt_mux spurt_iref spurt_pump spurt_buffer spurt_comp
 NETLISTS := $(CELLS:%=build/xschem/%.spice)
 
-.PHONY: all netlists rtl convert test signoff clean
+.PHONY: all netlists rtl layout rules convert test signoff crossings clean
 
-all: netlists rtl
+all: netlists rtl layout
 
 netlists: $(NETLISTS)
 
@@ -19,6 +21,21 @@ build/xschem/%.spice: xschem/%.sch $(wildcard xschem/*.sym) $(wildcard xschem/*.
 	  -o build/xschem --netlist_filename $*.spice $<
 	@grep -q '^\.subckt $*' $@ || { echo "no subcircuit in $@"; rm -f $@; exit 1; }
 
+# core drawn in Magic, with EXTBlock added over the rppd resistors
+layout: build/layout/spurt_core.gds
+
+build/layout/spurt_core.gds: $(wildcard layout/*.tcl) layout/add_extblock.py
+	@mkdir -p build/layout
+	cd build/layout && printf 'source ../../layout/spurt_core.tcl\nload spurt_core\ngds write spurt_core.gds\nquit -noprompt\n' \
+	  | magic -dnull -noconsole -rcfile $(MAGICRC) > magic.log 2>&1
+	@grep -q '^spurt_core: drawn' build/layout/magic.log && ! grep -E "^Error|invalid command|can't " build/layout/magic.log \
+	  || { echo "magic did not draw the core, see build/layout/magic.log"; rm -f $@; exit 1; }
+	$(PYTHON_EXE) layout/add_extblock.py $@
+
+# own measurement of LU.b and the wide-metal spacing on the drawn core
+rules: layout
+	$(PYTHON_EXE) layout/rules.py build/layout/spurt_core.gds
+
 # one conversion of the four electrodes at typical
 convert: all
 	signoff sim signoff/spurt.toml convert --corner tt --samples 0
@@ -26,6 +43,13 @@ convert: all
 test:
 	python3 -m pip install --quiet --disable-pip-version-check -r requirements.txt
 	python3 -m pytest -q
+
+# shortest bench of each block at the crossings of the ranges, outside CI
+CROSSING_BENCHES := pump buffer_dc buffer_ac iref_ac startup comp_delay ls_delay
+CROSSING_CORNERS := ss_cold,ff_hot_low_supply,ss_transistors_bcs_passives,ff_transistors_wcs_passives
+crossings: all
+	signoff sim bench/crossings.toml $(CROSSING_BENCHES) --corner $(CROSSING_CORNERS) --samples 0 \
+	  --out build/crossings | tee build/crossings.log
 
 # whole sign-off of the channel
 signoff: all

@@ -4,9 +4,4 @@
 xpump  iref_p vc vcp chg_h trip_h vdda vssa spurt_pump
 xbuf   vc vcp vcp ibias_buf vdda vssa spurt_buffer
 xcomp  vc vth chg_h trip_h csen ibias_comp vddl vdda vssa spurt_comp
-
-* estimated wire loads
-cw_vc   vc     vssa 20f
-cw_vcp  vcp    vssa 10f
-cw_trip trip_h vssa 5f
 .ends spurt_core

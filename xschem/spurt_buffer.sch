@@ -248,55 +248,3 @@ C {sg13g2_pr/rppd.sym} 1500 1850 0 0 {name=RZ2 w=1u l=100u model=rppd body=vssa 
 C {lab_pin.sym} 1500 1820 0 1 {name=l155 lab=cz2}
 C {lab_pin.sym} 1500 1880 0 1 {name=l156 lab=vout}
 T {26k, LHP zero near 2 x UGB} 1520 1850 0 0 0.2 0.2 {}
-C {capa.sym} 300 2100 0 0 {name=Cwtailp m=1 value=5f footprint=1206 device="ceramic capacitor"}
-C {lab_pin.sym} 300 2070 0 1 {name=l157 lab=tailp}
-C {lab_pin.sym} 300 2130 0 1 {name=l158 lab=vssa}
-C {capa.sym} 500 2100 0 0 {name=Cwtailn m=1 value=5f footprint=1206 device="ceramic capacitor"}
-C {lab_pin.sym} 500 2070 0 1 {name=l159 lab=tailn}
-C {lab_pin.sym} 500 2130 0 1 {name=l160 lab=vssa}
-C {capa.sym} 700 2100 0 0 {name=Cwfa1 m=1 value=4f footprint=1206 device="ceramic capacitor"}
-C {lab_pin.sym} 700 2070 0 1 {name=l161 lab=fa1}
-C {lab_pin.sym} 700 2130 0 1 {name=l162 lab=vssa}
-C {capa.sym} 900 2100 0 0 {name=Cwfa2 m=1 value=4f footprint=1206 device="ceramic capacitor"}
-C {lab_pin.sym} 900 2070 0 1 {name=l163 lab=fa2}
-C {lab_pin.sym} 900 2130 0 1 {name=l164 lab=vssa}
-C {capa.sym} 1100 2100 0 0 {name=Cwb1 m=1 value=4f footprint=1206 device="ceramic capacitor"}
-C {lab_pin.sym} 1100 2070 0 1 {name=l165 lab=b1}
-C {lab_pin.sym} 1100 2130 0 1 {name=l166 lab=vssa}
-C {capa.sym} 1300 2100 0 0 {name=Cwb2 m=1 value=4f footprint=1206 device="ceramic capacitor"}
-C {lab_pin.sym} 1300 2070 0 1 {name=l167 lab=b2}
-C {lab_pin.sym} 1300 2130 0 1 {name=l168 lab=vssa}
-C {capa.sym} 1500 2100 0 0 {name=Cwc1 m=1 value=3f footprint=1206 device="ceramic capacitor"}
-C {lab_pin.sym} 1500 2070 0 1 {name=l169 lab=c1}
-C {lab_pin.sym} 1500 2130 0 1 {name=l170 lab=vssa}
-C {capa.sym} 1700 2100 0 0 {name=Cwc2 m=1 value=5f footprint=1206 device="ceramic capacitor"}
-C {lab_pin.sym} 1700 2070 0 1 {name=l171 lab=c2}
-C {lab_pin.sym} 1700 2130 0 1 {name=l172 lab=vssa}
-C {capa.sym} 1900 2100 0 0 {name=Cwd1 m=1 value=3f footprint=1206 device="ceramic capacitor"}
-C {lab_pin.sym} 1900 2070 0 1 {name=l173 lab=d1}
-C {lab_pin.sym} 1900 2130 0 1 {name=l174 lab=vssa}
-C {capa.sym} 300 2250 0 0 {name=Cwd2 m=1 value=5f footprint=1206 device="ceramic capacitor"}
-C {lab_pin.sym} 300 2220 0 1 {name=l175 lab=d2}
-C {lab_pin.sym} 300 2280 0 1 {name=l176 lab=vssa}
-C {capa.sym} 500 2250 0 0 {name=Cwswd m=1 value=3f footprint=1206 device="ceramic capacitor"}
-C {lab_pin.sym} 500 2220 0 1 {name=l177 lab=swd}
-C {lab_pin.sym} 500 2280 0 1 {name=l178 lab=vssa}
-C {capa.sym} 700 2250 0 0 {name=Cwvout m=1 value=5f footprint=1206 device="ceramic capacitor"}
-C {lab_pin.sym} 700 2220 0 1 {name=l179 lab=vout}
-C {lab_pin.sym} 700 2280 0 1 {name=l180 lab=vssa}
-C {capa.sym} 900 2250 0 0 {name=Cwibias m=1 value=5f footprint=1206 device="ceramic capacitor"}
-C {lab_pin.sym} 900 2220 0 1 {name=l181 lab=ibias}
-C {lab_pin.sym} 900 2280 0 1 {name=l182 lab=vssa}
-C {capa.sym} 1100 2250 0 0 {name=Cwvbpc m=1 value=3f footprint=1206 device="ceramic capacitor"}
-C {lab_pin.sym} 1100 2220 0 1 {name=l183 lab=vbpc}
-C {lab_pin.sym} 1100 2280 0 1 {name=l184 lab=vssa}
-C {capa.sym} 1300 2250 0 0 {name=Cwvbnc m=1 value=3f footprint=1206 device="ceramic capacitor"}
-C {lab_pin.sym} 1300 2220 0 1 {name=l185 lab=vbnc}
-C {lab_pin.sym} 1300 2280 0 1 {name=l186 lab=vssa}
-C {capa.sym} 1500 2250 0 0 {name=Cwvabp m=1 value=3f footprint=1206 device="ceramic capacitor"}
-C {lab_pin.sym} 1500 2220 0 1 {name=l187 lab=vabp}
-C {lab_pin.sym} 1500 2280 0 1 {name=l188 lab=vssa}
-C {capa.sym} 1700 2250 0 0 {name=Cwvabn m=1 value=3f footprint=1206 device="ceramic capacitor"}
-C {lab_pin.sym} 1700 2220 0 1 {name=l189 lab=vabn}
-C {lab_pin.sym} 1700 2280 0 1 {name=l190 lab=vssa}
-T {wire load} 260 2020 0 0 0.3 0.3 {}

@@ -218,54 +218,3 @@ C {lab_pin.sym} 3760 1100 0 0 {name=l139 lab=tripb}
 C {lab_pin.sym} 3800 1100 0 1 {name=l140 lab=vssa}
 T {gate swings 3.3 V, output 0 to vddl} 3840 1080 0 0 0.2 0.2 {}
 T {Wire loads} 0 1680 0 0 0.4 0.4 {}
-C {capa.sym} 0 1760 0 0 {name=Cw1 m=1 value=3f footprint=1206 device="wire load"}
-C {lab_pin.sym} 0 1730 0 1 {name=l141 lab=tail1}
-C {lab_pin.sym} 0 1790 0 1 {name=l142 lab=vssa}
-C {capa.sym} 140 1760 0 0 {name=Cw2 m=1 value=3f footprint=1206 device="wire load"}
-C {lab_pin.sym} 140 1730 0 1 {name=l143 lab=outn}
-C {lab_pin.sym} 140 1790 0 1 {name=l144 lab=vssa}
-C {capa.sym} 280 1760 0 0 {name=Cw3 m=1 value=3f footprint=1206 device="wire load"}
-C {lab_pin.sym} 280 1730 0 1 {name=l145 lab=outp}
-C {lab_pin.sym} 280 1790 0 1 {name=l146 lab=vssa}
-C {capa.sym} 420 1760 0 0 {name=Cw4 m=1 value=3f footprint=1206 device="wire load"}
-C {lab_pin.sym} 420 1730 0 1 {name=l147 lab=tail2}
-C {lab_pin.sym} 420 1790 0 1 {name=l148 lab=vssa}
-C {capa.sym} 560 1760 0 0 {name=Cw5 m=1 value=3f footprint=1206 device="wire load"}
-C {lab_pin.sym} 560 1730 0 1 {name=l149 lab=mid}
-C {lab_pin.sym} 560 1790 0 1 {name=l150 lab=vssa}
-C {capa.sym} 700 1760 0 0 {name=Cw6 m=1 value=3f footprint=1206 device="wire load"}
-C {lab_pin.sym} 700 1730 0 1 {name=l151 lab=x2}
-C {lab_pin.sym} 700 1790 0 1 {name=l152 lab=vssa}
-C {capa.sym} 840 1760 0 0 {name=Cw7 m=1 value=3f footprint=1206 device="wire load"}
-C {lab_pin.sym} 840 1730 0 1 {name=l153 lab=y}
-C {lab_pin.sym} 840 1790 0 1 {name=l154 lab=vssa}
-C {capa.sym} 980 1760 0 0 {name=Cw8 m=1 value=3f footprint=1206 device="wire load"}
-C {lab_pin.sym} 980 1730 0 1 {name=l155 lab=nbias}
-C {lab_pin.sym} 980 1790 0 1 {name=l156 lab=vssa}
-C {capa.sym} 1120 1760 0 0 {name=Cw9 m=1 value=5f footprint=1206 device="wire load"}
-C {lab_pin.sym} 1120 1730 0 1 {name=l157 lab=ibias}
-C {lab_pin.sym} 1120 1790 0 1 {name=l158 lab=vssa}
-C {capa.sym} 1260 1760 0 0 {name=Cw10 m=1 value=2f footprint=1206 device="wire load"}
-C {lab_pin.sym} 1260 1730 0 1 {name=l159 lab=yb}
-C {lab_pin.sym} 1260 1790 0 1 {name=l160 lab=vssa}
-C {capa.sym} 1400 1760 0 0 {name=Cw11 m=1 value=2f footprint=1206 device="wire load"}
-C {lab_pin.sym} 1400 1730 0 1 {name=l161 lab=set}
-C {lab_pin.sym} 1400 1790 0 1 {name=l162 lab=vssa}
-C {capa.sym} 1540 1760 0 0 {name=Cw12 m=1 value=2f footprint=1206 device="wire load"}
-C {lab_pin.sym} 1540 1730 0 1 {name=l163 lab=reset}
-C {lab_pin.sym} 1540 1790 0 1 {name=l164 lab=vssa}
-C {capa.sym} 1680 1760 0 0 {name=Cw13 m=1 value=2f footprint=1206 device="wire load"}
-C {lab_pin.sym} 1680 1730 0 1 {name=l165 lab=q}
-C {lab_pin.sym} 1680 1790 0 1 {name=l166 lab=vssa}
-C {capa.sym} 1820 1760 0 0 {name=Cw14 m=1 value=2f footprint=1206 device="wire load"}
-C {lab_pin.sym} 1820 1730 0 1 {name=l167 lab=qb}
-C {lab_pin.sym} 1820 1790 0 1 {name=l168 lab=vssa}
-C {capa.sym} 1960 1760 0 0 {name=Cw15 m=1 value=5f footprint=1206 device="wire load"}
-C {lab_pin.sym} 1960 1730 0 1 {name=l169 lab=trip_h}
-C {lab_pin.sym} 1960 1790 0 1 {name=l170 lab=vssa}
-C {capa.sym} 2100 1760 0 0 {name=Cw16 m=1 value=2f footprint=1206 device="wire load"}
-C {lab_pin.sym} 2100 1730 0 1 {name=l171 lab=tripb}
-C {lab_pin.sym} 2100 1790 0 1 {name=l172 lab=vssa}
-C {capa.sym} 2240 1760 0 0 {name=Cw17 m=1 value=5f footprint=1206 device="wire load"}
-C {lab_pin.sym} 2240 1730 0 1 {name=l173 lab=csen}
-C {lab_pin.sym} 2240 1790 0 1 {name=l174 lab=vssa}

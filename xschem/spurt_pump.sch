@@ -143,35 +143,3 @@ C {lab_pin.sym} 1280 600 0 0 {name=l86 lab=steer_b}
 C {lab_pin.sym} 1320 630 0 1 {name=l87 lab=vssa}
 C {lab_pin.sym} 1320 600 0 1 {name=l88 lab=vssa}
 T {inverter} 1340 645 0 0 0.15 0.15 {}
-C {capa.sym} 1700 600 0 0 {name=Cw1 m=1 value=10f}
-C {lab_pin.sym} 1700 570 0 1 {name=l89 lab=iref_p}
-C {lab_pin.sym} 1700 630 0 1 {name=l90 lab=vssa}
-T {gate line to four mirrors} 1740 645 0 0 0.15 0.15 {}
-C {capa.sym} 2100 600 0 0 {name=Cw2 m=1 value=5f}
-C {lab_pin.sym} 2100 570 0 1 {name=l91 lab=x}
-C {lab_pin.sym} 2100 630 0 1 {name=l92 lab=vssa}
-T {wire load} 2140 645 0 0 0.15 0.15 {}
-C {capa.sym} 100 800 0 0 {name=Cw3 m=1 value=10f}
-C {lab_pin.sym} 100 770 0 1 {name=l93 lab=vcp}
-C {lab_pin.sym} 100 830 0 1 {name=l94 lab=vssa}
-T {dump node to the buffer} 140 845 0 0 0.15 0.15 {}
-C {capa.sym} 500 800 0 0 {name=Cw4 m=1 value=5f}
-C {lab_pin.sym} 500 770 0 1 {name=l95 lab=pcas}
-C {lab_pin.sym} 500 830 0 1 {name=l96 lab=vssa}
-T {wire load} 540 845 0 0 0.15 0.15 {}
-C {capa.sym} 900 800 0 0 {name=Cw5 m=1 value=5f}
-C {lab_pin.sym} 900 770 0 1 {name=l97 lab=nb}
-C {lab_pin.sym} 900 830 0 1 {name=l98 lab=vssa}
-T {wire load} 940 845 0 0 0.15 0.15 {}
-C {capa.sym} 1300 800 0 0 {name=Cw6 m=1 value=5f}
-C {lab_pin.sym} 1300 770 0 1 {name=l99 lab=ncas}
-C {lab_pin.sym} 1300 830 0 1 {name=l100 lab=vssa}
-T {wire load} 1340 845 0 0 0.15 0.15 {}
-C {capa.sym} 1700 800 0 0 {name=Cw7 m=1 value=2f}
-C {lab_pin.sym} 1700 770 0 1 {name=l101 lab=steer}
-C {lab_pin.sym} 1700 830 0 1 {name=l102 lab=vssa}
-T {wire load} 1740 845 0 0 0.15 0.15 {}
-C {capa.sym} 2100 800 0 0 {name=Cw8 m=1 value=2f}
-C {lab_pin.sym} 2100 770 0 1 {name=l103 lab=steer_b}
-C {lab_pin.sym} 2100 830 0 1 {name=l104 lab=vssa}
-T {wire load} 2140 845 0 0 0.15 0.15 {}
