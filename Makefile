@@ -7,7 +7,7 @@ MAGICRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
 CELLS := spurt_ls spurt_mux spurt_iref spurt_pump spurt_buffer spurt_comp
 NETLISTS := $(CELLS:%=build/xschem/%.spice)
 
-.PHONY: all netlists rtl layout rules convert test signoff crossings clean
+.PHONY: all netlists rtl layout rules picture convert test signoff crossings clean
 
 all: netlists rtl layout
 
@@ -35,6 +35,10 @@ build/layout/spurt_core.gds: $(wildcard layout/*.tcl) layout/add_extblock.py
 # own measurement of LU.b and the wide-metal spacing on the drawn core
 rules: layout
 	$(PYTHON_EXE) layout/rules.py build/layout/spurt_core.gds
+
+# picture of the drawn core for the documents
+picture: layout
+	$(PYTHON_EXE) layout/picture.py build/layout/spurt_core.gds doc/spurt_core_layout.png
 
 # one conversion of the four electrodes at typical
 convert: all

@@ -89,9 +89,6 @@ xbd0 d0   d0_l   vddlc 0 sg13g2_buf_2
 aobs [ddone dcstart dcadr1 dcadr0 dlv dcend dcerr dq11 dq10 dq9 dq8 dq7 dq6 dq5 dq4 dq3 dq2 dq1 dq0 dswad1 dswad0]
 + [done cstart cadr1 cadr0 lv cend cerr q11 q10 q9 q8 q7 q6 q5 q4 q3 q2 q1 q0 swad1 swad0] dac_l
 
-* precharged vc and ch0
-.ic v(xdut.vc)=2.1 v(e0)=1.0 v(ch0)=1.0
-
 .control
 set wr_singlescale
 set wr_vecnames

@@ -21,7 +21,7 @@ The plan was read before design by reviewers who had only the specification and 
      - vc left charged by power-up order, a reset or the operating point makes the first count 1 or 2 with LatchValid.
      - high
      - DSW high through reset and for N_DSW cycles before every Cstart. chg rises only when the synchronised csen is low, otherwise cerr.
-     - convert starts from vc at 2.1 V and ch0 at 1.0 V; logic case with a charged electrode at Cstart
+     - logic case with a charged electrode at Cstart; the mux holds vc at ground whenever no channel is selected, so vc cannot stay charged between conversions
    * - R3
      - vc node charge, TG and trace resistance, level-shifter delay and synchroniser latency are missing from the model, which then misses the transistor count at 22 pF by 0.7 to 2.9 %.
      - high
@@ -30,8 +30,8 @@ The plan was read before design by reviewers who had only the specification and 
    * - R4
      - Neither planted circuit fault moves a model figure, because start charge and a bent pump current do not depend on Cs.
      - high
-     - The model-moving fault is the comparator's second-stage bias cut to a quarter. The buffer fault is caught by buffer_tracking.
-     - not yet: the faults are not built (pending)
+     - The buffer fault (PMOS pair strapped off) is caught by buffer_tracking, and the pump fault (cascode bias shorted to the output) by pump_flatness. The model-moving fault is taken up in T2.
+     - the faults check on the drawn core; the model-moving fault is not yet built (pending, see T2)
    * - R5
      - At vc = 0.05 V with the 10 uA bench load the buffer must source or sink about 15 uA, since the dump leg is in triode.
      - medium
@@ -46,7 +46,7 @@ The plan was read before design by reviewers who had only the specification and 
      - A range change in mid-conversion latches a wrong count, and 140 ns is too short for Iref to settle.
      - medium
      - rng is applied only at the start of a scan and followed by N_RANGE cycles.
-     - logic case with rng changed mid-conversion; N_RANGE from an iref step run is not yet measured (pending row iref_step)
+     - logic case with rng changed mid-conversion; the iref_step row (51 cycles to 0.1 % at ss_cold against N_RANGE = 160)
    * - R8
      - One channel reconverted at 140 pF behind 2 kOhm: 128 cycles leave 0.3 count.
      - low

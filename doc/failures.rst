@@ -3,6 +3,12 @@ Design failures
 
 Each entry gives what failed, why, and the fix. Entries are grouped by block and kept in the order they were met.
 
+Charge pump (spurt_pump)
+------------------------
+
+Cascode short did not move the flatness
+   A slave cascode shorted from drain to source was the first choice of planted pump fault, but it left pump_flatness at 0.18 to 0.23 % on the schematic. The 8u/4u slave alone has an output resistance near 100 MOhm, and the steering device cascodes it below about 0.8 V. The planted fault is a short between the cascode bias line and the pump output instead, which gives 55 to 97 %.
+
 Reference generator (spurt_iref)
 --------------------------------
 
@@ -32,6 +38,9 @@ Phase margin of 51 to 53 degrees with a 5 kOhm nulling resistor
 
 Tracking error close to its row
    The first cut tracked within 9.1 mV as mean plus three sigma, against the 10 mV row, which left no room for the layout. Mismatch runs with one pair mismatched at a time gave these offset sigmas at vc = 0.05 V: bottom mirror MN1/MN2 2.5 mV, PMOS pair 1.9 mV, top sources MP1/MP2 1.0 mV, and at vc = 2.0 V the NMOS pair 1.8 mV. Every other device gave under 0.1 mV. The mirror's share is its threshold spread times the ratio of its gm (57 uS) to the PMOS pair's (30 uS), and its W/L is set by the 0.4 V drains, so only its area can grow. The PMOS pair was widened to 40u/1u, which raises its gm in weak inversion, the NMOS pair was made 25u/4u, MN1/MN2 20u/10u and MP1/MP2 48u/8u. The larger NMOS pair cut the phase margin to 45 degrees at ff_hot with vc at 1.5 V, and the Miller capacitors were raised from 12u x 12u to 18u x 18u, which gives 67 degrees. Tracking is now 3.5 mV at tt as mean plus three sigma.
+
+Switch node left at zero current
+   With the core drawn, the pump bench at ss_cold reached its operating point only through the transient fallback. A 1 TOhm shunt on each node of the extracted core in turn showed that only the constant-gm switch node swd mattered. With vc near ground the PMOS pair takes the whole tail current, so the diode MNT1 on swd carries none, and at -20 C its conductance at zero current is too small to set the node. A 1u/16u PMOS from the ibias line now feeds swd about 80 nA at all times. The NMOS tail then carries that much at low vc, which changes neither the tracking nor the phase margin measurably.
 
 Supply trimmed the wrong way
    Shrinking the output replica diode raised the quiescent current. The quiescent current is the replica current times the output-to-replica ratio, so the replica was widened to 3u instead, which gives 44.9 uA at tt.
@@ -85,4 +94,8 @@ CI judged an open sign-off as failed
    The CI script accepted only a last line of exactly "SIGNOFF OPEN", but the line goes on with a summary, so a run with nothing but pending items exited 1. The check now takes the verdict word followed by a space.
 
 Operating point of one ss_cold mismatch run
-   The fourth mismatch run of convert at ss_cold failed gmin stepping, source stepping and the transient start of its operating point, so the gain row had no value there. At time zero the controller drives every select and DSW low, so vc was joined to nothing but off transistors and gates, and its voltage was set only by picoamperes of leakage, which are smallest at ss_cold. A channel-only deck with every select low showed the same failure, and one with DSW high reached its operating point by gmin stepping. The mux now holds vc at ground through a stack of four NMOS devices, gated by the complements of the four selects, whenever no channel is selected. The stack is off during every conversion, and vc always has a DC path.
+   The fourth mismatch run of convert at ss_cold failed gmin stepping, source stepping and the transient start of its operating point, so the gain row had no value there. There were two causes.
+
+   At time zero the controller drives every select and DSW low, so vc was joined to nothing but off transistors and gates, and its voltage was set only by picoamperes of leakage, which are smallest at ss_cold. A channel-only deck with every select low showed the same failure, and one with DSW high reached its operating point by gmin stepping. The mux now holds vc at ground through a stack of four NMOS devices, gated by the complements of the four selects, whenever no channel is selected. The stack is off during every conversion, and vc always has a DC path.
+
+   With the stack in place, the second and fifth ss_cold runs still failed. The bench started from vc at 2.1 V and ch0 at 1.0 V through .ic, while at time zero the reset switch holds ch0 at ground and the stack holds vc there. The operating point then had to meet initial conditions that the circuit contradicts, and it converged or not by chance (a 1 TOhm shunt on almost any node of the pump, the comparator or the mux tipped it either way). Without the .ic lines the same decks converge by gmin stepping. A charged vc can no longer arise between conversions, and a charged electrode is emptied by its reset switch within tens of nanoseconds, so the bench now starts from its operating point. The charged-electrode case of the controller stays in the logic bench.

@@ -68,13 +68,18 @@ def wide_space(path, layer, width):
     return rules.wide_space_um(layout, top, rule)
 
 
-@pytest.mark.parametrize("space, verdict", [(0.20, 1), (0.25, 0)])
-def test_metal1_space_beside_a_wide_line(tmp_path, space, verdict):
-    # a 1 um wide line with a narrow neighbour over a 5 um run
-    shapes = [(METAL1, 0, 0, 5, 1), (METAL1, 0, 1 + space, 5, 1.16 + space)]
+@pytest.mark.parametrize("layer, name, width, line, space, verdict", [
+    (METAL1, "Metal1", 0.30, 1.0, 0.20, 1),
+    (METAL1, "Metal1", 0.30, 1.0, 0.25, 0),
+    (METAL4, "Metal4", 0.39, 0.5, 0.22, 1),
+    (METAL4, "Metal4", 0.39, 0.5, 0.26, 0),
+])
+def test_space_beside_a_wide_line(tmp_path, layer, name, width, line, space, verdict):
+    # a wide line with a narrow neighbour over a 5 um run, and a tied N+ area far away
+    shapes = [(layer, 0, 0, 5, line), (layer, 0, line + space, 5, line + space + 0.2)]
     shapes += [(ACTIV, 0, -30, 1, -29)] + tie(0, -32, 1, -31)
-    gds = write(tmp_path / "m1.gds", shapes)
-    assert wide_space(gds, "Metal1", 0.30) == pytest.approx(space, abs=1e-3)
+    gds = write(tmp_path / "wide.gds", shapes)
+    assert wide_space(gds, name, width) == pytest.approx(space, abs=1e-3)
     assert rules.main([str(gds)]) == verdict
 
 
@@ -126,15 +131,6 @@ def test_command_line_reports_and_fails():
                             capture_output=True, text=True)
     assert result.returncode == 2
     assert "cannot read" in result.stderr
-
-
-@pytest.mark.parametrize("space, verdict", [(0.22, 1), (0.26, 0)])
-def test_metal4_space_beside_a_wide_line(tmp_path, space, verdict):
-    shapes = [(METAL4, 0, 0, 5, 0.5), (METAL4, 0, 0.5 + space, 5, 0.7 + space)]
-    shapes += [(ACTIV, 0, -30, 1, -29)] + tie(0, -32, 1, -31)
-    gds = write(tmp_path / "m4.gds", shapes)
-    assert wide_space(gds, "Metal4", 0.39) == pytest.approx(space, abs=1e-3)
-    assert rules.main([str(gds)]) == verdict
 
 
 @pytest.mark.parametrize("order", [1, -1])

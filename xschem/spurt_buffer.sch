@@ -130,6 +130,12 @@ C {lab_pin.sym} 720 880 0 1 {name=l78 lab=vssa}
 C {lab_pin.sym} 680 850 0 0 {name=l79 lab=swd}
 C {lab_pin.sym} 720 850 0 1 {name=l80 lab=vssa}
 T {1:1 tail mirror, Vdsat 0.2 V} 660 900 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 2700 850 0 0 {name=MKA l=16u w=1u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {lab_pin.sym} 2720 880 0 1 {name=lka1 lab=swd}
+C {lab_pin.sym} 2720 820 0 1 {name=lka2 lab=vdda}
+C {lab_pin.sym} 2680 850 0 0 {name=lka3 lab=ibias}
+C {lab_pin.sym} 2720 850 0 1 {name=lka4 lab=vdda}
+T {keep-alive, about 80 nA into swd, so the switch node is never left at zero current} 2660 900 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_nmos.sym} 1100 850 0 0 {name=MNT2 l=4u w=8u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} 1120 820 0 1 {name=l81 lab=tailn}
 C {lab_pin.sym} 1120 880 0 1 {name=l82 lab=vssa}
