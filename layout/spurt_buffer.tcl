@@ -7,7 +7,7 @@ array set buffer_size {
     MF1 {12 1}    MF2 {2 1}     MA {4 1}      MB {2 1}      MPO {20 1}    MNO {8 1}
     MB0 {8 4}     MT {16 4}     MPBN {4 4}    MPNC {4 4}    MPSW {4 4}    MPAN {8 4}
     MNBN {1 4}    MNPC {1 4}    MNAP {2 4}    MBPC {1.5 8}  MBNC {1 15}   MBSW {1 10}
-    MAB1 {3 1}    MAB2 {4 1}    MNB1 {2 1}    MNB2 {2 1}
+    MAB1 {3 1}    MAB2 {4 1}    MNB1 {2 1}    MNB2 {2 1}    MKA {1 16}
     RZ {1 100}    CC {18 18}
 }
 
@@ -329,6 +329,12 @@ proc buffer_draw {} {
     buffer_gate xmt $p(ibias)
     foreach j {0 2 4} {buffer_drop xmt $j $vdda_bottom none}
     foreach j {1 3} {buffer_drop xmt $j $lb(tailp)}
+
+    # Place the keep-alive source MKA beside MT, with its drain on a column down to swd
+    buffer_mos xka pmos $uw(MKA) $ul(MKA) $nf(MKA) 27.3 78.2 bottom
+    buffer_gate xka $p(ibias)
+    buffer_drop xka 0 $vdda_bottom none
+    buffer_drop xka 1 $lb(swd)
 
     # Draw the input block tracks and ports
     buffer_track $lb(vinn) 0.15 [buffer_gx xni4 0]
