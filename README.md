@@ -22,12 +22,12 @@ While a channel is not charging, the pump current is steered into the dump node 
 | Cell | Form | Contents |
 |---|---|---|
 | spurt_ls | xschem | 1.2-to-3.3 V level shifter with true and complement outputs |
-| spurt_mux | xschem | four transmission gates, four reset switches, the DSW switch and eight level shifters |
+| spurt_mux | xschem | four transmission gates, four reset switches, the DSW switch, a stack that holds vc at ground while no channel is selected, and eight level shifters |
 | spurt_iref | xschem | beta-multiplier bias core with start-up, PMOS-input op-amp, NMOS pass device, R_T of 200 to 500 kOhm in rppd |
 | spurt_pump | xschem | cascoded 1:1 PMOS mirror, steering pair to vc and vcp, cascoded NMOS dump leg |
-| spurt_buffer | xschem | complementary input pairs with constant-gm current switch, folded cascode, Monticelli class-AB output |
+| spurt_buffer | xschem | complementary input pairs with constant-gm current switch and keep-alive, folded cascode, Monticelli class-AB output |
 | spurt_comp | xschem | NMOS-input preamplifier, second stage, set-dominant trip latch, csen driver on vddl |
-| spurt_core | SPICE | pump, buffer and comparator |
+| spurt_core | SPICE, Magic | pump, buffer and comparator, drawn by `layout/spurt_core.tcl` |
 | spurt_channel | SPICE | mux, reference and core |
 | spurt_ctrl | SystemVerilog | conversion sequence, synchroniser, 12-bit saturating counter |
 
@@ -57,7 +57,30 @@ While a channel is not charging, the pump current is steered into the dump node 
 | cstart, cadr[1:0], cnt_en, latch_valid, cend, cerr | output | conversion status |
 | count[11:0], swad[1:0] | output | result and its channel, valid with latch_valid |
 
-After reset every sel stays low and DSW high for N_GAP = 160 cycles. Each conversion starts with Cstart, waits N_SENSE = 4 cycles for the synchronised csen to show the selected electrode, then raises chg and CNT_EN together. A channel whose csen is already high, or whose count passes c_er or reaches 4095, raises cerr and is skipped until a restart or a new range code.
+After reset every sel stays low and DSW high for the larger of N_GAP and N_RANGE, both 160 cycles. Each conversion starts with Cstart, waits N_SENSE = 4 cycles for the synchronised csen to show the selected electrode, then raises chg and CNT_EN together. A channel whose csen is already high, or whose count passes c_er or reaches 4095, raises cerr and is skipped until a restart or a new range code. A new range code is followed by N_RANGE cycles before the next Cstart, which is three times the 51 cycles that Iref needs at ss_cold to settle within 0.1 % (the iref_step row). Each wait counter is as wide as its parameter needs, and elaboration fails on a wait that the sequence cannot run.
+
+## Layout of the core
+
+The pump, buffer and comparator are drawn in Magic as one core, 247.0 um by 86.0 um (21,242 um2). `make layout` runs `layout/spurt_core.tcl`, which sources one script for each block, places the comparator (mirrored) under the pump on the left, routes vc, vcp, trip_h and chg_h through a channel of Metal2 trunks to the buffer on the right, and labels the ports on metal in the top cell. `layout/add_extblock.py` then adds the EXTBlock layer that Magic leaves off the rppd resistors.
+
+![Layout of spurt_core](doc/spurt_core_layout.png)
+
+| Block | Size, um | Matched devices |
+|---|---|---|
+| spurt_pump | 39.5 x 42.4 | MP0 and MP1 as 4u/4u units in the order dummy, A, B, B, A, dummy, with their cascodes below in the same order; MN4 with its mirror references |
+| spurt_buffer | 170.0 x 86.0 | both input pairs, MN1/MN2 and MP1/MP2 as ABBA arrays with dummies; a substrate-tie ring around the input pairs |
+| spurt_comp | 70.5 x 25.0 | the input pair as 2u/1u fingers, dummy, A B B A A B B A, dummy |
+
+The kit's KLayout DRC finds no error, LVS matches the schematic, and the benches simulate the netlist extracted with capacitance. `make rules` measures two of the kit's rules on the GDS with `layout/rules.py`: every point of an N+ area lies within 15.0 um of a substrate tie (LU.b allows 20 um), and the space beside wide lines is at least 0.25 um on Metal1 and 0.45 um on Metal2 (0.22 and 0.24 um required). The picture is made by `make picture` from the GDS.
+
+| Port of spurt_core | Layer, edge |
+|---|---|
+| vc, vcp, chg_h | Metal2 trunks in the channel |
+| vth, csen, ibias_comp | Metal3, left edge |
+| vddl | Metal2, left edge |
+| iref_p | Metal3, left edge |
+| ibias_buf | Metal3, right edge |
+| vdda, vssa | Metal2 rails along the top and bottom |
 
 ## Results
 
@@ -81,9 +104,9 @@ The stretch row for buffer tracking (3 mV) is missed at 9.2 mV. One convert run 
 
 ## Getting started
 
-You need the machine's ngspice with d_cosim and Icarus, xschem, Icarus Verilog, the IHP SG13G2 kit under `$PDK_ROOT` and the `signoff` command, which the project needs for its sign-off. Only a last line of `SIGNOFF PASS` from `signoff run` is signed off.
+You need the machine's ngspice with d_cosim and Icarus, xschem, Icarus Verilog, Magic, a Python with the klayout module (`$PYTHON_EXE`, by default /opt/eda/bin/python3), the IHP SG13G2 kit under `$PDK_ROOT` and the `signoff` command, which the project needs for its sign-off. Only a last line of `SIGNOFF PASS` from `signoff run` is signed off.
 
-Build the netlists and the controller, then run one conversion of the four electrodes at the typical corner:
+Build the netlists, the controller and the core's layout, then run one conversion of the four electrodes at the typical corner:
 
     make convert
 
@@ -97,3 +120,4 @@ CI runs `.ci/run`, which builds everything from source, runs `make test`, runs `
 
 - `doc/design_review.rst` lists the cases found in the plan and what covers each.
 - `doc/failures.rst` lists the design failures met so far, with cause and fix.
+- `doc/crossings.rst` gives the block benches at the crossings of the supply, temperature and process ranges (`make crossings`, outside CI).
