@@ -86,7 +86,7 @@ The plan was read before design by reviewers who had only the specification and 
      - The kit's LU.b flags an N+ area only when all of it lies beyond 20 um of every tie, so leaving out the ring beside the buffer pairs can pass it while the far end of a pair is 26 um from a tie.
      - high
      - The layout fault is caught by the per-point LU.b measurement of the project's own layout rules script.
-     - the layout fault, a fault entry whose command is that script
+     - the layout fault, a fault entry whose command is that script: the worst distance is 15.0 um with the ring and 32.7 um without it, and the kit's DRC then also reports LU.b on three units of the NMOS pair
    * - T4
      - The drawn core, the model, the flow and five faults push CI to about 250 CPU-minutes, over the 30 minutes on 8 cores.
      - medium
