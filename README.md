@@ -84,23 +84,37 @@ The kit's KLayout DRC finds no error, LVS matches the schematic, and the benches
 
 ## Results
 
-Every figure below is from the schematic, because no layout is drawn yet. Each was made by `signoff run signoff/spurt.toml` in a run of `.ci/run` on a clean clone. The model rows have no figures yet.
+The core (pump, buffer and comparator) is simulated as drawn and extracted with capacitance. The reference, the mux and the controller's interface cells have no layout and stay schematics, so signoff's own table tags the rows of `signoff/spurt.toml` "schematic" while the core inside them is the extracted netlist. The rows of `signoff/spurt_core.toml` hold the extracted core alone and are tagged "layout".
 
-| Row | Limit | tt | ss_cold | ff_hot |
-|---|---|---|---|---|
-| conversion_tt, channels converted (counts 206, 445, 106, 106) | 4 | 4 | | |
-| conversion, channels converted | 4 | 4 | 4 | 4 |
-| gain, counts/pF, nominal and 5 mismatch runs | 14 to 26 | 19.8 to 20.2 | 21.6 to 22.0, one run fails (pending) | 18.1 to 18.3 |
-| supply_current, uA | 130 max | 83.9 | | |
-| pump_flatness at 3.0 V, % | 1.0 max | 0.19 | 0.17 | 0.20 |
-| buffer_tracking at 3.0 V, mV, mean + 3 sigma of 30 | 10 max | 9.1 | 9.0 | 9.2 |
-| buffer_pm, degrees | 55 min | 75.4 | 78.3 | 70.6 |
-| iref_pm, degrees | 55 min | 79.5 | 80.5 | 78.3 |
-| startup, uA (tramp 1 us and 100 us) | 3.5 to 6.5 | 4.99 | 4.57 | 5.48 |
-| logic_bench, failures | 0 | 0 | | |
-| logic_reset, unknown outputs | 0 | 0 | | |
+The extracted figures come from `.ci/run` on a clean clone of commit 94dc663 with an empty HOME, on this machine's 8 cores with nothing else running. The schematic figures come from `signoff sim signoff/spurt.toml convert pump buffer_dc buffer_ac iref_ac startup iref_step --schematic` with the schematics of commit 3f160b4, whose core cells have lost their estimated wire loads to the drawn core. The reference rows (iref_pm, startup, iref_step) simulate the reference as a schematic with the extracted core as its load. Ranges give the least and greatest of the mismatch samples. The model and flow rows have no figures yet.
 
-The stretch row for buffer tracking (3 mV) is missed at 9.2 mV. One convert run at tt, timed alone with `make convert`, took 5.5 CPU-minutes for 26 us of simulated time, and the whole of `.ci/run` took 14 minutes on 8 cores. Open rows, with their reasons, are listed in `signoff/pending`.
+| Row | Limit | Netlist | tt | ss_cold | ff_hot |
+|---|---|---|---|---|---|
+| conversion_tt, channels (counts at 10, 22, 5, 5 pF) | 4 | extracted | 4 (208, 447, 109, 109) | | |
+| conversion, channels | 4 | extracted | 4 | 4 (227, 488, 118, 118) | 4 (190, 407, 99, 99) |
+| | | schematic | 4 | 4 | 4 |
+| gain, counts/pF, 5 mismatch samples | 14 to 26 | extracted | 19.83 to 20.25 | 21.58 to 22.00 | 18.00 to 18.33 |
+| | | schematic | 19.92 to 20.17 | 21.67 to 22.00 | 18.08 to 18.33 |
+| supply_current, uA | 130 max | extracted | 83.7 | | |
+| | | schematic | 83.9 | | |
+| pump_flatness at 3.0 V, %, core alone (`spurt_core.toml`) | 1.0 max | extracted | 0.189 | 0.174 | 0.205 |
+| pump_flatness at 3.0 V, %, fed by the reference | 1.0 max | extracted | 0.190 | 0.178 | 0.203 |
+| | | schematic | 0.186 | 0.175 | 0.200 |
+| buffer_tracking at 3.0 V, mV, mean + 3 sigma of 30 | 10 max | extracted | 4.54 | 4.47 | 4.81 |
+| | | schematic | 3.39 | 3.33 | 3.62 |
+| buffer_tracking_stretch, mV (printed, gates nothing) | 3 max | extracted | 4.54, missed | 4.47, missed | 4.81, missed |
+| buffer_pm, degrees | 55 min | extracted | 73.6 | 76.1 | 66.4 |
+| | | schematic | 74.8 | 77.2 | 67.9 |
+| iref_pm, degrees | 55 min | extracted core | 79.5 | 80.5 | 78.3 |
+| startup, uA (tramp 1 us and 100 us) | 3.5 to 6.5 | extracted core | 4.99 | 4.57 | 5.48 |
+| iref_step, cycles to 0.1 % (project row) | 80 max | extracted core | | 50.6 | |
+| | | schematic | | 50.6 | |
+| logic_bench, failures (defaults and N_RANGE = 300) | 0 | RTL | 0 | | |
+| logic_reset, unknown outputs | 0 | RTL | 0 | | |
+
+The faults check catches all four planted faults of `signoff/spurt.toml` (the PMOS input pair strapped off fails buffer_tracking, the cascode bias shorted to the pump output fails pump_flatness, the tie ring left out fails the own LU.b figure with 32.7 um against 15.0 um, and DSW on the rising edge fails logic_bench), and both of `signoff/spurt_core.toml`. `signoff/spurt_core.toml` ends SIGNOFF PASS, and `signoff/spurt.toml` ends SIGNOFF OPEN on the rows listed in `signoff/pending`. No operating point in that run needed the transient fallback.
+
+One convert run on the extracted core at tt, run alone with `make convert`, took 5.0 CPU-minutes for 22 us of simulated time, because the bench now stops a few cycles after the fourth Cend. The whole of `.ci/run` took 32.5 minutes of wall time and 163 CPU-minutes, against the aim of 30 minutes. Its faults check took 14 of those minutes, most of them in the buffer fault, which reruns the 90 mismatch runs of buffer_dc on the extracted core.
 
 ## Getting started
 
