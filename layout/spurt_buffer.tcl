@@ -1,5 +1,7 @@
 # SPURT buffer layout
 
+source [file join [file dirname [file normalize [info script]]] draw.tcl]
+
 # Set the device sizes (total W and L in um)
 array set buffer_size {
     MNI {25 4}    MPI {40 1}    MSW {10 1}    MNT1 {8 4}    MNT2 {8 4}
@@ -17,18 +19,8 @@ array set buffer_fingers {
 }
 array set buffer_units {MNI 2 MPI 4 MP 2 MN 2}
 
-proc buffer_um {value} {
-    return [format %.3fum [expr {round($value * 200.0) / 200.0}]]
-}
-
-proc buffer_rect {layer x1 y1 x2 y2} {
-    box values [buffer_um [expr {min($x1, $x2)}]] [buffer_um [expr {min($y1, $y2)}]] \
-        [buffer_um [expr {max($x1, $x2)}]] [buffer_um [expr {max($y1, $y2)}]]
-    paint $layer
-}
-
 proc buffer_square {layer x y half} {
-    buffer_rect $layer [expr {$x - $half}] [expr {$y - $half}] [expr {$x + $half}] [expr {$y + $half}]
+    draw_rect $layer [expr {$x - $half}] [expr {$y - $half}] [expr {$x + $half}] [expr {$y + $half}]
 }
 
 # Place a cell made by a kit generator with its origin at x y
@@ -38,7 +30,7 @@ proc buffer_place {name generator x y orient args} {
     set master [instance list celldef $name]
     select cell $name
     delete
-    getcell $master $orient child 0 0 parent [buffer_um $x] [buffer_um $y]
+    getcell $master $orient child 0 0 parent [draw_um $x] [draw_um $y]
     identify $name
     select clear
 }
@@ -97,18 +89,18 @@ proc buffer_via {cut x y} {
     buffer_square $cut $x $y 0.1
     # Widen the Metal3 landing to its minimum area, for a via that ends on no track
     if {$cut eq "via2"} {
-        buffer_rect metal3 [expr {$x - 0.25}] [expr {$y - 0.15}] [expr {$x + 0.25}] [expr {$y + 0.15}]
+        draw_rect metal3 [expr {$x - 0.25}] [expr {$y - 0.15}] [expr {$x + 0.25}] [expr {$y + 0.15}]
     }
 }
 
 proc buffer_track {y x1 x2} {
-    buffer_rect metal3 [expr {min($x1, $x2) - 0.15}] [expr {$y - 0.15}] \
+    draw_rect metal3 [expr {min($x1, $x2) - 0.15}] [expr {$y - 0.15}] \
         [expr {max($x1, $x2) + 0.15}] [expr {$y + 0.15}]
 }
 
 # Draw a Metal2 column with a via to Metal3 at both ends
 proc buffer_jog {x y1 y2} {
-    buffer_rect metal2 [expr {$x - 0.15}] $y1 [expr {$x + 0.15}] $y2
+    draw_rect metal2 [expr {$x - 0.15}] $y1 [expr {$x + 0.15}] $y2
     buffer_via via2 $x $y1
     buffer_via via2 $x $y2
 }
@@ -117,7 +109,7 @@ proc buffer_jog {x y1 y2} {
 proc buffer_drop {name j y {cut via2}} {
     lassign $::buffer_devices($name) x0 y0 w
     set x [buffer_sx $name $j]
-    buffer_rect metal2 [expr {$x - 0.1}] [expr {$y0 + $w / 2.0}] [expr {$x + 0.1}] $y
+    draw_rect metal2 [expr {$x - 0.1}] [expr {$y0 + $w / 2.0}] [expr {$x + 0.1}] $y
     if {$cut ne "none"} {buffer_via $cut $x $y}
 }
 
@@ -126,17 +118,17 @@ proc buffer_gate {name y {x ""}} {
     if {$x eq ""} {set x [buffer_gx $name 0]}
     set pad [buffer_pad $name]
     set out [expr {[buffer_field $name 5] eq "top" ? 1 : -1}]
-    buffer_rect metal1 [expr {$x - 0.15}] [expr {$pad - 0.08 * $out}] \
+    draw_rect metal1 [expr {$x - 0.15}] [expr {$pad - 0.08 * $out}] \
         [expr {$x + 0.15}] [expr {$pad + 0.42 * $out}]
     buffer_square via1 $x [expr {$pad + 0.25 * $out}] 0.1
-    buffer_rect metal2 [expr {$x - 0.15}] [expr {$pad + 0.1 * $out}] [expr {$x + 0.15}] $y
+    draw_rect metal2 [expr {$x - 0.15}] [expr {$pad + 0.1 * $out}] [expr {$x + 0.15}] $y
     buffer_via via2 $x $y
 }
 
 # Strap the gate contacts from gate k1 of one device to gate k2 of another on Metal1
 proc buffer_strap {first k1 last k2} {
     set pad [buffer_pad $first]
-    buffer_rect metal1 [expr {[buffer_gx $first $k1] - [buffer_field $first 3] / 2.0 + 0.02}] \
+    draw_rect metal1 [expr {[buffer_gx $first $k1] - [buffer_field $first 3] / 2.0 + 0.02}] \
         [expr {$pad - 0.08}] [expr {[buffer_gx $last $k2] + [buffer_field $last 3] / 2.0 - 0.02}] \
         [expr {$pad + 0.08}]
 }
@@ -154,19 +146,19 @@ proc buffer_bridge {name j} {
         set y1 [expr {$pad - 0.08}]
         set y2 [expr {$y + 0.2}]
     }
-    buffer_rect metal1 [expr {min($gate, $strip) - 0.15}] $y1 [expr {max($gate, $strip) + 0.15}] $y2
+    draw_rect metal1 [expr {min($gate, $strip) - 0.15}] $y1 [expr {max($gate, $strip) + 0.15}] $y2
 }
 
 # Join the facing strips of two neighbouring devices on Metal1
 proc buffer_link {left right y} {
-    buffer_rect metal1 [expr {[buffer_sx $left [buffer_field $left 4]] - 0.15}] [expr {$y - 0.25}] \
+    draw_rect metal1 [expr {[buffer_sx $left [buffer_field $left 4]] - 0.15}] [expr {$y - 0.25}] \
         [expr {[buffer_sx $right 0] + 0.15}] [expr {$y + 0.25}]
 }
 
 proc buffer_tap {kind x1 y1 x2 y2} {
-    buffer_rect hv${kind}sd $x1 $y1 $x2 $y2
-    buffer_rect hv${kind}sc [expr {$x1 + 0.2}] [expr {$y1 + 0.2}] [expr {$x2 - 0.2}] [expr {$y2 - 0.2}]
-    buffer_rect metal1 $x1 $y1 $x2 $y2
+    draw_rect hv${kind}sd $x1 $y1 $x2 $y2
+    draw_rect hv${kind}sc [expr {$x1 + 0.2}] [expr {$y1 + 0.2}] [expr {$x2 - 0.2}] [expr {$y2 - 0.2}]
+    draw_rect metal1 $x1 $y1 $x2 $y2
 }
 
 # Draw a closed substrate-tie ring, 1 um wide, joined to the vssa rail below it on Metal1
@@ -175,8 +167,8 @@ proc buffer_ring {x1 y1 x2 y2 rail} {
     buffer_tap p $x1 [expr {$y2 - 1.0}] $x2 $y2
     buffer_tap p $x1 $y1 [expr {$x1 + 1.0}] $y2
     buffer_tap p [expr {$x2 - 1.0}] $y1 $x2 $y2
-    buffer_rect metal1 $x1 $rail [expr {$x1 + 1.0}] $y1
-    buffer_rect metal1 [expr {$x2 - 1.0}] $rail $x2 $y1
+    draw_rect metal1 $x1 $rail [expr {$x1 + 1.0}] $y1
+    draw_rect metal1 [expr {$x2 - 1.0}] $rail $x2 $y1
 }
 
 # Stack vias from Metal3 up to Metal5, and to TopMetal1 when asked
@@ -189,12 +181,30 @@ proc buffer_stack {x y {top 0}} {
     if {$top} {buffer_square via5 $x $y 0.5}
 }
 
-proc buffer_port {name layer x1 y1 x2 y2} {
-    buffer_rect $layer $x1 $y1 $x2 $y2
-    label $name c $layer
-    select area label
-    port make
-    select clear
+# Wire an input pair array in order: a dummy is shorted to dummy_y, units A and B go to their gate and drain tracks
+proc buffer_pair_wire {prefix roles dummy_y dummy_cut gate_a gate_b tail drain_a drain_b} {
+    set i 0
+    foreach role $roles {
+        set name $prefix$i
+        switch $role {
+            D {
+                buffer_bridge $name 0
+                buffer_drop $name 0 $dummy_y $dummy_cut
+                buffer_drop $name 1 $dummy_y $dummy_cut
+            }
+            A {
+                buffer_gate $name $gate_a
+                buffer_drop $name 0 $tail
+                buffer_drop $name 1 $drain_a
+            }
+            B {
+                buffer_gate $name $gate_b
+                buffer_drop $name 0 $tail
+                buffer_drop $name 1 $drain_b
+            }
+        }
+        incr i
+    }
 }
 
 proc buffer_draw {} {
@@ -242,79 +252,39 @@ proc buffer_draw {} {
 
     # Draw the supply rails and their ties
     foreach layer {metal1 metal2} {
-        buffer_rect $layer 0 0 $width 3.0
-        buffer_rect $layer 0 $vdda_bottom $width $height
+        draw_rect $layer 0 0 $width 3.0
+        draw_rect $layer 0 $vdda_bottom $width $height
     }
-    buffer_rect via1 50.0 1.3 [expr {$width - 1.0}] 1.7
-    buffer_rect via1 3.5 84.3 [expr {$width - 1.0}] 84.7
+    draw_rect via1 50.0 1.3 [expr {$width - 1.0}] 1.7
+    draw_rect via1 3.5 84.3 [expr {$width - 1.0}] 84.7
     buffer_tap p 50.0 1.0 [expr {$width - 1.0}] 2.0
-    buffer_rect nwell 2.5 77.58 $width $height
+    draw_rect nwell 2.5 77.58 $width $height
     buffer_tap n 3.5 84.0 [expr {$width - 1.0}] 85.0
 
     # Place the NMOS input pair: dummy, MNI1 MNI2 MNI2 MNI1, dummy
     set x 7.7
-    foreach role {D A B B A D} i {0 1 2 3 4 5} {
-        set x [expr {[buffer_mos xni$i nmos $uw(MNI) $ul(MNI) 1 $x 8.5 top] + 1.0}]
-        set role_ni($i) $role
-    }
     foreach i {0 1 2 3 4 5} {
-        set name xni$i
-        switch $role_ni($i) {
-            D {
-                buffer_bridge $name 0
-                buffer_drop $name 0 3.0 none
-                buffer_drop $name 1 3.0 none
-            }
-            A {
-                buffer_gate $name $lb(vinn)
-                buffer_drop $name 0 $lb(tailn)
-                buffer_drop $name 1 $lb(fa1)
-            }
-            B {
-                buffer_gate $name $lb(vinp)
-                buffer_drop $name 0 $lb(tailn)
-                buffer_drop $name 1 $lb(fa2)
-            }
-        }
+        set x [expr {[buffer_mos xni$i nmos $uw(MNI) $ul(MNI) 1 $x 8.5 top] + 1.0}]
     }
+    buffer_pair_wire xni {D A B B A D} 3.0 none $lb(vinn) $lb(vinp) $lb(tailn) $lb(fa1) $lb(fa2)
 
     # Place the PMOS input pair in its own well: MSW, dummy, MPI1 MPI2 MPI2 MPI1 MPI1 MPI2 MPI2 MPI1, dummy
     buffer_mos xsw pmos $uw(MSW) $ul(MSW) 1 9.5 32.3 top
     set x 12.18
-    foreach role {D A B B A A B B A D} i {0 1 2 3 4 5 6 7 8 9} {
+    foreach i {0 1 2 3 4 5 6 7 8 9} {
         set x [expr {[buffer_mos xpi$i pmos $uw(MPI) $ul(MPI) 1 $x 32.3 top] + 1.0}]
-        set role_pi($i) $role
     }
-    buffer_rect nwell 6.98 31.68 40.7 42.92
+    draw_rect nwell 6.98 31.68 40.7 42.92
     foreach x {8.1 39.5} {
         buffer_tap n [expr {$x - 0.5}] 32.3 [expr {$x + 0.5}] 42.3
         buffer_square via1 $x 42.0 0.1
-        buffer_rect metal2 [expr {$x - 0.15}] 41.85 [expr {$x + 0.15}] $lb(tailp)
+        draw_rect metal2 [expr {$x - 0.15}] 41.85 [expr {$x + 0.15}] $lb(tailp)
         buffer_via via2 $x $lb(tailp)
     }
     buffer_gate xsw $lb(vsw)
     buffer_drop xsw 0 $lb(tailp)
     buffer_drop xsw 1 $lb(swd)
-    foreach i {0 1 2 3 4 5 6 7 8 9} {
-        set name xpi$i
-        switch $role_pi($i) {
-            D {
-                buffer_bridge $name 0
-                buffer_drop $name 0 $lb(tailp)
-                buffer_drop $name 1 $lb(tailp)
-            }
-            A {
-                buffer_gate $name $lb(ga)
-                buffer_drop $name 0 $lb(tailp)
-                buffer_drop $name 1 $lb(b1)
-            }
-            B {
-                buffer_gate $name $lb(gb)
-                buffer_drop $name 0 $lb(tailp)
-                buffer_drop $name 1 $lb(b2)
-            }
-        }
-    }
+    buffer_pair_wire xpi {D A B B A A B B A D} $lb(tailp) via2 $lb(ga) $lb(gb) $lb(tailp) $lb(b1) $lb(b2)
 
     # Tie the PMOS pair gates to the inputs
     buffer_jog 6.0 $lb(ga) $lb(vinn)
@@ -339,10 +309,10 @@ proc buffer_draw {} {
     # Draw the input block tracks and ports
     buffer_track $lb(vinn) 0.15 [buffer_gx xni4 0]
     buffer_track $lb(vinp) 0.15 [buffer_gx xni3 0]
-    buffer_port vinn metal3 0 [expr {$lb(vinn) - 0.15}] 1.0 [expr {$lb(vinn) + 0.15}]
-    buffer_port vinp metal3 0 [expr {$lb(vinp) - 0.15}] 1.0 [expr {$lb(vinp) + 0.15}]
+    draw_port vinn metal3 0 [expr {$lb(vinn) - 0.15}] 1.0 [expr {$lb(vinn) + 0.15}]
+    draw_port vinp metal3 0 [expr {$lb(vinp) - 0.15}] 1.0 [expr {$lb(vinp) + 0.15}]
     buffer_track $lb(vout) 0.15 46.2
-    buffer_port vout metal3 0 [expr {$lb(vout) - 0.15}] 1.0 [expr {$lb(vout) + 0.15}]
+    draw_port vout metal3 0 [expr {$lb(vout) - 0.15}] 1.0 [expr {$lb(vout) + 0.15}]
     buffer_track $lb(ga) 6.0 [buffer_gx xpi8 0]
     buffer_track $lb(gb) 6.8 [buffer_gx xpi7 0]
     buffer_track $lb(tailp) 8.1 39.5
@@ -399,13 +369,13 @@ proc buffer_draw {} {
         [list xbpc pmos $uw(MBPC) $ul(MBPC) 1 bottom] \
         [list xab1 pmos $uw(MAB1) $ul(MAB1) 1 bottom] \
         [list xab2 pmos $uw(MAB2) $ul(MAB2) 1 bottom]]
-    buffer_rect nwell 51.38 55.38 [expr {[buffer_sx xab2 1] + 0.77}] $height
+    draw_rect nwell 51.38 55.38 [expr {[buffer_sx xab2 1] + 0.77}] $height
     buffer_tap n 52.0 56.0 [expr {[buffer_sx xab2 1] - 0.5}] 57.0
-    buffer_rect nwell [expr {[buffer_sx xp3 0] - 0.77}] 43.38 [expr {[buffer_sx xpo 4] + 0.77}] 57.58
+    draw_rect nwell [expr {[buffer_sx xp3 0] - 0.77}] 43.38 [expr {[buffer_sx xpo 4] + 0.77}] 57.58
 
     # Tie the second NMOS row, fed from the vssa rail between the first row's arrays
     buffer_tap p 51.5 26.0 [expr {$x_tie + 0.5}] 27.0
-    buffer_rect metal2 [expr {$x_tie - 0.15}] 3.0 [expr {$x_tie + 0.15}] 26.5
+    draw_rect metal2 [expr {$x_tie - 0.15}] 3.0 [expr {$x_tie + 0.15}] 26.5
     buffer_via via1 $x_tie 26.5
 
     # Wire the NMOS mirror array: dummy, MN1 MN2 MN2 MN1, dummy
@@ -483,7 +453,7 @@ proc buffer_draw {} {
     buffer_drop xa 1 $n(d2)
     foreach j {0 2 4} {buffer_drop xpo $j $p(vdda)}
     foreach j {1 3} {buffer_drop xpo $j $n(vout)}
-    buffer_rect metal2 [expr {$x_feed - 0.3}] $p(vdda) [expr {$x_feed + 0.3}] $vdda_bottom
+    draw_rect metal2 [expr {$x_feed - 0.3}] $p(vdda) [expr {$x_feed + 0.3}] $vdda_bottom
     buffer_via via2 $x_feed $p(vdda)
     buffer_square via1 $x_feed 56.5 0.1
 
@@ -552,7 +522,7 @@ proc buffer_draw {} {
     buffer_track $p(vbpc) $jog(vbpc) [buffer_sx xbpc 1]
     buffer_track $p(vabp) $jog(vabp) [buffer_sx xab2 1]
     buffer_track $p(ibias) [buffer_gx xmt 0] [expr {$width - 0.15}]
-    buffer_port ibias metal3 [expr {$width - 1.0}] [expr {$p(ibias) - 0.15}] $width [expr {$p(ibias) + 0.15}]
+    draw_port ibias metal3 [expr {$width - 1.0}] [expr {$p(ibias) - 0.15}] $width [expr {$p(ibias) + 0.15}]
 
     # Lay the Miller resistors along the vssa rail, with their vout ends on the gap column
     lassign $buffer_size(RZ) w l
@@ -567,26 +537,26 @@ proc buffer_draw {} {
     buffer_place xcc1 sg13g2::cap_cmim 159.0 39.2 0 w $w l $l m 1
     buffer_place xcc2 sg13g2::cap_cmim 159.0 18.8 0 w $w l $l m 1
     buffer_stack 146.4 $n(c2) 1
-    buffer_rect metal6 145.4 39.6 150.6 41.8
+    draw_rect metal6 145.4 39.6 150.6 41.8
     buffer_stack 144.0 26.3 1
-    buffer_rect metal6 143.0 25.2 150.6 27.4
-    buffer_rect metal3 143.85 26.3 144.15 $n(d2)
+    draw_rect metal6 143.0 25.2 150.6 27.4
+    draw_rect metal3 143.85 26.3 144.15 $n(d2)
 
     # Join the bottom plates to the resistors
-    buffer_rect metal5 168.4 38.0 169.8 40.4
+    draw_rect metal5 168.4 38.0 169.8 40.4
     buffer_stack 169.2 39.2
-    buffer_rect metal3 169.05 4.6 169.35 39.2
+    draw_rect metal3 169.05 4.6 169.35 39.2
     buffer_track 4.75 $x_cz 169.2
     buffer_square via2 $x_cz 4.75 0.1
-    buffer_rect metal5 157.7 7.7 159.3 9.6
+    draw_rect metal5 157.7 7.7 159.3 9.6
     buffer_stack 158.5 8.5
-    buffer_rect metal3 158.35 6.6 158.65 8.5
+    draw_rect metal3 158.35 6.6 158.65 8.5
     buffer_track 6.75 $x_cz 158.5
     buffer_square via2 $x_cz 6.75 0.1
 
     # Label the supply ports
-    buffer_port vdda metal2 0 $vdda_bottom $width $height
-    buffer_port vssa metal2 0 0 $width 3.0
+    draw_port vdda metal2 0 $vdda_bottom $width $height
+    draw_port vssa metal2 0 0 $width 3.0
 
     select clear
     save spurt_buffer

@@ -1,37 +1,22 @@
 # SPURT comparator layout
 
-proc comp_um {value} {
-    return [format %.3fum [expr {round($value * 200.0) / 200.0}]]
-}
-
-proc comp_rect {layer x1 y1 x2 y2} {
-    box values [comp_um [expr {min($x1, $x2)}]] [comp_um [expr {min($y1, $y2)}]] \
-        [comp_um [expr {max($x1, $x2)}]] [comp_um [expr {max($y1, $y2)}]]
-    paint $layer
-}
+source [file join [file dirname [file normalize [info script]]] draw.tcl]
 
 proc comp_hwire {layer x1 x2 y {width 0.3}} {
     set half [expr {$width / 2.0}]
-    comp_rect $layer $x1 [expr {$y - $half}] $x2 [expr {$y + $half}]
+    draw_rect $layer $x1 [expr {$y - $half}] $x2 [expr {$y + $half}]
 }
 
 proc comp_vwire {layer x y1 y2 {width 0.3}} {
     set half [expr {$width / 2.0}]
-    comp_rect $layer [expr {$x - $half}] $y1 [expr {$x + $half}] $y2
+    draw_rect $layer [expr {$x - $half}] $y1 [expr {$x + $half}] $y2
 }
 
-# Paint a via with 0.3 um landing pads on both metals
-proc comp_via {cut lower upper x y} {
-    comp_rect $lower [expr {$x - 0.15}] [expr {$y - 0.15}] [expr {$x + 0.15}] [expr {$y + 0.15}]
-    comp_rect $upper [expr {$x - 0.15}] [expr {$y - 0.15}] [expr {$x + 0.15}] [expr {$y + 0.15}]
-    comp_rect $cut [expr {$x - 0.1}] [expr {$y - 0.1}] [expr {$x + 0.1}] [expr {$y + 0.1}]
-}
-
-proc comp_via1 {x y} {comp_via via1 metal1 metal2 $x $y}
-proc comp_via2 {x y} {comp_via via2 metal2 metal3 $x $y}
+proc comp_via1 {x y} {draw_via via1 metal1 metal2 $x $y}
+proc comp_via2 {x y} {draw_via via2 metal2 metal3 $x $y}
 proc comp_track {y from to} {comp_hwire metal3 [expr {$from - 0.15}] [expr {$to + 0.15}] $y}
 proc comp_stack {x y} {
-    comp_rect metal2 [expr {$x - 0.15}] [expr {$y - 0.25}] [expr {$x + 0.15}] [expr {$y + 0.25}]
+    draw_rect metal2 [expr {$x - 0.15}] [expr {$y - 0.25}] [expr {$x + 0.15}] [expr {$y + 0.25}]
     comp_via1 $x $y
     comp_via2 $x $y
 }
@@ -64,7 +49,7 @@ proc comp_mos {name type x y w l nf {pads both}} {
     select cell $name
     set master [instance list celldef $name]
     delete
-    getcell $master child 0 0 parent [comp_um $x] [comp_um [expr {$y + $shift}]]
+    getcell $master child 0 0 parent [draw_um $x] [draw_um [expr {$y + $shift}]]
     identify $name
     select clear
 }
@@ -73,9 +58,9 @@ proc comp_mos {name type x y w l nf {pads both}} {
 proc comp_island {x y l side} {
     set half [expr {($l - 0.04) / 2.0}]
     if {$side eq "top"} {
-        comp_rect metal1 [expr {$x - $half}] [expr {$y - 0.08}] [expr {$x + $half}] [expr {$y + 0.14}]
+        draw_rect metal1 [expr {$x - $half}] [expr {$y - 0.08}] [expr {$x + $half}] [expr {$y + 0.14}]
     } else {
-        comp_rect metal1 [expr {$x - $half}] [expr {$y - 0.14}] [expr {$x + $half}] [expr {$y + 0.08}]
+        draw_rect metal1 [expr {$x - $half}] [expr {$y - 0.14}] [expr {$x + $half}] [expr {$y + 0.08}]
     }
 }
 
@@ -83,17 +68,17 @@ proc comp_island {x y l side} {
 proc comp_nmos_dummy {name x y w l rail} {
     comp_mos $name nmos $x $y $w $l 1
     set reach [expr {[comp_pitch $l] / 2.0 + 0.15}]
-    comp_rect metal1 [expr {$x - $reach}] [expr {$y - $w / 2.0 - 0.6}] \
+    draw_rect metal1 [expr {$x - $reach}] [expr {$y - $w / 2.0 - 0.6}] \
         [expr {$x + $reach}] [expr {[comp_pad $y $w top] + 0.08}]
     set via [expr {$y - $w / 2.0 - 0.45}]
-    comp_rect metal2 [expr {$x - $reach + 0.05}] [expr {$via - 0.15}] \
+    draw_rect metal2 [expr {$x - $reach + 0.05}] [expr {$via - 0.15}] \
         [expr {$x + $reach - 0.05}] [expr {$y + $w / 2.0 - 0.03}]
     comp_via1 $x $via
     comp_vwire metal2 $x $rail $via
 }
 
 proc comp_label {name layer x1 y1 x2 y2 index} {
-    comp_rect $layer $x1 $y1 $x2 $y2
+    draw_rect $layer $x1 $y1 $x2 $y2
     label $name c $layer
     select area label
     port make $index
@@ -176,16 +161,16 @@ proc comp_draw {} {
 
     # Draw the supply rails, substrate ties and the vdda well
     foreach layer {metal1 metal2} {
-        comp_rect $layer 0 0 $width $vssa_top
-        comp_rect $layer 0 $vdda_bottom $width $height
+        draw_rect $layer 0 0 $width $vssa_top
+        draw_rect $layer 0 $vdda_bottom $width $height
     }
-    comp_rect via1 1.0 0.4 [expr {$width - 1.0}] 0.8
-    comp_rect via1 1.0 24.2 [expr {$width - 1.0}] 24.6
-    comp_rect hvpsd 1.0 1.0 [expr {$width - 1.0}] 2.0
-    comp_rect hvpsc 1.2 1.2 [expr {$width - 1.2}] 1.8
-    comp_rect nwell 1.0 15.3 63.3 24.3
-    comp_rect hvnsd 1.8 22.6 62.6 23.6
-    comp_rect hvnsc 2.0 22.8 62.4 23.4
+    draw_rect via1 1.0 0.4 [expr {$width - 1.0}] 0.8
+    draw_rect via1 1.0 24.2 [expr {$width - 1.0}] 24.6
+    draw_rect hvpsd 1.0 1.0 [expr {$width - 1.0}] 2.0
+    draw_rect hvpsc 1.2 1.2 [expr {$width - 1.2}] 1.8
+    draw_rect nwell 1.0 15.3 63.3 24.3
+    draw_rect hvnsd 1.8 22.6 62.6 23.6
+    draw_rect hvnsc 2.0 22.8 62.4 23.4
 
     # Place the tail mirrors in one row: dummy, MT1 MT1 MT2 MT2 MT3
     set x_tail 14.3
@@ -284,7 +269,7 @@ proc comp_draw {} {
     set bus [expr {[comp_pad $y_p 0.5 bottom] - 0.15}]
     foreach first {1 3} track [list $t_outn $t_outp] {
         set strip [comp_strip $x 2.5 6 [expr {$first + 1}]]
-        comp_rect metal1 [expr {[comp_gate $x 2.5 6 $first] - 1.23}] [expr {$bus - 0.15}] \
+        draw_rect metal1 [expr {[comp_gate $x 2.5 6 $first] - 1.23}] [expr {$bus - 0.15}] \
             [expr {[comp_gate $x 2.5 6 [expr {$first + 1}]] + 1.23}] [expr {$bus + 0.23}]
         comp_via1 $strip $bus
         comp_vwire metal2 $strip [expr {$track - 0.15}] $y_p
@@ -346,7 +331,7 @@ proc comp_draw {} {
         comp_island [comp_gate $x 0.5 6 $k] [comp_pad $y_p 0.5 bottom] 0.5 bottom
     }
     set bus [expr {[comp_pad $y_p 0.5 bottom] - 0.15}]
-    comp_rect metal1 [expr {[comp_gate $x 0.5 6 1] - 0.23}] [expr {$bus - 0.15}] \
+    draw_rect metal1 [expr {[comp_gate $x 0.5 6 1] - 0.23}] [expr {$bus - 0.15}] \
         [expr {[comp_gate $x 0.5 6 4] + 0.23}] [expr {$bus + 0.23}]
     comp_via1 [comp_strip $x 0.5 6 2] $bus
 
@@ -357,7 +342,7 @@ proc comp_draw {} {
     comp_vwire metal2 [expr {$x - 0.44}] [expr {$t_y - 0.15}] $y_p
     comp_via2 [expr {$x - 0.44}] $t_y
     set pad [comp_pad $y_p 1 bottom]
-    comp_rect metal1 [expr {$x - 0.23}] [expr {$pad - 0.08}] [expr {$x + 1.05}] [expr {$pad + 0.08}]
+    draw_rect metal1 [expr {$x - 0.23}] [expr {$pad - 0.08}] [expr {$x + 1.05}] [expr {$pad + 0.08}]
     comp_via1 [expr {$x + 0.9}] [expr {$pad - 0.23}]
     comp_vwire metal2 [expr {$x + 0.9}] [expr {$t_x2 - 0.15}] [expr {$pad - 0.23}]
     comp_via2 [expr {$x + 0.9}] $t_x2
@@ -369,7 +354,7 @@ proc comp_draw {} {
     comp_mos XMB01 pmos $x $y_p 2 4 2
     comp_vwire metal2 $x $y_p $vdda_bottom
     set pad [comp_pad $y_p 2 bottom]
-    comp_rect metal1 [expr {[comp_gate $x 4 2 0] - 1.98}] [expr {$pad - 0.38}] \
+    draw_rect metal1 [expr {[comp_gate $x 4 2 0] - 1.98}] [expr {$pad - 0.38}] \
         [expr {[comp_strip $x 4 2 2] + 0.15}] [expr {$pad + 0.08}]
     set strip [comp_strip $x 4 2 2]
     comp_via1 $strip [expr {$pad - 0.23}]
@@ -407,12 +392,12 @@ proc comp_draw {} {
     comp_hwire metal3 0 48.15 $t_chg
 
     # Give the csen driver its own vddl well and rail
-    comp_rect nwell 65.3 15.3 69.2 21.9
-    comp_rect hvnsd 66.0 $vddl_bottom 68.5 21.2
-    comp_rect hvnsc 66.2 20.4 68.3 21.0
-    comp_rect metal1 66.0 20.25 68.5 21.15
-    comp_rect metal2 64.5 $vddl_bottom $width 21.2
-    comp_rect via1 66.3 20.5 68.2 20.9
+    draw_rect nwell 65.3 15.3 69.2 21.9
+    draw_rect hvnsd 66.0 $vddl_bottom 68.5 21.2
+    draw_rect hvnsc 66.2 20.4 68.3 21.0
+    draw_rect metal1 66.0 20.25 68.5 21.15
+    draw_rect metal2 64.5 $vddl_bottom $width 21.2
+    draw_rect via1 66.3 20.5 68.2 20.9
 
     # Ports
     comp_label vinp metal3 0 [expr {$vinp_bus - 0.15}] 0.3 [expr {$vinp_bus + 0.15}] 1

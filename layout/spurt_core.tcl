@@ -1,39 +1,21 @@
 # SPURT core layout
 
 set core_dir [file dirname [file normalize [info script]]]
+source [file join $core_dir draw.tcl]
 source [file join $core_dir spurt_pump.tcl]
 source [file join $core_dir spurt_buffer.tcl]
 source [file join $core_dir spurt_comp.tcl]
-
-proc core_rect {layer x0 y0 x1 y1} {
-    box values [format %.3fum $x0] [format %.3fum $y0] [format %.3fum $x1] [format %.3fum $y1]
-    paint $layer
-}
-
-proc core_via2 {x y} {
-    core_rect metal2 [expr {$x - 0.15}] [expr {$y - 0.15}] [expr {$x + 0.15}] [expr {$y + 0.15}]
-    core_rect metal3 [expr {$x - 0.15}] [expr {$y - 0.15}] [expr {$x + 0.15}] [expr {$y + 0.15}]
-    core_rect via2 [expr {$x - 0.1}] [expr {$y - 0.1}] [expr {$x + 0.1}] [expr {$y + 0.1}]
-}
 
 # Join a block's Metal3 pin to a Metal2 trunk in the channel
 proc core_stub {x_pin x_trunk y} {
     set x0 [expr {min($x_pin, $x_trunk) - 0.15}]
     set x1 [expr {max($x_pin, $x_trunk) + 0.15}]
-    core_rect metal3 $x0 [expr {$y - 0.15}] $x1 [expr {$y + 0.15}]
-    core_via2 $x_trunk $y
+    draw_rect metal3 $x0 [expr {$y - 0.15}] $x1 [expr {$y + 0.15}]
+    draw_via2 $x_trunk $y
 }
 
 proc core_trunk {x y0 y1} {
-    core_rect metal2 [expr {$x - 0.15}] [expr {$y0 - 0.15}] [expr {$x + 0.15}] [expr {$y1 + 0.15}]
-}
-
-proc core_port {name layer x0 y0 x1 y1} {
-    core_rect $layer $x0 $y0 $x1 $y1
-    label $name c $layer
-    select area label
-    port make
-    select clear
+    draw_rect metal2 [expr {$x - 0.15}] [expr {$y0 - 0.15}] [expr {$x + 0.15}] [expr {$y1 + 0.15}]
 }
 
 proc core_place {cell orient child_x x y} {
@@ -102,28 +84,28 @@ proc core_draw {} {
     core_stub $column $x_chg $pump_chg
 
     # vssa: bottom rail across the channel, and a trunk up to the pump's rail
-    core_rect metal2 $column 0 $buffer_x 3.0
-    core_rect metal2 $x_vssa0 0 $x_vssa1 [expr {$pump_y + 3.0}]
-    core_rect metal2 $column $pump_y $x_vssa1 [expr {$pump_y + 3.0}]
+    draw_rect metal2 $column 0 $buffer_x 3.0
+    draw_rect metal2 $x_vssa0 0 $x_vssa1 [expr {$pump_y + 3.0}]
+    draw_rect metal2 $column $pump_y $x_vssa1 [expr {$pump_y + 3.0}]
 
     # vdda: top rail over the whole width, and a strap down to the comparator's rail
-    core_rect metal2 0 [expr {$height - 3.0}] $buffer_x $height
-    core_rect metal2 0 22.0 3.0 $height
+    draw_rect metal2 0 [expr {$height - 3.0}] $buffer_x $height
+    draw_rect metal2 0 22.0 3.0 $height
 
     # Ports
     set right [expr {$buffer_x + 170.0}]
-    core_port vc metal2 [expr {$x_vc - 0.15}] 30.0 [expr {$x_vc + 0.15}] 31.0
-    core_port vcp metal2 [expr {$x_vcp - 0.15}] 30.0 [expr {$x_vcp + 0.15}] 31.0
-    core_port chg_h metal2 [expr {$x_chg - 0.15}] 30.0 [expr {$x_chg + 0.15}] 31.0
-    core_port vth metal3 0 4.05 0.3 4.35
-    core_port ibias_comp metal3 0 15.45 0.3 15.75
-    core_port csen metal3 0 13.25 0.3 13.55
-    core_port vddl metal2 0 20.2 0.3 21.2
+    draw_port vc metal2 [expr {$x_vc - 0.15}] 30.0 [expr {$x_vc + 0.15}] 31.0
+    draw_port vcp metal2 [expr {$x_vcp - 0.15}] 30.0 [expr {$x_vcp + 0.15}] 31.0
+    draw_port chg_h metal2 [expr {$x_chg - 0.15}] 30.0 [expr {$x_chg + 0.15}] 31.0
+    draw_port vth metal3 0 4.05 0.3 4.35
+    draw_port ibias_comp metal3 0 15.45 0.3 15.75
+    draw_port csen metal3 0 13.25 0.3 13.55
+    draw_port vddl metal2 0 20.2 0.3 21.2
     set y_iref [expr {$pump_y + 27.1}]
-    core_port iref_p metal3 0 [expr {$y_iref - 0.15}] [expr {$pump_x + 0.3}] [expr {$y_iref + 0.15}]
-    core_port ibias_buf metal3 [expr {$right - 0.3}] 56.75 $right 57.05
-    core_port vdda metal2 0 [expr {$height - 3.0}] $right $height
-    core_port vssa metal2 0 0 $right 3.0
+    draw_port iref_p metal3 0 [expr {$y_iref - 0.15}] [expr {$pump_x + 0.3}] [expr {$y_iref + 0.15}]
+    draw_port ibias_buf metal3 [expr {$right - 0.3}] 56.75 $right 57.05
+    draw_port vdda metal2 0 [expr {$height - 3.0}] $right $height
+    draw_port vssa metal2 0 0 $right 3.0
 
     save spurt_core
     puts "spurt_core: drawn, $right um by $height um"

@@ -1,9 +1,6 @@
 # SPURT charge pump layout
 
-proc pump_rect {layer x0 y0 x1 y1} {
-    box values [format %.3fum $x0] [format %.3fum $y0] [format %.3fum $x1] [format %.3fum $y1]
-    paint $layer
-}
+source [file join [file dirname [file normalize [info script]]] draw.tcl]
 
 # Place a device by its gate centre, with its gate contact on the top or bottom side.
 # gencell puts the cell outline at the box corner and the gate sits 0.095 um off the
@@ -48,18 +45,6 @@ proc pump_gate_edge {name side} {
     return [expr {$side eq "left" ? $x - $offset : $x + $offset}]
 }
 
-proc pump_via1 {x y} {
-    pump_rect metal1 [expr {$x - 0.15}] [expr {$y - 0.15}] [expr {$x + 0.15}] [expr {$y + 0.15}]
-    pump_rect metal2 [expr {$x - 0.15}] [expr {$y - 0.15}] [expr {$x + 0.15}] [expr {$y + 0.15}]
-    pump_rect via1 [expr {$x - 0.1}] [expr {$y - 0.1}] [expr {$x + 0.1}] [expr {$y + 0.1}]
-}
-
-proc pump_via2 {x y} {
-    pump_rect metal2 [expr {$x - 0.15}] [expr {$y - 0.15}] [expr {$x + 0.15}] [expr {$y + 0.15}]
-    pump_rect metal3 [expr {$x - 0.15}] [expr {$y - 0.15}] [expr {$x + 0.15}] [expr {$y + 0.15}]
-    pump_rect via2 [expr {$x - 0.1}] [expr {$y - 0.1}] [expr {$x + 0.1}] [expr {$y + 0.1}]
-}
-
 # Run a source/drain strip on Metal2 to height y, with a via to the Metal3 track there
 proc pump_run {name side y {via 1}} {
     global pump_devices
@@ -67,11 +52,11 @@ proc pump_run {name side y {via 1}} {
     set x [pump_sd $name $side]
     set end [expr {$w / 2.0 - 0.03}]
     if {$y > $yc} {
-        pump_rect metal2 [expr {$x - 0.1}] [expr {$yc + $end - 0.1}] [expr {$x + 0.1}] [expr {$y + 0.15}]
+        draw_rect metal2 [expr {$x - 0.1}] [expr {$yc + $end - 0.1}] [expr {$x + 0.1}] [expr {$y + 0.15}]
     } else {
-        pump_rect metal2 [expr {$x - 0.1}] [expr {$y - 0.15}] [expr {$x + 0.1}] [expr {$yc - $end + 0.1}]
+        draw_rect metal2 [expr {$x - 0.1}] [expr {$y - 0.15}] [expr {$x + 0.1}] [expr {$yc - $end + 0.1}]
     }
-    if {$via} {pump_via2 $x $y}
+    if {$via} {draw_via2 $x $y}
 }
 
 # Join the bottom gate contact of a dummy to both of its strips
@@ -79,7 +64,7 @@ proc pump_dummy_tie {name} {
     global pump_devices
     lassign $pump_devices($name) x y w l
     set reach [expr {$l / 2.0 + 0.34}]
-    pump_rect metal1 [expr {$x - $reach}] [expr {$y - $w / 2.0 - 0.3}] \
+    draw_rect metal1 [expr {$x - $reach}] [expr {$y - $w / 2.0 - 0.3}] \
         [expr {$x + $reach}] [expr {$y - $w / 2.0 + 0.2}]
 }
 
@@ -92,9 +77,9 @@ proc pump_diode_tie {name side} {
     set y0 [expr {$y + $w / 2.0 - 0.2}]
     set y1 [expr {$y + $w / 2.0 + 0.3}]
     if {$side eq "left"} {
-        pump_rect metal1 [expr {$x - $outer}] $y0 [expr {$x - $inner}] $y1
+        draw_rect metal1 [expr {$x - $outer}] $y0 [expr {$x - $inner}] $y1
     } else {
-        pump_rect metal1 [expr {$x + $inner}] $y0 [expr {$x + $outer}] $y1
+        draw_rect metal1 [expr {$x + $inner}] $y0 [expr {$x + $outer}] $y1
     }
 }
 
@@ -103,7 +88,7 @@ proc pump_strap {name x0 x1} {
     global pump_devices
     lassign $pump_devices($name) x y w l
     set y0 [expr {$y + $w / 2.0 + 0.14}]
-    pump_rect metal1 $x0 $y0 $x1 [expr {$y0 + 0.16}]
+    draw_rect metal1 $x0 $y0 $x1 [expr {$y0 + 0.16}]
     return [expr {$y0 + 0.08}]
 }
 
@@ -112,32 +97,33 @@ proc pump_gate_riser {name y} {
     global pump_devices
     lassign $pump_devices($name) x yc w l
     set pad [expr {$yc + $w / 2.0 + 0.3}]
-    pump_rect metal1 [expr {$x - 0.15}] [expr {$pad - 0.16}] [expr {$x + 0.15}] [expr {$pad + 0.35}]
-    pump_rect metal2 [expr {$x - 0.15}] [expr {$pad + 0.05}] [expr {$x + 0.15}] $y
-    pump_rect via1 [expr {$x - 0.1}] [expr {$pad + 0.1}] [expr {$x + 0.1}] [expr {$pad + 0.3}]
-    pump_via2 $x $y
+    draw_rect metal1 [expr {$x - 0.15}] [expr {$pad - 0.16}] [expr {$x + 0.15}] [expr {$pad + 0.35}]
+    draw_rect metal2 [expr {$x - 0.15}] [expr {$pad + 0.05}] [expr {$x + 0.15}] $y
+    draw_rect via1 [expr {$x - 0.1}] [expr {$pad + 0.1}] [expr {$x + 0.1}] [expr {$pad + 0.3}]
+    draw_via2 $x $y
 }
 
 proc pump_tap {kind x0 y0 x1 y1} {
-    pump_rect metal1 $x0 $y0 $x1 $y1
-    pump_rect hv${kind}sd $x0 $y0 $x1 $y1
-    pump_rect hv${kind}sc [expr {$x0 + 0.07}] [expr {$y0 + 0.07}] [expr {$x1 - 0.07}] [expr {$y1 - 0.07}]
+    draw_rect metal1 $x0 $y0 $x1 $y1
+    draw_rect hv${kind}sd $x0 $y0 $x1 $y1
+    draw_rect hv${kind}sc [expr {$x0 + 0.07}] [expr {$y0 + 0.07}] [expr {$x1 - 0.07}] [expr {$y1 - 0.07}]
 }
 
 proc pump_track {y x0 x1} {
-    pump_rect metal3 [expr {$x0 - 0.15}] [expr {$y - 0.15}] [expr {$x1 + 0.15}] [expr {$y + 0.15}]
+    draw_rect metal3 [expr {$x0 - 0.15}] [expr {$y - 0.15}] [expr {$x1 + 0.15}] [expr {$y + 0.15}]
 }
 
 proc pump_riser {x y0 y1} {
-    pump_rect metal2 [expr {$x - 0.15}] [expr {$y0 - 0.15}] [expr {$x + 0.15}] [expr {$y1 + 0.15}]
+    draw_rect metal2 [expr {$x - 0.15}] [expr {$y0 - 0.15}] [expr {$x + 0.15}] [expr {$y1 + 0.15}]
 }
 
-proc pump_port {name layer x0 y0 x1 y1} {
-    pump_rect $layer $x0 $y0 $x1 $y1
-    label $name c $layer
-    select area label
-    port make
-    select clear
+# Join a c2 track and a c4 track of one net by a Metal2 column at x
+proc pump_column {x y_upper x_upper y_lower x_lower} {
+    pump_riser $x $y_lower $y_upper
+    draw_via2 $x $y_upper
+    draw_via2 $x $y_lower
+    pump_track $y_upper $x_upper $x
+    pump_track $y_lower $x_lower $x
 }
 
 proc pump_draw {} {
@@ -241,22 +227,22 @@ proc pump_draw {} {
 
     # Draw the rails, the well and the ties
     set top [expr {$height - 3.0}]
-    pump_rect metal2 0 0 $width 3.0
-    pump_rect metal2 0 $top $width $height
-    pump_rect nwell 4.3 18.1 37.8 [expr {$top + 1.6}]
+    draw_rect metal2 0 0 $width 3.0
+    draw_rect metal2 0 $top $width $height
+    draw_rect nwell 4.3 18.1 37.8 [expr {$top + 1.6}]
     pump_tap n 5.0 [expr {$top + 0.3}] 37.1 [expr {$top + 0.9}]
     pump_tap n 5.0 18.8 27.5 19.4
     pump_tap p 0.6 1.2 38.9 1.8
     for {set x 1.0} {$x < 38.6} {set x [expr {$x + 2.0}]} {
-        pump_via1 $x 1.5
+        draw_via1 $x 1.5
     }
     for {set x 6.0} {$x < 37.0} {set x [expr {$x + 2.0}]} {
-        pump_via1 $x [expr {$top + 0.6}]
+        draw_via1 $x [expr {$top + 0.6}]
     }
 
     # Wire the mirror row
     set iref_strap [pump_strap XMP0_a [expr {$trunk(iref_p) - 0.15}] [pump_gate_edge XMP0_b right]]
-    pump_via1 $trunk(iref_p) $iref_strap
+    draw_via1 $trunk(iref_p) $iref_strap
     foreach name {dummy_p1_left dummy_p1_right} {
         pump_run $name left $vdda 0
         pump_run $name right $vdda 0
@@ -273,7 +259,7 @@ proc pump_draw {} {
 
     # Wire the cascode row
     set strap [pump_strap XMP0C_a [expr {$trunk(pcas) - 0.15}] [pump_gate_edge XMP0C_b right]]
-    pump_via1 $trunk(pcas) $strap
+    draw_via1 $trunk(pcas) $strap
     pump_riser $trunk(pcas) $track(c4,pcas) $strap
     foreach name {XMP0C_a XMP0C_b} {
         pump_run $name right $track(c1,m0)
@@ -288,20 +274,20 @@ proc pump_draw {} {
         pump_run $name right $track(c2,vdda)
     }
     pump_track $track(c2,iref_p) 0.15 [pump_sd XMP0C_b left]
-    pump_via2 $trunk(iref_p) $track(c2,iref_p)
+    draw_via2 $trunk(iref_p) $track(c2,iref_p)
     pump_track $track(c2,x) [pump_sd XMP1C_a left] [pump_sd XMP1C_b left]
 
     # Run vdda down the left dummy and MP5 source column to the lower well tie
     set column [pump_sd dummy_p1_left left]
-    pump_rect metal2 [expr {$column - 0.1}] [expr {$track(c3,vdda) - 0.15}] [expr {$column + 0.1}] $p1
-    pump_via2 $column $track(c2,vdda)
-    pump_via2 $column $track(c3,vdda)
+    draw_rect metal2 [expr {$column - 0.1}] [expr {$track(c3,vdda) - 0.15}] [expr {$column + 0.1}] $p1
+    draw_via2 $column $track(c2,vdda)
+    draw_via2 $column $track(c3,vdda)
     pump_track $track(c2,vdda) $column [pump_sd XMPI2 right]
     pump_track $track(c3,vdda) $column [pump_sd dummy_p3_right right]
 
     # Wire the bias PMOS
     set strap [pump_strap XMP5 [expr {$trunk(iref_p) - 0.15}] [pump_gate_edge XMP2 right]]
-    pump_via1 $trunk(iref_p) $strap
+    draw_via1 $trunk(iref_p) $strap
     pump_riser $trunk(iref_p) $strap $iref_strap
     pump_diode_tie XMP4 left
     pump_run XMP5 right $track(c3,ncas)
@@ -310,14 +296,14 @@ proc pump_draw {} {
     pump_run XMP4 left $track(c3,pcas)
     pump_run XMP4 right $track(c3,vdda)
     foreach x [list $column [pump_sd XMP2 left] [pump_sd XMP4 right]] {
-        pump_via1 $x $track(c3,vdda)
+        draw_via1 $x $track(c3,vdda)
     }
     pump_track $track(c3,pcas) $trunk(pcas) [pump_sd XMP4 left]
     pump_track $track(c3,ncas) $trunk(ncas) [pump_sd XMP5 right]
     pump_track $track(c3,nb) $trunk(nb) [pump_sd XMP2 right]
-    pump_via2 $trunk(pcas) $track(c3,pcas)
-    pump_via2 $trunk(ncas) $track(c3,ncas)
-    pump_via2 $trunk(nb) $track(c3,nb)
+    draw_via2 $trunk(pcas) $track(c3,pcas)
+    draw_via2 $trunk(ncas) $track(c3,ncas)
+    draw_via2 $trunk(nb) $track(c3,nb)
 
     # Wire the steering pair
     foreach name {dummy_p3_left dummy_p3_right} {
@@ -334,13 +320,13 @@ proc pump_draw {} {
     # Carry x from the cascode drains down to the steering sources
     set column 19.8
     pump_riser $column $track(c3,x) $track(c2,x)
-    pump_via2 $column $track(c2,x)
-    pump_via2 $column $track(c3,x)
+    draw_via2 $column $track(c2,x)
+    draw_via2 $column $track(c3,x)
     pump_track $track(c3,x) $column [pump_sd XMPSD left]
 
     # Wire the dump cascode and MN5
     set strap [pump_strap XMN5 [expr {$trunk(ncas) - 0.15}] [pump_gate_edge XMN4C_b right]]
-    pump_via1 $trunk(ncas) $strap
+    draw_via1 $trunk(ncas) $strap
     pump_riser $trunk(ncas) $strap $track(c3,ncas)
     pump_diode_tie XMN5 left
     pump_run XMN5 right $track(c4,vssa)
@@ -355,7 +341,7 @@ proc pump_draw {} {
 
     # Wire the dump mirror row
     set strap [pump_strap XMN4_a [expr {$trunk(nb) - 0.15}] [pump_gate_edge XMN4_b right]]
-    pump_via1 $trunk(nb) $strap
+    draw_via1 $trunk(nb) $strap
     pump_riser $trunk(nb) $strap $track(c3,nb)
     pump_diode_tie XMN2 left
     foreach name {dummy_n1_left dummy_n1_right} {
@@ -373,7 +359,7 @@ proc pump_draw {} {
     pump_track $track(c4,d0) [pump_sd XMN4C_a left] [pump_sd XMN4_b left]
     pump_track $track(c4,pcas) $trunk(pcas) [pump_sd XMN3 left]
     pump_track $track(c4,vssa) [pump_sd XMN5 right] [pump_sd dummy_n1_right right]
-    pump_via2 $trunk(pcas) $track(c4,pcas)
+    draw_via2 $trunk(pcas) $track(c4,pcas)
 
     # Wire the logic supplies
     foreach {name side} {XMPI1 left XMPN1 right XMPN2 left XMPI2 right} {
@@ -386,45 +372,33 @@ proc pump_draw {} {
     # Join each logic PMOS gate to the NMOS gate below it
     foreach name {XMPI1 XMPN1 XMPN2 XMPI2} {
         set x [pump_x $name]
-        pump_rect metal1 [expr {$x - 0.15}] [expr {$n2 + 2.14}] [expr {$x + 0.15}] [expr {$p3 - 2.14}]
+        draw_rect metal1 [expr {$x - 0.15}] [expr {$n2 + 2.14}] [expr {$x + 0.15}] [expr {$p3 - 2.14}]
     }
 
     # Wire trip_hb
     pump_run XMPI1 right $track(c2,trip_hb)
     pump_run XMNI1 right $track(c4,trip_hb)
     set column 31.5
-    pump_riser $column $track(c4,trip_hb) $track(c2,trip_hb)
-    pump_via2 $column $track(c2,trip_hb)
-    pump_via2 $column $track(c4,trip_hb)
-    pump_track $track(c2,trip_hb) [pump_sd XMPI1 right] $column
-    pump_track $track(c4,trip_hb) [pump_sd XMNI1 right] $column
+    pump_column $column $track(c2,trip_hb) [pump_sd XMPI1 right] $track(c4,trip_hb) [pump_sd XMNI1 right]
     set x [pump_x XMPN2]
-    pump_rect metal2 $column [expr {$track(c3,vdda) - 0.15}] [expr {$x + 0.15}] [expr {$track(c3,vdda) + 0.15}]
-    pump_via1 $x $track(c3,vdda)
+    draw_rect metal2 $column [expr {$track(c3,vdda) - 0.15}] [expr {$x + 0.15}] [expr {$track(c3,vdda) + 0.15}]
+    draw_via1 $x $track(c3,vdda)
 
     # Wire steer_b
     pump_run XMPN1 left $track(c2,steer_b)
     pump_run XMPN2 right $track(c2,steer_b)
     pump_run XMNN1 left $track(c4,steer_b)
     set column 35.5
-    pump_riser $column $track(c4,steer_b) $track(c2,steer_b)
-    pump_via2 $column $track(c2,steer_b)
-    pump_via2 $column $track(c4,steer_b)
-    pump_track $track(c2,steer_b) [pump_x XMPSC] $column
-    pump_track $track(c4,steer_b) [pump_sd XMNN1 left] $column
+    pump_column $column $track(c2,steer_b) [pump_x XMPSC] $track(c4,steer_b) [pump_sd XMNN1 left]
     set x [pump_x XMPI2]
-    pump_rect metal2 $column [expr {$track(c3,vdda) - 0.15}] [expr {$x + 0.15}] [expr {$track(c3,vdda) + 0.15}]
-    pump_via1 $x $track(c3,vdda)
+    draw_rect metal2 $column [expr {$track(c3,vdda) - 0.15}] [expr {$x + 0.15}] [expr {$track(c3,vdda) + 0.15}]
+    draw_via1 $x $track(c3,vdda)
 
     # Wire steer
     pump_run XMPI2 left $track(c2,steer)
     pump_run XMNI2 left $track(c4,steer)
     set column 37.5
-    pump_riser $column $track(c4,steer) $track(c2,steer)
-    pump_via2 $column $track(c2,steer)
-    pump_via2 $column $track(c4,steer)
-    pump_track $track(c2,steer) [pump_x XMPSD] $column
-    pump_track $track(c4,steer) [pump_sd XMNI2 left] $column
+    pump_column $column $track(c2,steer) [pump_x XMPSD] $track(c4,steer) [pump_sd XMNI2 left]
 
     # Wire nand_mid
     pump_run XMNN1 right $track(c4,nand_mid)
@@ -435,9 +409,9 @@ proc pump_draw {} {
     foreach {net name} {trip_h XMPI1 chg_h XMPN1} {
         set x [pump_x $name]
         set y $track(c3,$net)
-        pump_rect metal2 [expr {$x - 0.15}] [expr {$y - 0.25}] [expr {$x + 0.15}] [expr {$y + 0.25}]
-        pump_via1 $x $y
-        pump_via2 $x $y
+        draw_rect metal2 [expr {$x - 0.15}] [expr {$y - 0.25}] [expr {$x + 0.15}] [expr {$y + 0.25}]
+        draw_via1 $x $y
+        draw_via2 $x $y
         pump_track $y $x [expr {$width - 0.15}]
     }
     pump_track $track(c3,vc) [pump_sd XMPSC left] [expr {$width - 0.15}]
@@ -446,13 +420,13 @@ proc pump_draw {} {
     # Label the ports
     set right [expr {$width - 0.3}]
     set y $track(c2,iref_p)
-    pump_port iref_p metal3 0 [expr {$y - 0.15}] 0.3 [expr {$y + 0.15}]
+    draw_port iref_p metal3 0 [expr {$y - 0.15}] 0.3 [expr {$y + 0.15}]
     foreach net {vc vcp chg_h trip_h} {
         set y $track(c3,$net)
-        pump_port $net metal3 $right [expr {$y - 0.15}] $width [expr {$y + 0.15}]
+        draw_port $net metal3 $right [expr {$y - 0.15}] $width [expr {$y + 0.15}]
     }
-    pump_port vdda metal2 0 $top $width $height
-    pump_port vssa metal2 0 0 $width 3.0
+    draw_port vdda metal2 0 $top $width $height
+    draw_port vssa metal2 0 0 $width 3.0
 }
 
 pump_draw

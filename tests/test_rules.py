@@ -95,20 +95,18 @@ def test_metal1_short_run_is_exempt(tmp_path):
     assert wide_space(write(tmp_path / "run.gds", shapes), "Metal1", 0.30) is None
 
 
-@pytest.mark.parametrize("space, ok", [(0.5, False), (0.7, True)])
-def test_metal2_very_wide_line(tmp_path, space, ok):
-    shapes = [(METAL2, 0, 0, 20, 12), (METAL2, 0, 12 + space, 20, 12.5 + space)]
-    found = wide_space(write(tmp_path / "m2.gds", shapes), "Metal2", 10.0)
+@pytest.mark.parametrize("layer, name, width, limit, size, run, space, ok", [
+    (METAL2, "Metal2", 10.0, 0.6, 12, 20, 0.5, False),
+    (METAL2, "Metal2", 10.0, 0.6, 12, 20, 0.7, True),
+    (TOPMETAL2, "TopMetal2", 5.0, 5.0, 6, 60, 4.0, False),
+    (TOPMETAL2, "TopMetal2", 5.0, 5.0, 6, 60, 6.0, True),
+])
+def test_very_wide_line(tmp_path, layer, name, width, limit, size, run, space, ok):
+    # a line wider than the rule's width with a neighbour along its whole run
+    shapes = [(layer, 0, 0, run, size), (layer, 0, size + space, run, size + space + 2)]
+    found = wide_space(write(tmp_path / "very_wide.gds", shapes), name, width)
     assert found == pytest.approx(space, abs=1e-3)
-    assert (found >= 0.6) == ok
-
-
-@pytest.mark.parametrize("space, ok", [(4.0, False), (6.0, True)])
-def test_topmetal2_wide_line(tmp_path, space, ok):
-    shapes = [(TOPMETAL2, 0, 0, 60, 6), (TOPMETAL2, 0, 6 + space, 60, 8 + space)]
-    found = wide_space(write(tmp_path / "tm2.gds", shapes), "TopMetal2", 5.0)
-    assert found == pytest.approx(space, abs=1e-3)
-    assert (found >= 5.0) == ok
+    assert (found >= limit) == ok
 
 
 def test_missing_file_fails(tmp_path):
