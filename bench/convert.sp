@@ -93,7 +93,8 @@ aobs [ddone dcstart dcadr1 dcadr0 dlv dcend dcerr dq11 dq10 dq9 dq8 dq7 dq6 dq5 
 set wr_singlescale
 set wr_vecnames
 * stop a few cycles after the fourth Cend, or at the end of the longest record
-stop when v(done) > 0.5
+* The threshold lies above the bridge's undefined level of vddl/2 at every corner.
+stop when v(done) > 0.8
 tran 5n 40u
 wrdata convert_analog.txt v(csen) i(vdda) i(vddl)
 linearize cstart cadr1 cadr0 lv cend cerr q11 q10 q9 q8 q7 q6 q5 q4 q3 q2 q1 q0 swad1 swad0

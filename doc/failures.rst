@@ -7,7 +7,7 @@ Charge pump (spurt_pump)
 ------------------------
 
 Cascode short did not move the flatness
-   A slave cascode shorted from drain to source was the first choice of planted pump fault, but it left pump_flatness at 0.18 to 0.23 % on the schematic. The 8u/4u slave alone has an output resistance near 100 MOhm, and the steering device cascodes it below about 0.8 V. The planted fault is a short between the cascode bias line and the pump output instead, which gives 55 to 97 %.
+   A slave cascode shorted from drain to source was the first choice of planted pump fault, but it left pump_flatness at 0.18 to 0.23 % on the schematic. The 8u/4u slave alone has an output resistance near 100 MOhm, and the steering device cascodes it below about 0.8 V. The planted fault is a short between the cascode bias line and the pump output instead, which gives 55 to 97 % on the schematic and 55 to 94 % on the drawn core.
 
 Reference generator (spurt_iref)
 --------------------------------
@@ -37,7 +37,7 @@ Phase margin of 51 to 53 degrees with a 5 kOhm nulling resistor
    The resistor was raised to 26 kOhm, which moves the left-half-plane zero onto the second pole.
 
 Tracking error close to its row
-   The first cut tracked within 9.1 mV as mean plus three sigma, against the 10 mV row, which left no room for the layout. Mismatch runs with one pair mismatched at a time gave these offset sigmas at vc = 0.05 V: bottom mirror MN1/MN2 2.5 mV, PMOS pair 1.9 mV, top sources MP1/MP2 1.0 mV, and at vc = 2.0 V the NMOS pair 1.8 mV. Every other device gave under 0.1 mV. The mirror's share is its threshold spread times the ratio of its gm (57 uS) to the PMOS pair's (30 uS), and its W/L is set by the 0.4 V drains, so only its area can grow. The PMOS pair was widened to 40u/1u, which raises its gm in weak inversion, the NMOS pair was made 25u/4u, MN1/MN2 20u/10u and MP1/MP2 48u/8u. The larger NMOS pair cut the phase margin to 45 degrees at ff_hot with vc at 1.5 V, and the Miller capacitors were raised from 12u x 12u to 18u x 18u, which gives 67 degrees. Tracking is now 3.5 mV at tt as mean plus three sigma.
+   The first cut tracked within 9.1 mV as mean plus three sigma, against the 10 mV row, which left no room for the layout. Mismatch runs with one pair mismatched at a time gave these offset sigmas at vc = 0.05 V: bottom mirror MN1/MN2 2.5 mV, PMOS pair 1.9 mV, top sources MP1/MP2 1.0 mV, and at vc = 2.0 V the NMOS pair 1.8 mV. Every other device gave under 0.1 mV. The mirror's share is its threshold spread times the ratio of its gm (57 uS) to the PMOS pair's (30 uS), and its W/L is set by the 0.4 V drains, so only its area can grow. The PMOS pair was widened to 40u/1u, which raises its gm in weak inversion, the NMOS pair was made 25u/4u, MN1/MN2 20u/10u and MP1/MP2 48u/8u. The larger NMOS pair cut the phase margin to 45 degrees at ff_hot with vc at 1.5 V, and the Miller capacitors were raised from 12u x 12u to 18u x 18u, which gives 67 degrees. Tracking as mean plus three sigma is now 3.4 to 3.6 mV on the schematic and 4.5 to 4.8 mV on the extracted core over the three corners.
 
 Switch node left at zero current
    With the core drawn, the pump bench at ss_cold reached its operating point only through the transient fallback. A 1 TOhm shunt on each node of the extracted core in turn showed that only the constant-gm switch node swd mattered. With vc near ground the PMOS pair takes the whole tail current, so the diode MNT1 on swd carries none, and at -20 C its conductance at zero current is too small to set the node. A 1u/16u PMOS from the ibias line now feeds swd about 80 nA at all times. The NMOS tail then carries that much at low vc, which changes neither the tracking nor the phase margin measurably.
@@ -94,7 +94,7 @@ CI judged an open sign-off as failed
    The CI script accepted only a last line of exactly "SIGNOFF OPEN", but the line goes on with a summary, so a run with nothing but pending items exited 1. The check now takes the verdict word followed by a space.
 
 Operating point of one ss_cold mismatch run
-   The fourth mismatch run of convert at ss_cold failed gmin stepping, source stepping and the transient start of its operating point, so the gain row had no value there. There were two causes.
+   The fourth mismatch run of convert at ss_cold failed gmin stepping, source stepping and the transient start of its operating point, so the gain row had no value there. Two causes lay in the mux and the bench, and a third in the buffer showed once the core was drawn (see Switch node left at zero current).
 
    At time zero the controller drives every select and DSW low, so vc was joined to nothing but off transistors and gates, and its voltage was set only by picoamperes of leakage, which are smallest at ss_cold. A channel-only deck with every select low showed the same failure, and one with DSW high reached its operating point by gmin stepping. The mux now holds vc at ground through a stack of four NMOS devices, gated by the complements of the four selects, whenever no channel is selected. The stack is off during every conversion, and vc always has a DC path.
 

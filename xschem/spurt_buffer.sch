@@ -147,13 +147,13 @@ C {lab_pin.sym} 1520 820 0 1 {name=l85 lab=fa1}
 C {lab_pin.sym} 1520 880 0 1 {name=l86 lab=tailn}
 C {lab_pin.sym} 1480 850 0 0 {name=l87 lab=vinn}
 C {lab_pin.sym} 1520 850 0 1 {name=l88 lab=vssa}
-T {100 um2, long L keeps the vcp load small} 1460 900 0 0 0.2 0.2 {}
+T {100 um2 for 0.9 mV of offset sigma, weak inversion} 1460 900 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_nmos.sym} 1900 850 0 0 {name=MNI2 l=4u w=25u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} 1920 820 0 1 {name=l89 lab=fa2}
 C {lab_pin.sym} 1920 880 0 1 {name=l90 lab=tailn}
 C {lab_pin.sym} 1880 850 0 0 {name=l91 lab=vinp}
 C {lab_pin.sym} 1920 850 0 1 {name=l92 lab=vssa}
-T {100 um2, long L keeps the vcp load small} 1860 900 0 0 0.2 0.2 {}
+T {100 um2 for 0.9 mV of offset sigma, weak inversion} 1860 900 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_pmos.sym} 2300 850 0 0 {name=MP1 l=8u w=48u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {lab_pin.sym} 2320 880 0 1 {name=l93 lab=fa1}
 C {lab_pin.sym} 2320 820 0 1 {name=l94 lab=vdda}
@@ -241,7 +241,7 @@ T {sinks 20 uA at vout = 0.05 V in triode} 260 1650 0 0 0.2 0.2 {}
 C {sg13g2_pr/cap_cmim.sym} 300 1850 0 0 {name=CC1 model=cap_cmim w=18u l=18u m=1 spiceprefix=X}
 C {lab_pin.sym} 300 1820 0 1 {name=l149 lab=c2}
 C {lab_pin.sym} 300 1880 0 1 {name=l150 lab=cz1}
-T {0.5 pF, UGB 2 to 9 MHz over the pair regions} 320 1850 0 0 0.2 0.2 {}
+T {0.5 pF, UGB 2 to 7.5 MHz over the pair regions} 320 1850 0 0 0.2 0.2 {}
 C {sg13g2_pr/rppd.sym} 700 1850 0 0 {name=RZ1 w=1u l=100u model=rppd body=vssa spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 700 1820 0 1 {name=l151 lab=cz1}
 C {lab_pin.sym} 700 1880 0 1 {name=l152 lab=vout}
@@ -249,7 +249,7 @@ T {26k, LHP zero near 2 x UGB} 720 1850 0 0 0.2 0.2 {}
 C {sg13g2_pr/cap_cmim.sym} 1100 1850 0 0 {name=CC2 model=cap_cmim w=18u l=18u m=1 spiceprefix=X}
 C {lab_pin.sym} 1100 1820 0 1 {name=l153 lab=d2}
 C {lab_pin.sym} 1100 1880 0 1 {name=l154 lab=cz2}
-T {0.5 pF, UGB 2 to 9 MHz over the pair regions} 1120 1850 0 0 0.2 0.2 {}
+T {0.5 pF, UGB 2 to 7.5 MHz over the pair regions} 1120 1850 0 0 0.2 0.2 {}
 C {sg13g2_pr/rppd.sym} 1500 1850 0 0 {name=RZ2 w=1u l=100u model=rppd body=vssa spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 1500 1820 0 1 {name=l155 lab=cz2}
 C {lab_pin.sym} 1500 1880 0 1 {name=l156 lab=vout}

@@ -61,7 +61,7 @@ After reset every sel stays low and DSW high for the larger of N_GAP and N_RANGE
 
 ## Layout of the core
 
-The pump, buffer and comparator are drawn in Magic as one core, 247.0 um by 86.0 um (21,242 um2). `make layout` runs `layout/spurt_core.tcl`, which sources one script for each block, places the comparator (mirrored) under the pump on the left, routes vc, vcp, trip_h and chg_h through a channel of Metal2 trunks to the buffer on the right, and labels the ports on metal in the top cell. `layout/add_extblock.py` then adds the EXTBlock layer that Magic leaves off the rppd resistors.
+The pump, buffer and comparator are drawn in Magic as one core, 247.0 um by 86.0 um (21,242 um2). `make layout` runs `layout/spurt_core.tcl`, which sources one script for each block and their shared drawing helpers (`layout/draw.tcl`), places the comparator (mirrored) under the pump on the left, routes vc, vcp, trip_h and chg_h through a channel of Metal2 trunks to the buffer on the right, and labels the ports on metal in the top cell. `layout/add_extblock.py` then adds the EXTBlock layer that Magic leaves off the rppd resistors.
 
 ![Layout of spurt_core](doc/spurt_core_layout.png)
 
