@@ -86,7 +86,7 @@ The kit's KLayout DRC finds no error, LVS matches the schematic, and the benches
 
 The core (pump, buffer and comparator) is simulated as drawn and extracted with capacitance. The reference, the mux and the controller's interface cells have no layout and stay schematics, so signoff's own table tags the rows of `signoff/spurt.toml` "schematic" while the core inside them is the extracted netlist. The rows of `signoff/spurt_core.toml` hold the extracted core alone and are tagged "layout".
 
-The extracted figures come from `.ci/run` on a clean clone of commit 94dc663 with an empty HOME, on this machine's 8 cores with nothing else running. The schematic figures come from `signoff sim signoff/spurt.toml convert pump buffer_dc buffer_ac iref_ac startup iref_step --schematic` with the schematics of commit 3f160b4, whose core cells have lost their estimated wire loads to the drawn core. The reference rows (iref_pm, startup, iref_step) simulate the reference as a schematic with the extracted core as its load. Ranges give the least and greatest of the mismatch samples. The model and flow rows have no figures yet.
+The extracted figures come from `.ci/run` on a clean clone of commit f52291e with an empty HOME, on this machine's 8 cores with nothing else running. The schematic figures come from `signoff sim signoff/spurt.toml convert pump buffer_dc buffer_ac iref_ac startup iref_step --schematic` with the schematics of commit 3f160b4, whose core cells have lost their estimated wire loads to the drawn core. The reference rows (iref_pm, startup, iref_step) simulate the reference as a schematic with the extracted core as its load. Ranges give the least and greatest of the mismatch samples. The model and flow rows have no figures yet.
 
 | Row | Limit | Netlist | tt | ss_cold | ff_hot |
 |---|---|---|---|---|---|
@@ -114,7 +114,7 @@ The extracted figures come from `.ci/run` on a clean clone of commit 94dc663 wit
 
 The faults check catches all four planted faults of `signoff/spurt.toml` (the PMOS input pair strapped off fails buffer_tracking, the cascode bias shorted to the pump output fails pump_flatness, the tie ring left out fails the own LU.b figure with 32.7 um against 15.0 um, and DSW on the rising edge fails logic_bench), and both of `signoff/spurt_core.toml`. `signoff/spurt_core.toml` ends SIGNOFF PASS, and `signoff/spurt.toml` ends SIGNOFF OPEN on the rows listed in `signoff/pending`. No operating point in that run needed the transient fallback.
 
-One convert run on the extracted core at tt, run alone with `make convert`, took 5.0 CPU-minutes for 22 us of simulated time, because the bench now stops a few cycles after the fourth Cend. The whole of `.ci/run` took 32.5 minutes of wall time and 163 CPU-minutes, against the aim of 30 minutes. Its faults check took 14 of those minutes, most of them in the buffer fault, which reruns the 90 mismatch runs of buffer_dc on the extracted core.
+One convert run on the extracted core at tt, run alone with `make convert`, took 5.0 CPU-minutes for 22 us of simulated time, because the bench now stops a few cycles after the fourth Cend. The whole of `.ci/run` took 31.3 minutes of wall time and 152 CPU-minutes, against the aim of 30 minutes. Its faults check took 14.5 of those minutes, most of them in the buffer fault, which reruns the 90 mismatch runs of buffer_dc on the extracted core.
 
 ## Getting started
 
