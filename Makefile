@@ -7,7 +7,7 @@ MAGICRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
 CELLS := spurt_ls spurt_mux spurt_iref spurt_pump spurt_buffer spurt_comp
 NETLISTS := $(CELLS:%=build/xschem/%.spice)
 
-.PHONY: all netlists rtl layout rules picture convert test signoff crossings clean
+.PHONY: all netlists rtl layout rules picture drawings datasheet convert test signoff crossings flow clean
 
 all: netlists rtl layout
 
@@ -40,6 +40,17 @@ rules: layout
 picture: layout
 	$(PYTHON_EXE) layout/picture.py build/layout/spurt_core.gds doc/spurt_core_layout.png
 
+# schematic drawings for the datasheet, through SVG (rsvg-convert is in Debian's librsvg2-bin)
+drawings: doc/spurt_pump_schematic.png doc/spurt_buffer_schematic.png
+
+doc/%_schematic.png: xschem/%.sch
+	@mkdir -p build/drawings $(HOME)/.xschem
+	XSCHEM_USER_LIBRARY_PATH=$(CURDIR)/xschem xschem -q -x --rcfile $(XSCHEMRC) \
+	  --tcl 'set undo_type memory; set dark_colorscheme 0' \
+	  --command 'xschem zoom_full; xschem print svg build/drawings/$*.svg 4000 2600; exit' $<
+	rsvg-convert -b white build/drawings/$*.svg -o build/drawings/$*.png
+	convert build/drawings/$*.png -trim +repage -bordercolor white -border 20 -colors 32 PNG8:$@
+
 # one conversion of the four electrodes at typical
 convert: all
 	signoff sim signoff/spurt.toml convert --corner tt --samples 0
@@ -58,6 +69,10 @@ crossings: all
 # whole sign-off of the channel
 signoff: all
 	signoff run signoff/spurt.toml
+
+# controller through the kit's stock OpenROAD flow
+flow:
+	bash flow/run.sh
 
 # controller for d_cosim
 rtl: build/rtl/spurt_ctrl.vvp

@@ -113,7 +113,6 @@ module spurt_ctrl #(
             skip        <= '0;
             rng_applied <= 2'b00;
             settle      <= SETTLE_BITS'(N_RANGE);
-            discharge   <= '0;
             sel         <= '0;
             chg         <= 1'b0;
             cstart      <= 1'b0;

@@ -4,190 +4,314 @@ K {}
 V {}
 S {}
 E {}
-C {ipin.sym} -900 -1200 0 0 {name=p1 lab=vref}
-C {iopin.sym} -900 -1160 0 0 {name=p2 lab=iref_p}
-C {iopin.sym} -900 -1120 0 0 {name=p3 lab=ibias_buf}
-C {iopin.sym} -900 -1080 0 0 {name=p4 lab=ibias_comp}
-C {ipin.sym} -900 -1040 0 0 {name=p5 lab=d1_hb}
-C {ipin.sym} -900 -1000 0 0 {name=p6 lab=d0_hb}
-C {iopin.sym} -900 -960 0 0 {name=p7 lab=vdda}
-C {iopin.sym} -900 -920 0 0 {name=p8 lab=vssa}
-T {Bias core} -400 -1080 0 0 0.4 0.4 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} -400 -1000 0 0 {name=M1 l=4u w=4u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
-C {lab_pin.sym} -380 -1030 0 1 {name=l1 lab=vn}
-C {lab_pin.sym} -420 -1000 0 0 {name=l2 lab=vn}
-C {lab_pin.sym} -380 -970 0 1 {name=l3 lab=vssa}
-C {lab_pin.sym} -380 -1000 0 1 {name=l4 lab=vssa}
-T {unit 4u/4u, about 1.2 uA, moderate inversion} -430 -950 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 40 -1000 0 0 {name=M2 l=4u w=4u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
-C {lab_pin.sym} 60 -1030 0 1 {name=l5 lab=vp}
-C {lab_pin.sym} 20 -1000 0 0 {name=l6 lab=vn}
-C {lab_pin.sym} 60 -970 0 1 {name=l7 lab=deg}
-C {lab_pin.sym} 60 -1000 0 1 {name=l8 lab=vssa}
-T {K = 4 with M3 to M5} 10 -950 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 480 -1000 0 0 {name=M3 l=4u w=4u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
-C {lab_pin.sym} 500 -1030 0 1 {name=l9 lab=vp}
-C {lab_pin.sym} 460 -1000 0 0 {name=l10 lab=vn}
-C {lab_pin.sym} 500 -970 0 1 {name=l11 lab=deg}
-C {lab_pin.sym} 500 -1000 0 1 {name=l12 lab=vssa}
-C {sg13g2_pr/sg13_hv_nmos.sym} 920 -1000 0 0 {name=M4 l=4u w=4u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
-C {lab_pin.sym} 940 -1030 0 1 {name=l13 lab=vp}
-C {lab_pin.sym} 900 -1000 0 0 {name=l14 lab=vn}
-C {lab_pin.sym} 940 -970 0 1 {name=l15 lab=deg}
-C {lab_pin.sym} 940 -1000 0 1 {name=l16 lab=vssa}
-C {sg13g2_pr/sg13_hv_nmos.sym} 1360 -1000 0 0 {name=M5 l=4u w=4u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
-C {lab_pin.sym} 1380 -1030 0 1 {name=l17 lab=vp}
-C {lab_pin.sym} 1340 -1000 0 0 {name=l18 lab=vn}
-C {lab_pin.sym} 1380 -970 0 1 {name=l19 lab=deg}
-C {lab_pin.sym} 1380 -1000 0 1 {name=l20 lab=vssa}
-C {sg13g2_pr/rppd.sym} 1800 -1000 0 0 {name=R0 w=0.5u l=140u model=rppd body=vssa spiceprefix=X b=0 m=1}
-C {lab_pin.sym} 1800 -1030 0 1 {name=l21 lab=deg}
-C {lab_pin.sym} 1800 -970 0 1 {name=l22 lab=vssa}
-T {about 72k, sets the core current} 1770 -950 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_pmos.sym} 2240 -1000 0 0 {name=M6 l=8u w=4u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
-C {lab_pin.sym} 2260 -970 0 1 {name=l23 lab=vn}
-C {lab_pin.sym} 2220 -1000 0 0 {name=l24 lab=vp}
-C {lab_pin.sym} 2260 -1030 0 1 {name=l25 lab=vdda}
-C {lab_pin.sym} 2260 -1000 0 1 {name=l26 lab=vdda}
-T {long L holds the 1:1 mirror against vdda} 2210 -950 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_pmos.sym} 2680 -1000 0 0 {name=M7 l=8u w=4u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
-C {lab_pin.sym} 2700 -970 0 1 {name=l27 lab=vp}
-C {lab_pin.sym} 2660 -1000 0 0 {name=l28 lab=vp}
-C {lab_pin.sym} 2700 -1030 0 1 {name=l29 lab=vdda}
-C {lab_pin.sym} 2700 -1000 0 1 {name=l30 lab=vdda}
-T {Start-up} -400 -820 0 0 0.4 0.4 {}
-C {sg13g2_pr/sg13_hv_pmos.sym} -400 -740 0 0 {name=M8 l=8u w=1u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
-C {lab_pin.sym} -380 -710 0 1 {name=l31 lab=start}
-C {lab_pin.sym} -420 -740 0 0 {name=l32 lab=vp}
-C {lab_pin.sym} -380 -770 0 1 {name=l33 lab=vdda}
-C {lab_pin.sym} -380 -740 0 1 {name=l34 lab=vdda}
-T {copies the core current and pulls start to vdda} -430 -690 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_pmos.sym} 40 -740 0 0 {name=M9 l=2u w=1u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
-C {lab_pin.sym} 60 -710 0 1 {name=l35 lab=vn}
-C {lab_pin.sym} 20 -740 0 0 {name=l36 lab=start}
-C {lab_pin.sym} 60 -770 0 1 {name=l37 lab=vdda}
-C {lab_pin.sym} 60 -740 0 1 {name=l38 lab=vdda}
-T {kicks vn while start is low, off once started} 10 -690 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cmim.sym} 480 -740 0 0 {name=C1 model=cap_cmim w=20u l=20u m=1 spiceprefix=X}
-C {lab_pin.sym} 480 -770 0 1 {name=l39 lab=start}
-C {lab_pin.sym} 480 -710 0 1 {name=l40 lab=vssa}
-T {about 0.6 pF, holds start low during the ramp} 450 -690 0 0 0.2 0.2 {}
-T {Bias outputs} -400 -560 0 0 0.4 0.4 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} -400 -480 0 0 {name=M10 l=4u w=4u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
-C {lab_pin.sym} -380 -510 0 1 {name=l41 lab=ibias_buf}
-C {lab_pin.sym} -420 -480 0 0 {name=l42 lab=vn}
-C {lab_pin.sym} -380 -450 0 1 {name=l43 lab=vssa}
-C {lab_pin.sym} -380 -480 0 1 {name=l44 lab=vssa}
-T {two units per output, 2.5 uA} -430 -430 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 40 -480 0 0 {name=M11 l=4u w=4u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
-C {lab_pin.sym} 60 -510 0 1 {name=l45 lab=ibias_buf}
-C {lab_pin.sym} 20 -480 0 0 {name=l46 lab=vn}
-C {lab_pin.sym} 60 -450 0 1 {name=l47 lab=vssa}
-C {lab_pin.sym} 60 -480 0 1 {name=l48 lab=vssa}
-C {sg13g2_pr/sg13_hv_nmos.sym} 480 -480 0 0 {name=M12 l=4u w=4u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
-C {lab_pin.sym} 500 -510 0 1 {name=l49 lab=ibias_comp}
-C {lab_pin.sym} 460 -480 0 0 {name=l50 lab=vn}
-C {lab_pin.sym} 500 -450 0 1 {name=l51 lab=vssa}
-C {lab_pin.sym} 500 -480 0 1 {name=l52 lab=vssa}
-T {two units per output, 2.5 uA} 450 -430 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 920 -480 0 0 {name=M13 l=4u w=4u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
-C {lab_pin.sym} 940 -510 0 1 {name=l53 lab=ibias_comp}
-C {lab_pin.sym} 900 -480 0 0 {name=l54 lab=vn}
-C {lab_pin.sym} 940 -450 0 1 {name=l55 lab=vssa}
-C {lab_pin.sym} 940 -480 0 1 {name=l56 lab=vssa}
-T {Op-amp} -400 -300 0 0 0.4 0.4 {}
-C {sg13g2_pr/sg13_hv_pmos.sym} -400 -220 0 0 {name=M14 l=8u w=4u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
-C {lab_pin.sym} -380 -190 0 1 {name=l57 lab=tail}
-C {lab_pin.sym} -420 -220 0 0 {name=l58 lab=vp}
-C {lab_pin.sym} -380 -250 0 1 {name=l59 lab=vdda}
-C {lab_pin.sym} -380 -220 0 1 {name=l60 lab=vdda}
-T {tail equal to the core current} -430 -170 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_pmos.sym} 40 -220 0 0 {name=M15 l=16u w=4u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
-C {lab_pin.sym} 60 -190 0 1 {name=l61 lab=mirror}
-C {lab_pin.sym} 20 -220 0 0 {name=l62 lab=vref}
-C {lab_pin.sym} 60 -250 0 1 {name=l63 lab=tail}
-C {lab_pin.sym} 60 -220 0 1 {name=l64 lab=vdda}
-T {W/L 1/4 keeps the tail high for output headroom, n-well at vdda} 10 -170 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_pmos.sym} 480 -220 0 0 {name=M16 l=16u w=4u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
-C {lab_pin.sym} 500 -190 0 1 {name=l65 lab=gate}
-C {lab_pin.sym} 460 -220 0 0 {name=l66 lab=force}
-C {lab_pin.sym} 500 -250 0 1 {name=l67 lab=tail}
-C {lab_pin.sym} 500 -220 0 1 {name=l68 lab=vdda}
-C {sg13g2_pr/sg13_hv_nmos.sym} 920 -220 0 0 {name=M17 l=16u w=2u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
-C {lab_pin.sym} 940 -250 0 1 {name=l69 lab=mirror}
-C {lab_pin.sym} 900 -220 0 0 {name=l70 lab=mirror}
-C {lab_pin.sym} 940 -190 0 1 {name=l71 lab=vssa}
-C {lab_pin.sym} 940 -220 0 1 {name=l72 lab=vssa}
-T {long L for gain and offset} 890 -170 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 1360 -220 0 0 {name=M18 l=16u w=2u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
-C {lab_pin.sym} 1380 -250 0 1 {name=l73 lab=gate}
-C {lab_pin.sym} 1340 -220 0 0 {name=l74 lab=mirror}
-C {lab_pin.sym} 1380 -190 0 1 {name=l75 lab=vssa}
-C {lab_pin.sym} 1380 -220 0 1 {name=l76 lab=vssa}
-C {sg13g2_pr/cap_cmim.sym} 1800 -220 0 0 {name=C2 model=cap_cmim w=20u l=20u m=1 spiceprefix=X}
-C {lab_pin.sym} 1800 -250 0 1 {name=l77 lab=gate}
-C {lab_pin.sym} 1800 -190 0 1 {name=l78 lab=vssa}
-T {about 0.6 pF, dominant pole near 500 kHz unity gain} 1770 -170 0 0 0.2 0.2 {}
-T {Pass device and R_T} -400 -40 0 0 0.4 0.4 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} -400 40 0 0 {name=M19 l=1u w=20u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
-C {lab_pin.sym} -380 10 0 1 {name=l79 lab=iref_p}
-C {lab_pin.sym} -420 40 0 0 {name=l80 lab=gate}
-C {lab_pin.sym} -380 70 0 1 {name=l81 lab=force}
-C {lab_pin.sym} -380 40 0 1 {name=l82 lab=vssa}
-T {wide for a low gate voltage at 5 uA} -430 90 0 0 0.2 0.2 {}
-C {sg13g2_pr/rppd.sym} 40 40 0 0 {name=R1A w=0.5u l=196.6u model=rppd body=vssa spiceprefix=X b=0 m=1}
-C {lab_pin.sym} 40 10 0 1 {name=l83 lab=force}
-C {lab_pin.sym} 40 70 0 1 {name=l84 lab=tap1}
-T {100k units, 385 squares each} 10 90 0 0 0.2 0.2 {}
-C {sg13g2_pr/rppd.sym} 480 40 0 0 {name=R1B w=0.5u l=196.6u model=rppd body=vssa spiceprefix=X b=0 m=1}
-C {lab_pin.sym} 480 10 0 1 {name=l85 lab=tap1}
-C {lab_pin.sym} 480 70 0 1 {name=l86 lab=tap2}
-C {sg13g2_pr/rppd.sym} 920 40 0 0 {name=R2A w=0.5u l=196.6u model=rppd body=vssa spiceprefix=X b=0 m=1}
-C {lab_pin.sym} 920 10 0 1 {name=l87 lab=tap2}
-C {lab_pin.sym} 920 70 0 1 {name=l88 lab=tap3}
-C {sg13g2_pr/rppd.sym} 1360 40 0 0 {name=R2B w=0.5u l=196.6u model=rppd body=vssa spiceprefix=X b=0 m=1}
-C {lab_pin.sym} 1360 10 0 1 {name=l89 lab=tap3}
-C {lab_pin.sym} 1360 70 0 1 {name=l90 lab=tap4}
-C {sg13g2_pr/rppd.sym} 1800 40 0 0 {name=R3 w=0.5u l=196.6u model=rppd body=vssa spiceprefix=X b=0 m=1}
-C {lab_pin.sym} 1800 10 0 1 {name=l91 lab=tap4}
-C {lab_pin.sym} 1800 70 0 1 {name=l92 lab=vssa}
-C {sg13g2_pr/sg13_hv_nmos.sym} 2240 40 0 0 {name=M20 l=0.45u w=10u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
-C {lab_pin.sym} 2260 10 0 1 {name=l93 lab=tap2}
-C {lab_pin.sym} 2220 40 0 0 {name=l94 lab=d1_hb}
-C {lab_pin.sym} 2260 70 0 1 {name=l95 lab=tap4}
-C {lab_pin.sym} 2260 40 0 1 {name=l96 lab=vssa}
-T {shorts R2, Ron under 0.1% of R_T} 2210 90 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 2680 40 0 0 {name=M21 l=0.45u w=10u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
-C {lab_pin.sym} 2700 10 0 1 {name=l97 lab=tap4}
-C {lab_pin.sym} 2660 40 0 0 {name=l98 lab=d0_hb}
-C {lab_pin.sym} 2700 70 0 1 {name=l99 lab=vssa}
-C {lab_pin.sym} 2700 40 0 1 {name=l100 lab=vssa}
-T {shorts R3} 2650 90 0 0 0.2 0.2 {}
-T {Wire loads} -400 220 0 0 0.4 0.4 {}
-C {capa.sym} -400 300 0 0 {name=Cw1 m=1 value=5f footprint=1206 device="ceramic capacitor"}
-C {lab_pin.sym} -400 270 0 1 {name=l101 lab=vn}
-C {lab_pin.sym} -400 330 0 1 {name=l102 lab=vssa}
-C {capa.sym} 40 300 0 0 {name=Cw2 m=1 value=5f footprint=1206 device="ceramic capacitor"}
-C {lab_pin.sym} 40 270 0 1 {name=l103 lab=vp}
-C {lab_pin.sym} 40 330 0 1 {name=l104 lab=vssa}
-C {capa.sym} 480 300 0 0 {name=Cw3 m=1 value=2f footprint=1206 device="ceramic capacitor"}
-C {lab_pin.sym} 480 270 0 1 {name=l105 lab=start}
-C {lab_pin.sym} 480 330 0 1 {name=l106 lab=vssa}
-C {capa.sym} 920 300 0 0 {name=Cw4 m=1 value=3f footprint=1206 device="ceramic capacitor"}
-C {lab_pin.sym} 920 270 0 1 {name=l107 lab=tail}
-C {lab_pin.sym} 920 330 0 1 {name=l108 lab=vssa}
-C {capa.sym} 1360 300 0 0 {name=Cw5 m=1 value=3f footprint=1206 device="ceramic capacitor"}
-C {lab_pin.sym} 1360 270 0 1 {name=l109 lab=mirror}
-C {lab_pin.sym} 1360 330 0 1 {name=l110 lab=vssa}
-C {capa.sym} 1800 300 0 0 {name=Cw6 m=1 value=5f footprint=1206 device="ceramic capacitor"}
-C {lab_pin.sym} 1800 270 0 1 {name=l111 lab=gate}
-C {lab_pin.sym} 1800 330 0 1 {name=l112 lab=vssa}
-C {capa.sym} 2240 300 0 0 {name=Cw7 m=1 value=10f footprint=1206 device="ceramic capacitor"}
-C {lab_pin.sym} 2240 270 0 1 {name=l113 lab=force}
-C {lab_pin.sym} 2240 330 0 1 {name=l114 lab=vssa}
-C {capa.sym} 2680 300 0 0 {name=Cw8 m=1 value=5f footprint=1206 device="ceramic capacitor"}
-C {lab_pin.sym} 2680 270 0 1 {name=l115 lab=tap2}
-C {lab_pin.sym} 2680 330 0 1 {name=l116 lab=vssa}
-C {capa.sym} 3120 300 0 0 {name=Cw9 m=1 value=5f footprint=1206 device="ceramic capacitor"}
-C {lab_pin.sym} 3120 270 0 1 {name=l117 lab=tap4}
-C {lab_pin.sym} 3120 330 0 1 {name=l118 lab=vssa}
+C {ipin.sym} 80 760 0 0 {name=p_vref lab=vref}
+C {iopin.sym} 1060 620 0 0 {name=p_iref_p lab=iref_p}
+C {iopin.sym} 1940 760 0 0 {name=p_ibias_buf lab=ibias_buf}
+C {iopin.sym} 2400 760 0 0 {name=p_ibias_comp lab=ibias_comp}
+C {ipin.sym} 1440 1230 0 1 {name=p_d1_hb lab=d1_hb}
+C {ipin.sym} 1440 1390 0 1 {name=p_d0_hb lab=d0_hb}
+C {iopin.sym} 0 -460 0 1 {name=p_vdda lab=vdda}
+C {iopin.sym} 0 300 0 1 {name=p_vssa lab=vssa}
+N 160 -380 160 -410 {}
+N 160 -410 160 -460 {}
+N 120 -380 100 -380 {}
+N 160 -350 160 10 {}
+N 160 70 160 300 {}
+N 400 -380 400 -410 {}
+N 400 -410 400 -460 {}
+N 160 -300 340 -300 {}
+N 340 -300 340 -380 {}
+N 340 -380 360 -380 {}
+N 800 -380 800 -410 {}
+N 800 -410 800 -460 {}
+N 1000 -380 1000 -410 {}
+N 1000 -410 1000 -460 {}
+N 800 40 800 70 {}
+N 800 70 800 300 {}
+N 1000 40 1020 40 {}
+N 840 -380 960 -380 {}
+N 840 40 960 40 {}
+N 800 -350 800 10 {}
+N 1000 -350 1000 10 {}
+N 1000 -330 920 -330 {}
+N 920 -330 920 -380 {}
+N 800 -10 880 -10 {}
+N 880 -10 880 40 {}
+N 400 -350 400 -240 {}
+N 400 -240 800 -240 {}
+N 1140 40 1120 40 {}
+N 1180 40 1200 40 {}
+N 1320 40 1300 40 {}
+N 1360 40 1380 40 {}
+N 1500 40 1480 40 {}
+N 1540 40 1560 40 {}
+N 1000 -30 1540 -30 {}
+N 1180 10 1180 -30 {}
+N 1360 10 1360 -30 {}
+N 1540 10 1540 -30 {}
+N 1000 70 1000 100 {}
+N 1180 70 1180 100 {}
+N 1360 70 1360 100 {}
+N 1540 70 1540 100 {}
+N 1000 100 1540 100 {}
+N 1250 100 1250 150 {}
+N 1250 210 1250 300 {}
+N 440 600 440 570 {}
+N 440 570 440 520 {}
+N 400 600 380 600 {}
+N 340 760 360 760 {}
+N 540 760 520 760 {}
+N 440 630 440 700 {}
+N 340 730 340 700 {}
+N 340 700 540 700 {}
+N 540 700 540 730 {}
+N 340 1060 340 1090 {}
+N 340 1090 340 1460 {}
+N 540 1060 540 1090 {}
+N 540 1090 540 1460 {}
+N 340 790 340 1030 {}
+N 540 790 540 1030 {}
+N 380 1060 500 1060 {}
+N 340 1010 420 1010 {}
+N 420 1010 420 1060 {}
+N 300 760 80 760 {}
+N 540 960 720 960 {}
+N 720 960 720 1030 {}
+N 720 1090 720 1460 {}
+N 1060 860 1080 860 {}
+N 540 860 1020 860 {}
+N 580 760 860 760 {}
+N 860 760 860 920 {}
+N 860 920 1060 920 {}
+N 1060 830 1060 620 {}
+N 1060 890 1060 950 {}
+N 1060 1010 1060 1050 {}
+N 1060 1110 1060 1150 {}
+N 1060 1210 1060 1250 {}
+N 1060 1310 1060 1350 {}
+N 1060 1410 1060 1460 {}
+N 1340 1390 1340 1420 {}
+N 1340 1420 1340 1460 {}
+N 1340 1230 1320 1230 {}
+N 1060 1130 1340 1130 {}
+N 1340 1130 1340 1200 {}
+N 1340 1260 1340 1330 {}
+N 1340 1330 1340 1360 {}
+N 1060 1330 1340 1330 {}
+N 1380 1230 1440 1230 {}
+N 1380 1390 1440 1390 {}
+N 1740 1300 1740 1330 {}
+N 1740 1330 1740 1460 {}
+N 1700 1300 1680 1300 {}
+N 1940 1300 1940 1330 {}
+N 1940 1330 1940 1460 {}
+N 1900 1300 1880 1300 {}
+N 2200 1300 2200 1330 {}
+N 2200 1330 2200 1460 {}
+N 2160 1300 2140 1300 {}
+N 2400 1300 2400 1330 {}
+N 2400 1330 2400 1460 {}
+N 2360 1300 2340 1300 {}
+N 1740 1270 1740 1230 {}
+N 1740 1230 1940 1230 {}
+N 1940 1230 1940 1270 {}
+N 1940 1230 1940 760 {}
+N 2200 1270 2200 1230 {}
+N 2200 1230 2400 1230 {}
+N 2400 1230 2400 1270 {}
+N 2400 1230 2400 760 {}
+N 120 1680 120 1650 {}
+N 120 1740 120 1800 {}
+N 270 1680 270 1650 {}
+N 270 1740 270 1800 {}
+N 420 1680 420 1650 {}
+N 420 1740 420 1800 {}
+N 570 1680 570 1650 {}
+N 570 1740 570 1800 {}
+N 720 1680 720 1650 {}
+N 720 1740 720 1800 {}
+N 870 1680 870 1650 {}
+N 870 1740 870 1800 {}
+N 1020 1680 1020 1650 {}
+N 1020 1740 1020 1800 {}
+N 1170 1680 1170 1650 {}
+N 1170 1740 1170 1800 {}
+N 1320 1680 1320 1650 {}
+N 1320 1740 1320 1800 {}
+N 0 -460 1000 -460 {}
+N 0 300 1250 300 {}
+N 0 520 440 520 {}
+N 0 1460 2400 1460 {}
+N 0 1800 1320 1800 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 140 -380 0 0 {name=M8 l=8u w=1u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X hide_texts=true}
+C {lab_pin.sym} 100 -380 0 0 {name=l1 lab=vp}
+C {sg13g2_pr/cap_cmim.sym} 160 40 0 0 {name=C1 model=cap_cmim w=20u l=20u m=1 spiceprefix=X hide_texts=true}
+C {sg13g2_pr/sg13_hv_pmos.sym} 380 -380 0 0 {name=M9 l=2u w=1u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X hide_texts=true}
+C {lab_pin.sym} 160 -250 0 0 {name=l2 lab=start}
+C {sg13g2_pr/sg13_hv_pmos.sym} 820 -380 0 1 {name=M6 l=8u w=4u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X hide_texts=true}
+C {sg13g2_pr/sg13_hv_pmos.sym} 980 -380 0 0 {name=M7 l=8u w=4u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X hide_texts=true}
+C {sg13g2_pr/sg13_hv_nmos.sym} 820 40 0 1 {name=M1 l=4u w=4u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X hide_texts=true}
+C {sg13g2_pr/sg13_hv_nmos.sym} 980 40 0 0 {name=M2 l=4u w=4u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X hide_texts=true}
+C {lab_pin.sym} 1020 40 0 1 {name=l3 lab=vssa}
+C {lab_pin.sym} 800 -150 0 0 {name=l4 lab=vn}
+C {lab_pin.sym} 1000 -150 0 1 {name=l5 lab=vp}
+C {sg13g2_pr/sg13_hv_nmos.sym} 1160 40 0 0 {name=M3 l=4u w=4u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X hide_texts=true}
+C {lab_pin.sym} 1120 40 0 0 {name=l6 lab=vn}
+C {lab_pin.sym} 1200 40 0 1 {name=l7 lab=vssa}
+C {sg13g2_pr/sg13_hv_nmos.sym} 1340 40 0 0 {name=M4 l=4u w=4u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X hide_texts=true}
+C {lab_pin.sym} 1300 40 0 0 {name=l8 lab=vn}
+C {lab_pin.sym} 1380 40 0 1 {name=l9 lab=vssa}
+C {sg13g2_pr/sg13_hv_nmos.sym} 1520 40 0 0 {name=M5 l=4u w=4u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X hide_texts=true}
+C {lab_pin.sym} 1480 40 0 0 {name=l10 lab=vn}
+C {lab_pin.sym} 1560 40 0 1 {name=l11 lab=vssa}
+C {sg13g2_pr/rppd.sym} 1250 180 0 0 {name=R0 w=0.5u l=140u model=rppd body=vssa spiceprefix=X b=0 m=1 hide_texts=true}
+C {lab_wire.sym} 1530 100 0 0 {name=l12 lab=deg}
+C {sg13g2_pr/sg13_hv_pmos.sym} 420 600 0 0 {name=M14 l=8u w=4u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X hide_texts=true}
+C {lab_pin.sym} 380 600 0 0 {name=l13 lab=vp}
+C {sg13g2_pr/sg13_hv_pmos.sym} 320 760 0 0 {name=M15 l=16u w=4u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X hide_texts=true}
+C {sg13g2_pr/sg13_hv_pmos.sym} 560 760 0 1 {name=M16 l=16u w=4u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X hide_texts=true}
+C {lab_pin.sym} 360 760 0 1 {name=l14 lab=vdda}
+C {lab_pin.sym} 520 760 0 0 {name=l15 lab=vdda}
+C {lab_pin.sym} 400 700 3 1 {name=l16 lab=tail}
+C {sg13g2_pr/sg13_hv_nmos.sym} 360 1060 0 1 {name=M17 l=16u w=2u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X hide_texts=true}
+C {sg13g2_pr/sg13_hv_nmos.sym} 520 1060 0 0 {name=M18 l=16u w=2u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X hide_texts=true}
+C {lab_pin.sym} 340 940 0 0 {name=l17 lab=mirror}
+C {sg13g2_pr/cap_cmim.sym} 720 1060 0 0 {name=C2 model=cap_cmim w=20u l=20u m=1 spiceprefix=X hide_texts=true}
+C {lab_pin.sym} 540 930 0 0 {name=l18 lab=gate}
+C {sg13g2_pr/sg13_hv_nmos.sym} 1040 860 0 0 {name=M19 l=1u w=20u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X hide_texts=true}
+C {lab_pin.sym} 1080 860 0 1 {name=l19 lab=vssa}
+C {sg13g2_pr/rppd.sym} 1060 980 0 0 {name=R1A w=0.5u l=196.6u model=rppd body=vssa spiceprefix=X b=0 m=1 hide_texts=true}
+C {sg13g2_pr/rppd.sym} 1060 1080 0 0 {name=R1B w=0.5u l=196.6u model=rppd body=vssa spiceprefix=X b=0 m=1 hide_texts=true}
+C {sg13g2_pr/rppd.sym} 1060 1180 0 0 {name=R2A w=0.5u l=196.6u model=rppd body=vssa spiceprefix=X b=0 m=1 hide_texts=true}
+C {sg13g2_pr/rppd.sym} 1060 1280 0 0 {name=R2B w=0.5u l=196.6u model=rppd body=vssa spiceprefix=X b=0 m=1 hide_texts=true}
+C {sg13g2_pr/rppd.sym} 1060 1380 0 0 {name=R3 w=0.5u l=196.6u model=rppd body=vssa spiceprefix=X b=0 m=1 hide_texts=true}
+C {lab_pin.sym} 1060 935 0 0 {name=l20 lab=force}
+C {lab_pin.sym} 1060 1030 0 0 {name=l21 lab=tap1}
+C {lab_pin.sym} 1060 1230 0 0 {name=l22 lab=tap3}
+C {sg13g2_pr/sg13_hv_nmos.sym} 1360 1230 0 1 {name=M20 l=0.45u w=10u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X hide_texts=true}
+C {sg13g2_pr/sg13_hv_nmos.sym} 1360 1390 0 1 {name=M21 l=0.45u w=10u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X hide_texts=true}
+C {lab_pin.sym} 1320 1230 0 0 {name=l23 lab=vssa}
+C {lab_wire.sym} 1330 1130 0 0 {name=l24 lab=tap2}
+C {lab_wire.sym} 1330 1330 0 0 {name=l25 lab=tap4}
+C {sg13g2_pr/sg13_hv_nmos.sym} 1720 1300 0 0 {name=M10 l=4u w=4u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X hide_texts=true}
+C {lab_pin.sym} 1680 1300 0 0 {name=l26 lab=vn}
+C {sg13g2_pr/sg13_hv_nmos.sym} 1920 1300 0 0 {name=M11 l=4u w=4u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X hide_texts=true}
+C {lab_pin.sym} 1880 1300 0 0 {name=l27 lab=vn}
+C {sg13g2_pr/sg13_hv_nmos.sym} 2180 1300 0 0 {name=M12 l=4u w=4u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X hide_texts=true}
+C {lab_pin.sym} 2140 1300 0 0 {name=l28 lab=vn}
+C {sg13g2_pr/sg13_hv_nmos.sym} 2380 1300 0 0 {name=M13 l=4u w=4u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X hide_texts=true}
+C {lab_pin.sym} 2340 1300 0 0 {name=l29 lab=vn}
+C {capa.sym} 120 1710 0 0 {name=Cw1 m=1 value=5f footprint=1206 device="ceramic capacitor"}
+C {lab_pin.sym} 120 1650 3 1 {name=l30 lab=vn}
+C {capa.sym} 270 1710 0 0 {name=Cw2 m=1 value=5f footprint=1206 device="ceramic capacitor"}
+C {lab_pin.sym} 270 1650 3 1 {name=l31 lab=vp}
+C {capa.sym} 420 1710 0 0 {name=Cw3 m=1 value=2f footprint=1206 device="ceramic capacitor"}
+C {lab_pin.sym} 420 1650 3 1 {name=l32 lab=start}
+C {capa.sym} 570 1710 0 0 {name=Cw4 m=1 value=3f footprint=1206 device="ceramic capacitor"}
+C {lab_pin.sym} 570 1650 3 1 {name=l33 lab=tail}
+C {capa.sym} 720 1710 0 0 {name=Cw5 m=1 value=3f footprint=1206 device="ceramic capacitor"}
+C {lab_pin.sym} 720 1650 3 1 {name=l34 lab=mirror}
+C {capa.sym} 870 1710 0 0 {name=Cw6 m=1 value=5f footprint=1206 device="ceramic capacitor"}
+C {lab_pin.sym} 870 1650 3 1 {name=l35 lab=gate}
+C {capa.sym} 1020 1710 0 0 {name=Cw7 m=1 value=10f footprint=1206 device="ceramic capacitor"}
+C {lab_pin.sym} 1020 1650 3 1 {name=l36 lab=force}
+C {capa.sym} 1170 1710 0 0 {name=Cw8 m=1 value=5f footprint=1206 device="ceramic capacitor"}
+C {lab_pin.sym} 1170 1650 3 1 {name=l37 lab=tap2}
+C {capa.sym} 1320 1710 0 0 {name=Cw9 m=1 value=5f footprint=1206 device="ceramic capacitor"}
+C {lab_pin.sym} 1320 1650 3 1 {name=l38 lab=tap4}
+C {lab_pin.sym} 0 520 0 0 {name=l39 lab=vdda}
+C {lab_pin.sym} 0 1460 0 0 {name=l40 lab=vssa}
+C {lab_pin.sym} 0 1800 0 0 {name=l41 lab=vssa}
+T {M8 1u/8u
+copies the core current
+and pulls start to vdda
+tt: start 3.3 V, no current} 172 -290 0 0 0.2 0.2 {}
+T {C1 20u/20u
+about 0.6 pF, holds start
+low during the ramp
+tt: start 3.3 V} 172 12 0 0 0.2 0.2 {}
+T {M9 1u/2u
+kicks vn while start is
+low, off once started
+tt: off} 412 -408 0 0 0.2 0.2 {}
+T {M6 4u/8u
+long L holds the 1:1
+mirror against vdda
+tt: 1.19 uA, vp 2.23 V} 788 -408 0 1 0.2 0.2 {}
+T {M7 4u/8u
+tt: 1.18 uA, vp 2.23 V} 1012 -408 0 0 0.2 0.2 {}
+T {M1 4u/4u
+unit 4u/4u, about 1.2 uA,
+moderate inversion
+tt: 1.19 uA, vn 0.73 V} 788 12 0 1 0.2 0.2 {}
+T {M2 4u/4u
+K = 4 with M3 to M5
+tt: 0.30 uA, deg 84 mV} 1042 -120 0 0 0.2 0.2 {}
+T {M3 4u/4u
+tt: 0.30 uA} 1192 56 0 0 0.2 0.2 {}
+T {M4 4u/4u
+tt: 0.30 uA} 1372 56 0 0 0.2 0.2 {}
+T {M5 4u/4u
+tt: 0.30 uA} 1552 56 0 0 0.2 0.2 {}
+T {R0 0.5u/140u
+about 72k, sets the core current
+tt: 1.18 uA, deg 84 mV} 1264 158 0 0 0.2 0.2 {}
+T {M14 4u/8u
+tail equal to the core current
+tt: 1.18 uA, tail 2.44 V} 452 572 0 0 0.2 0.2 {}
+T {M15 4u/16u
+W/L 1/4 keeps the tail high
+for output headroom, n-well
+at vdda
+tt: 0.59 uA, vref 1.00 V} 288 800 0 1 0.2 0.2 {}
+T {M16 4u/16u
+tt: 0.59 uA,
+force 1.00 V} 592 800 0 0 0.2 0.2 {}
+T {M17 2u/16u
+long L for gain and offset
+tt: 0.59 uA, mirror 0.91 V} 288 1032 0 1 0.2 0.2 {}
+T {M18 2u/16u
+tt: 0.59 uA} 592 1100 0 0 0.2 0.2 {}
+T {C2 20u/20u
+about 0.6 pF, dominant
+pole near 500 kHz
+unity gain
+tt: gate 1.89 V} 734 1032 0 0 0.2 0.2 {}
+T {M19 20u/1u
+wide for a low gate voltage
+at 5 uA
+tt: 4.99 uA, iref_p 2.15 V} 1140 770 0 0 0.2 0.2 {}
+T {R1A 0.5u/196.6u} 1074 974 0 0 0.2 0.2 {}
+T {R1B 0.5u/196.6u} 1074 1074 0 0 0.2 0.2 {}
+T {R2A 0.5u/196.6u} 1074 1174 0 0 0.2 0.2 {}
+T {R2B 0.5u/196.6u} 1074 1274 0 0 0.2 0.2 {}
+T {R3 0.5u/196.6u} 1074 1374 0 0 0.2 0.2 {}
+T {100k units, 385
+squares each
+tt: force 1.00 V,
+tap1 0.50 V} 980 960 0 1 0.2 0.2 {}
+T {M20 10u/0.45u
+shorts R2, Ron under
+0.1% of R_T
+tt: 140 Ohm, tap2 1.4 mV} 1400 1250 0 0 0.2 0.2 {}
+T {M21 10u/0.45u
+shorts R3
+tt: 140 Ohm, tap4 0.7 mV} 1400 1410 0 0 0.2 0.2 {}
+T {M10 4u/4u
+two units per
+output, 2.5 uA
+tt: 1.23 uA} 1752 1272 0 0 0.2 0.2 {}
+T {M11 4u/4u
+tt: 1.23 uA,
+ibias_buf 2.35 V} 1952 1272 0 0 0.2 0.2 {}
+T {M12 4u/4u
+two units per
+output, 2.5 uA
+tt: 1.22 uA} 2212 1272 0 0 0.2 0.2 {}
+T {M13 4u/4u
+tt: 1.22 uA,
+ibias_comp 2.06 V} 2412 1272 0 0 0.2 0.2 {}
+T {Bias core} -80 -590 0 0 0.5 0.5 {}
+T {Notes give the operating point at tt, 3.3 V, 27 C, with range code 00 and the pump charging vc at 1.0 V.} -80 -535 0 0 0.2 0.2 {}
+T {Forcing loop, R_T and bias outputs} -80 410 0 0 0.4 0.4 {}
+T {Estimated wire loads} -80 1570 0 0 0.4 0.4 {}

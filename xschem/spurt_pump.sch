@@ -4,142 +4,245 @@ K {}
 V {}
 S {}
 E {}
-C {iopin.sym} -200 -200 0 0 {name=p_iref_p lab=iref_p}
-C {iopin.sym} -200 -180 0 0 {name=p_vc lab=vc}
-C {iopin.sym} -200 -160 0 0 {name=p_vcp lab=vcp}
-C {ipin.sym} -200 -140 0 0 {name=p_chg_h lab=chg_h}
-C {ipin.sym} -200 -120 0 0 {name=p_trip_h lab=trip_h}
-C {iopin.sym} -200 -100 0 0 {name=p_vdda lab=vdda}
-C {iopin.sym} -200 -80 0 0 {name=p_vssa lab=vssa}
-C {sg13g2_pr/sg13_hv_pmos.sym} 100 0 0 0 {name=MP0 l=4u w=8u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
-C {lab_pin.sym} 120 30 0 1 {name=l1 lab=m0}
-C {lab_pin.sym} 80 0 0 0 {name=l2 lab=iref_p}
-C {lab_pin.sym} 120 -30 0 1 {name=l3 lab=vdda}
-C {lab_pin.sym} 120 0 0 1 {name=l4 lab=vdda}
-T {master, 32 um2 for 1:1 matching, Vov near 0.15 V} 140 45 0 0 0.15 0.15 {}
-C {sg13g2_pr/sg13_hv_pmos.sym} 500 0 0 0 {name=MP0C l=1u w=8u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
-C {lab_pin.sym} 520 30 0 1 {name=l5 lab=iref_p}
-C {lab_pin.sym} 480 0 0 0 {name=l6 lab=pcas}
-C {lab_pin.sym} 520 -30 0 1 {name=l7 lab=m0}
-C {lab_pin.sym} 520 0 0 1 {name=l8 lab=vdda}
-T {master cascode keeps Vds of MP0 equal to MP1} 540 45 0 0 0.15 0.15 {}
-C {sg13g2_pr/sg13_hv_pmos.sym} 900 0 0 0 {name=MP1 l=4u w=8u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
-C {lab_pin.sym} 920 30 0 1 {name=l9 lab=s0}
-C {lab_pin.sym} 880 0 0 0 {name=l10 lab=iref_p}
-C {lab_pin.sym} 920 -30 0 1 {name=l11 lab=vdda}
-C {lab_pin.sym} 920 0 0 1 {name=l12 lab=vdda}
-T {slave, same as MP0} 940 45 0 0 0.15 0.15 {}
-C {sg13g2_pr/sg13_hv_pmos.sym} 1300 0 0 0 {name=MP1C l=1u w=8u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
-C {lab_pin.sym} 1320 30 0 1 {name=l13 lab=x}
-C {lab_pin.sym} 1280 0 0 0 {name=l14 lab=pcas}
-C {lab_pin.sym} 1320 -30 0 1 {name=l15 lab=s0}
-C {lab_pin.sym} 1320 0 0 1 {name=l16 lab=vdda}
-T {slave cascode, gm ro gain for over 100 MOhm out} 1340 45 0 0 0.15 0.15 {}
-C {sg13g2_pr/sg13_hv_pmos.sym} 1700 0 0 0 {name=MPSC l=0.45u w=4u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
-C {lab_pin.sym} 1720 30 0 1 {name=l17 lab=vc}
-C {lab_pin.sym} 1680 0 0 0 {name=l18 lab=steer_b}
-C {lab_pin.sym} 1720 -30 0 1 {name=l19 lab=x}
-C {lab_pin.sym} 1720 0 0 1 {name=l20 lab=vdda}
-T {steer to vc, a cascode at low Vc and a switch at high Vc} 1740 45 0 0 0.15 0.15 {}
-C {sg13g2_pr/sg13_hv_pmos.sym} 2100 0 0 0 {name=MPSD l=0.45u w=4u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
-C {lab_pin.sym} 2120 30 0 1 {name=l21 lab=vcp}
-C {lab_pin.sym} 2080 0 0 0 {name=l22 lab=steer}
-C {lab_pin.sym} 2120 -30 0 1 {name=l23 lab=x}
-C {lab_pin.sym} 2120 0 0 1 {name=l24 lab=vdda}
-T {steer to vcp, same as MPSC so x stays put} 2140 45 0 0 0.15 0.15 {}
-C {sg13g2_pr/sg13_hv_pmos.sym} 100 200 0 0 {name=MP2 l=4u w=1u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
-C {lab_pin.sym} 120 230 0 1 {name=l25 lab=nb}
-C {lab_pin.sym} 80 200 0 0 {name=l26 lab=iref_p}
-C {lab_pin.sym} 120 170 0 1 {name=l27 lab=vdda}
-C {lab_pin.sym} 120 200 0 1 {name=l28 lab=vdda}
-T {1:8 of Ip into the NMOS diode} 140 245 0 0 0.15 0.15 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 500 200 0 0 {name=MN2 l=4u w=1u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
-C {lab_pin.sym} 520 170 0 1 {name=l29 lab=nb}
-C {lab_pin.sym} 480 200 0 0 {name=l30 lab=nb}
-C {lab_pin.sym} 520 230 0 1 {name=l31 lab=vssa}
-C {lab_pin.sym} 520 200 0 1 {name=l32 lab=vssa}
-T {NMOS reference for the dump leg} 540 245 0 0 0.15 0.15 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 900 200 0 0 {name=MN3 l=4u w=1u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
-C {lab_pin.sym} 920 170 0 1 {name=l33 lab=pcas}
-C {lab_pin.sym} 880 200 0 0 {name=l34 lab=nb}
-C {lab_pin.sym} 920 230 0 1 {name=l35 lab=vssa}
-C {lab_pin.sym} 920 200 0 1 {name=l36 lab=vssa}
-T {0.6 uA through the cascode bias diode} 940 245 0 0 0.15 0.15 {}
-C {sg13g2_pr/sg13_hv_pmos.sym} 1300 200 0 0 {name=MP4 l=3u w=1u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
-C {lab_pin.sym} 1320 230 0 1 {name=l37 lab=pcas}
-C {lab_pin.sym} 1280 200 0 0 {name=l38 lab=pcas}
-C {lab_pin.sym} 1320 170 0 1 {name=l39 lab=vdda}
-C {lab_pin.sym} 1320 200 0 1 {name=l40 lab=vdda}
-T {weak diode, sets Vsd of MP0 and MP1 near 0.17 V at 3.0 V} 1340 245 0 0 0.15 0.15 {}
-C {sg13g2_pr/sg13_hv_pmos.sym} 1700 200 0 0 {name=MP5 l=4u w=1u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
-C {lab_pin.sym} 1720 230 0 1 {name=l41 lab=ncas}
-C {lab_pin.sym} 1680 200 0 0 {name=l42 lab=iref_p}
-C {lab_pin.sym} 1720 170 0 1 {name=l43 lab=vdda}
-C {lab_pin.sym} 1720 200 0 1 {name=l44 lab=vdda}
-T {1:8 of Ip for the NMOS cascode bias} 1740 245 0 0 0.15 0.15 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 2100 200 0 0 {name=MN5 l=6u w=1u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
-C {lab_pin.sym} 2120 170 0 1 {name=l45 lab=ncas}
-C {lab_pin.sym} 2080 200 0 0 {name=l46 lab=ncas}
-C {lab_pin.sym} 2120 230 0 1 {name=l47 lab=vssa}
-C {lab_pin.sym} 2120 200 0 1 {name=l48 lab=vssa}
-T {weak diode for the dump-leg cascode gate} 2140 245 0 0 0.15 0.15 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 100 400 0 0 {name=MN4 l=4u w=8u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
-C {lab_pin.sym} 120 370 0 1 {name=l49 lab=d0}
-C {lab_pin.sym} 80 400 0 0 {name=l50 lab=nb}
-C {lab_pin.sym} 120 430 0 1 {name=l51 lab=vssa}
-C {lab_pin.sym} 120 400 0 1 {name=l52 lab=vssa}
-T {8:1 of MN2, In near Ip} 140 445 0 0 0.15 0.15 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 500 400 0 0 {name=MN4C l=1u w=8u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
-C {lab_pin.sym} 520 370 0 1 {name=l53 lab=vcp}
-C {lab_pin.sym} 480 400 0 0 {name=l54 lab=ncas}
-C {lab_pin.sym} 520 430 0 1 {name=l55 lab=d0}
-C {lab_pin.sym} 520 400 0 1 {name=l56 lab=vssa}
-T {cascode of the dump leg} 540 445 0 0 0.15 0.15 {}
-C {sg13g2_pr/sg13_hv_pmos.sym} 900 400 0 0 {name=MPI1 l=0.45u w=1u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
-C {lab_pin.sym} 920 430 0 1 {name=l57 lab=trip_hb}
-C {lab_pin.sym} 880 400 0 0 {name=l58 lab=trip_h}
-C {lab_pin.sym} 920 370 0 1 {name=l59 lab=vdda}
-C {lab_pin.sym} 920 400 0 1 {name=l60 lab=vdda}
-T {inverter} 940 445 0 0 0.15 0.15 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 1300 400 0 0 {name=MNI1 l=0.45u w=0.5u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
-C {lab_pin.sym} 1320 370 0 1 {name=l61 lab=trip_hb}
-C {lab_pin.sym} 1280 400 0 0 {name=l62 lab=trip_h}
-C {lab_pin.sym} 1320 430 0 1 {name=l63 lab=vssa}
-C {lab_pin.sym} 1320 400 0 1 {name=l64 lab=vssa}
-T {inverter} 1340 445 0 0 0.15 0.15 {}
-C {sg13g2_pr/sg13_hv_pmos.sym} 1700 400 0 0 {name=MPN1 l=0.45u w=1u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
-C {lab_pin.sym} 1720 430 0 1 {name=l65 lab=steer_b}
-C {lab_pin.sym} 1680 400 0 0 {name=l66 lab=chg_h}
-C {lab_pin.sym} 1720 370 0 1 {name=l67 lab=vdda}
-C {lab_pin.sym} 1720 400 0 1 {name=l68 lab=vdda}
-T {NAND pull-up} 1740 445 0 0 0.15 0.15 {}
-C {sg13g2_pr/sg13_hv_pmos.sym} 2100 400 0 0 {name=MPN2 l=0.45u w=1u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
-C {lab_pin.sym} 2120 430 0 1 {name=l69 lab=steer_b}
-C {lab_pin.sym} 2080 400 0 0 {name=l70 lab=trip_hb}
-C {lab_pin.sym} 2120 370 0 1 {name=l71 lab=vdda}
-C {lab_pin.sym} 2120 400 0 1 {name=l72 lab=vdda}
-T {NAND pull-up} 2140 445 0 0 0.15 0.15 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 100 600 0 0 {name=MNN1 l=0.45u w=1u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
-C {lab_pin.sym} 120 570 0 1 {name=l73 lab=steer_b}
-C {lab_pin.sym} 80 600 0 0 {name=l74 lab=chg_h}
-C {lab_pin.sym} 120 630 0 1 {name=l75 lab=nand_mid}
-C {lab_pin.sym} 120 600 0 1 {name=l76 lab=vssa}
-T {NAND stack, 2x for the series pair} 140 645 0 0 0.15 0.15 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 500 600 0 0 {name=MNN2 l=0.45u w=1u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
-C {lab_pin.sym} 520 570 0 1 {name=l77 lab=nand_mid}
-C {lab_pin.sym} 480 600 0 0 {name=l78 lab=trip_hb}
-C {lab_pin.sym} 520 630 0 1 {name=l79 lab=vssa}
-C {lab_pin.sym} 520 600 0 1 {name=l80 lab=vssa}
-T {NAND stack} 540 645 0 0 0.15 0.15 {}
-C {sg13g2_pr/sg13_hv_pmos.sym} 900 600 0 0 {name=MPI2 l=0.45u w=1u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
-C {lab_pin.sym} 920 630 0 1 {name=l81 lab=steer}
-C {lab_pin.sym} 880 600 0 0 {name=l82 lab=steer_b}
-C {lab_pin.sym} 920 570 0 1 {name=l83 lab=vdda}
-C {lab_pin.sym} 920 600 0 1 {name=l84 lab=vdda}
-T {inverter} 940 645 0 0 0.15 0.15 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 1300 600 0 0 {name=MNI2 l=0.45u w=0.5u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
-C {lab_pin.sym} 1320 570 0 1 {name=l85 lab=steer}
-C {lab_pin.sym} 1280 600 0 0 {name=l86 lab=steer_b}
-C {lab_pin.sym} 1320 630 0 1 {name=l87 lab=vssa}
-C {lab_pin.sym} 1320 600 0 1 {name=l88 lab=vssa}
-T {inverter} 1340 645 0 0 0.15 0.15 {}
+C {iopin.sym} 1120 -130 0 1 {name=p_iref_p lab=iref_p}
+C {iopin.sym} 1840 -30 0 0 {name=p_vc lab=vc}
+C {iopin.sym} 1840 30 0 0 {name=p_vcp lab=vcp}
+C {ipin.sym} 450 660 0 0 {name=p_chg_h lab=chg_h}
+C {ipin.sym} 40 710 0 0 {name=p_trip_h lab=trip_h}
+C {iopin.sym} 0 -460 0 1 {name=p_vdda lab=vdda}
+C {iopin.sym} 0 330 0 1 {name=p_vssa lab=vssa}
+N 160 -380 160 -410 {}
+N 160 -410 160 -460 {}
+N 160 240 160 270 {}
+N 160 270 160 330 {}
+N 160 -350 160 210 {}
+N 160 190 220 190 {}
+N 220 190 220 240 {}
+N 220 240 200 240 {}
+N 120 -380 100 -380 {}
+N 460 -380 460 -410 {}
+N 460 -410 460 -460 {}
+N 460 240 460 270 {}
+N 460 270 460 330 {}
+N 760 240 760 270 {}
+N 760 270 760 330 {}
+N 460 -350 460 210 {}
+N 500 240 720 240 {}
+N 460 190 540 190 {}
+N 540 190 540 240 {}
+N 420 -380 400 -380 {}
+N 760 -380 760 -410 {}
+N 760 -410 760 -460 {}
+N 760 -350 760 210 {}
+N 720 -380 700 -380 {}
+N 700 -380 700 -330 {}
+N 700 -330 760 -330 {}
+N 1120 -380 1120 -410 {}
+N 1120 -410 1120 -460 {}
+N 1120 -240 1140 -240 {}
+N 1340 -380 1340 -410 {}
+N 1340 -410 1340 -460 {}
+N 1340 -240 1320 -240 {}
+N 1160 -380 1300 -380 {}
+N 1120 -350 1120 -270 {}
+N 1340 -350 1340 -270 {}
+N 1120 -210 1120 -180 {}
+N 1120 -180 1230 -180 {}
+N 1230 -180 1230 -380 {}
+N 1120 -180 1120 -130 {}
+N 760 -240 1080 -240 {}
+N 1380 -240 1420 -240 {}
+N 1340 -80 1360 -80 {}
+N 1560 -80 1540 -80 {}
+N 1340 -210 1340 -110 {}
+N 1340 -130 1560 -130 {}
+N 1560 -130 1560 -110 {}
+N 1300 -80 1280 -80 {}
+N 1600 -80 1620 -80 {}
+N 1340 100 1360 100 {}
+N 1340 240 1340 270 {}
+N 1340 270 1340 330 {}
+N 1340 -50 1340 70 {}
+N 1340 130 1340 210 {}
+N 1300 100 1280 100 {}
+N 1300 240 1280 240 {}
+N 1560 -50 1560 -30 {}
+N 1560 -30 1840 -30 {}
+N 1340 30 1840 30 {}
+N 180 610 180 580 {}
+N 180 580 180 520 {}
+N 180 810 180 840 {}
+N 180 840 180 1040 {}
+N 140 610 120 610 {}
+N 120 610 120 810 {}
+N 120 810 140 810 {}
+N 180 640 180 780 {}
+N 40 710 120 710 {}
+N 580 610 580 580 {}
+N 580 580 580 520 {}
+N 880 610 880 580 {}
+N 880 580 880 520 {}
+N 580 810 600 810 {}
+N 580 950 580 980 {}
+N 580 980 580 1040 {}
+N 580 640 580 780 {}
+N 880 640 880 660 {}
+N 880 660 580 660 {}
+N 580 840 580 920 {}
+N 540 610 520 610 {}
+N 520 610 520 810 {}
+N 520 810 540 810 {}
+N 520 660 450 660 {}
+N 180 750 500 750 {}
+N 500 750 500 950 {}
+N 500 950 540 950 {}
+N 840 610 820 610 {}
+N 1200 610 1200 580 {}
+N 1200 580 1200 520 {}
+N 1200 810 1200 840 {}
+N 1200 840 1200 1040 {}
+N 1160 610 1140 610 {}
+N 1140 610 1140 810 {}
+N 1140 810 1160 810 {}
+N 1200 640 1200 780 {}
+N 580 720 1140 720 {}
+N 1200 720 1260 720 {}
+N 0 -460 1340 -460 {}
+N 0 330 1340 330 {}
+N 0 520 1200 520 {}
+N 0 1040 1200 1040 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 140 -380 0 0 {name=MP5 l=4u w=1u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X hide_texts=true}
+C {sg13g2_pr/sg13_hv_nmos.sym} 180 240 0 1 {name=MN5 l=6u w=1u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X hide_texts=true}
+C {lab_pin.sym} 100 -380 0 0 {name=l1 lab=iref_p}
+C {lab_pin.sym} 160 -20 0 1 {name=l2 lab=ncas}
+C {sg13g2_pr/sg13_hv_pmos.sym} 440 -380 0 0 {name=MP2 l=4u w=1u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X hide_texts=true}
+C {sg13g2_pr/sg13_hv_nmos.sym} 480 240 0 1 {name=MN2 l=4u w=1u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X hide_texts=true}
+C {sg13g2_pr/sg13_hv_nmos.sym} 740 240 0 0 {name=MN3 l=4u w=1u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X hide_texts=true}
+C {lab_pin.sym} 400 -380 0 0 {name=l3 lab=iref_p}
+C {lab_pin.sym} 460 -20 0 1 {name=l4 lab=nb}
+C {sg13g2_pr/sg13_hv_pmos.sym} 740 -380 0 0 {name=MP4 l=3u w=1u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X hide_texts=true}
+C {lab_pin.sym} 760 -20 0 1 {name=l5 lab=pcas}
+C {sg13g2_pr/sg13_hv_pmos.sym} 1140 -380 0 1 {name=MP0 l=4u w=8u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X hide_texts=true}
+C {sg13g2_pr/sg13_hv_pmos.sym} 1100 -240 0 0 {name=MP0C l=1u w=8u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X hide_texts=true}
+C {lab_pin.sym} 1140 -240 0 1 {name=l6 lab=vdda}
+C {sg13g2_pr/sg13_hv_pmos.sym} 1320 -380 0 0 {name=MP1 l=4u w=8u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X hide_texts=true}
+C {sg13g2_pr/sg13_hv_pmos.sym} 1360 -240 0 1 {name=MP1C l=1u w=8u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X hide_texts=true}
+C {lab_pin.sym} 1320 -240 0 0 {name=l7 lab=vdda}
+C {lab_pin.sym} 1120 -310 0 0 {name=l8 lab=m0}
+C {lab_pin.sym} 1340 -310 0 1 {name=l9 lab=s0}
+C {lab_pin.sym} 1420 -240 0 1 {name=l10 lab=pcas}
+C {sg13g2_pr/sg13_hv_pmos.sym} 1320 -80 0 0 {name=MPSD l=0.45u w=4u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X hide_texts=true}
+C {lab_pin.sym} 1360 -80 0 1 {name=l11 lab=vdda}
+C {sg13g2_pr/sg13_hv_pmos.sym} 1580 -80 0 1 {name=MPSC l=0.45u w=4u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X hide_texts=true}
+C {lab_pin.sym} 1540 -80 0 0 {name=l12 lab=vdda}
+C {lab_pin.sym} 1340 -180 0 0 {name=l13 lab=x}
+C {lab_pin.sym} 1280 -80 0 0 {name=l14 lab=steer}
+C {lab_pin.sym} 1620 -80 0 1 {name=l15 lab=steer_b}
+C {sg13g2_pr/sg13_hv_nmos.sym} 1320 100 0 0 {name=MN4C l=1u w=8u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X hide_texts=true}
+C {lab_pin.sym} 1360 100 0 1 {name=l16 lab=vssa}
+C {sg13g2_pr/sg13_hv_nmos.sym} 1320 240 0 0 {name=MN4 l=4u w=8u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X hide_texts=true}
+C {lab_pin.sym} 1340 150 0 0 {name=l17 lab=d0}
+C {lab_pin.sym} 1280 100 0 0 {name=l18 lab=ncas}
+C {lab_pin.sym} 1280 240 0 0 {name=l19 lab=nb}
+C {sg13g2_pr/sg13_hv_pmos.sym} 160 610 0 0 {name=MPI1 l=0.45u w=1u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X hide_texts=true}
+C {sg13g2_pr/sg13_hv_nmos.sym} 160 810 0 0 {name=MNI1 l=0.45u w=0.5u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X hide_texts=true}
+C {sg13g2_pr/sg13_hv_pmos.sym} 560 610 0 0 {name=MPN1 l=0.45u w=1u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X hide_texts=true}
+C {sg13g2_pr/sg13_hv_pmos.sym} 860 610 0 0 {name=MPN2 l=0.45u w=1u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X hide_texts=true}
+C {sg13g2_pr/sg13_hv_nmos.sym} 560 810 0 0 {name=MNN1 l=0.45u w=1u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X hide_texts=true}
+C {lab_pin.sym} 600 810 0 1 {name=l20 lab=vssa}
+C {sg13g2_pr/sg13_hv_nmos.sym} 560 950 0 0 {name=MNN2 l=0.45u w=1u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X hide_texts=true}
+C {lab_pin.sym} 580 880 0 1 {name=l21 lab=nand_mid}
+C {lab_wire.sym} 490 750 0 0 {name=l22 lab=trip_hb}
+C {lab_pin.sym} 820 610 0 0 {name=l23 lab=trip_hb}
+C {sg13g2_pr/sg13_hv_pmos.sym} 1180 610 0 0 {name=MPI2 l=0.45u w=1u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X hide_texts=true}
+C {sg13g2_pr/sg13_hv_nmos.sym} 1180 810 0 0 {name=MNI2 l=0.45u w=0.5u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X hide_texts=true}
+C {lab_wire.sym} 1130 720 0 0 {name=l24 lab=steer_b}
+C {lab_pin.sym} 1260 720 0 1 {name=l25 lab=steer}
+C {lab_pin.sym} 0 520 0 0 {name=l26 lab=vdda}
+C {lab_pin.sym} 0 1040 0 0 {name=l27 lab=vssa}
+T {MP5 1u/4u
+1:8 of Ip for the NMOS
+cascode bias
+tt: 0.90 uA, ncas 0.94 V} 172 -340 0 0 0.2 0.2 {}
+T {MN5 1u/6u
+weak diode for the
+dump-leg cascode gate
+tt: 0.90 uA, ncas 0.94 V} 235 190 0 0 0.2 0.2 {}
+T {MP2 1u/4u
+1:8 of Ip into the
+NMOS diode
+tt: 0.90 uA, nb 0.87 V} 472 -340 0 0 0.2 0.2 {}
+T {MN2 1u/4u
+NMOS reference for
+the dump leg
+tt: 0.90 uA, nb 0.87 V} 555 130 0 0 0.2 0.2 {}
+T {MP4 1u/3u
+weak diode, sets Vsd of
+MP0 and MP1 near 0.17 V
+at 3.0 V
+tt: 0.92 uA, pcas 2.22 V} 772 -408 0 0 0.2 0.2 {}
+T {MN3 1u/4u
+sink for the cascode
+bias diode
+tt: 0.92 uA, pcas 2.22 V} 772 212 0 0 0.2 0.2 {}
+T {MP0 8u/4u
+master, 32 um2 for 1:1
+matching, triode at low Vsd
+like MP1, so they match
+tt: 4.99 uA, Vsd 0.17 V,
+iref_p 2.15 V, m0 3.13 V} 1108 -408 0 1 0.2 0.2 {}
+T {MP0C 8u/1u
+master cascode keeps Vds
+of MP0 equal to MP1
+tt: 4.99 uA, pcas 2.22 V} 1070 -200 0 1 0.2 0.2 {}
+T {MP1 8u/4u
+slave, same as MP0
+tt: 5.00 uA, Vsd 0.17 V,
+s0 3.13 V} 1352 -408 0 0 0.2 0.2 {}
+T {MP1C 8u/1u
+slave cascode, gm ro gain
+for over 100 MOhm out
+tt: 5.00 uA, x 1.42 V} 1395 -300 0 0 0.2 0.2 {}
+T {MPSD 4u/0.45u
+steer to vcp, same as
+MPSC so x stays put
+tt: off, steer 3.3 V} 1350 -55 0 0 0.2 0.2 {}
+T {MPSC 4u/0.45u
+steer to vc, a cascode at
+low Vc and a switch at high Vc
+tt: 5.00 uA, vc 1.01 V} 1710 -150 0 0 0.2 0.2 {}
+T {MN4C 8u/1u
+cascode of the dump leg
+tt: 6.69 uA, vcp 1.01 V} 1415 80 0 0 0.2 0.2 {}
+T {MN4 8u/4u
+8:1 of MN2, In above Ip,
+the buffer sinks the rest
+tt: 6.69 uA, d0 0.17 V} 1352 212 0 0 0.2 0.2 {}
+T {MPI1 1u/0.45u
+inverter
+tt: off, trip_hb 3.3 V} 192 582 0 0 0.2 0.2 {}
+T {MNI1 0.5u/0.45u
+inverter
+tt: on, trip_h 0 V} 192 782 0 0 0.2 0.2 {}
+T {MPN1 1u/0.45u
+NAND pull-up
+tt: off, chg_h 3.3 V} 592 582 0 0 0.2 0.2 {}
+T {MPN2 1u/0.45u
+NAND pull-up
+tt: off, trip_hb 3.3 V} 892 582 0 0 0.2 0.2 {}
+T {MNN1 1u/0.45u
+NAND stack, 2x for the
+series pair
+tt: on, steer_b 0 V} 670 782 0 0 0.2 0.2 {}
+T {MNN2 1u/0.45u
+NAND stack
+tt: on, nand_mid 0 V} 592 922 0 0 0.2 0.2 {}
+T {MPI2 1u/0.45u
+inverter
+tt: on, steer 3.3 V} 1212 582 0 0 0.2 0.2 {}
+T {MNI2 0.5u/0.45u
+inverter
+tt: off} 1212 782 0 0 0.2 0.2 {}
+T {Charge pump} -80 -590 0 0 0.5 0.5 {}
+T {Notes give the operating point at tt, 3.3 V, 27 C, with the pump charging vc at 1.0 V and range code 00.} -80 -545 0 0 0.2 0.2 {}
+T {Steering logic} -80 400 0 0 0.4 0.4 {}

@@ -22,11 +22,18 @@ module spurt_ctrl_tb;
     spurt_ctrl dut (.*);
 
     // waits as the controller was built, defaults or overridden
+    // A netlist keeps no parameters, so a gate-level run is given its waits as defines.
     int n_dsw, n_gap, n_range;
     initial begin
+`ifdef GATE_LEVEL
+        n_dsw   = `GATE_N_DSW;
+        n_gap   = `GATE_N_GAP;
+        n_range = `GATE_N_RANGE;
+`else
         n_dsw   = dut.N_DSW;
         n_gap   = dut.N_GAP;
         n_range = dut.N_RANGE;
+`endif
         $display("controller waits: N_DSW %0d, N_GAP %0d, N_RANGE %0d", n_dsw, n_gap, n_range);
     end
 
