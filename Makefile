@@ -51,6 +51,14 @@ doc/%_schematic.png: xschem/%.sch
 	rsvg-convert -b white build/drawings/$*.svg -o build/drawings/$*.png
 	convert build/drawings/$*.png -trim +repage -bordercolor white -border 20 -colors 32 PNG8:$@
 
+# datasheet curves from the model and the buffer loop at every corner, outside CI
+datasheet: all
+	signoff sim signoff/spurt.toml model buffer_ac --corner tt,ss_cold,ff_hot --samples 0 -j 4 \
+	  --out build/datasheet | tee build/datasheet.log
+	iverilog -g2012 -o build/datasheet/sequence.vvp bench/logic/sequence.sv rtl/spurt_ctrl.sv
+	vvp -n build/datasheet/sequence.vvp > build/datasheet/sequence.txt
+	python3 doc/datasheet_plots.py build/datasheet/spec
+
 # one conversion of the four electrodes at typical
 convert: all
 	signoff sim signoff/spurt.toml convert --corner tt --samples 0

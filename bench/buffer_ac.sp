@@ -55,6 +55,7 @@ foreach level 0.05 0.5 1.0 1.5 2.0
   meas ac phase_fu find loop_deg at=fu
   let pm = 180 + phase_fu
   echo "vc $level: unity gain $&fu Hz, margin $&pm deg"
+  wrdata buffer_loop_$level loop_mag loop_deg
   if pm lt $pm_worst
     set pm_worst = "$&pm"
   end

@@ -69,6 +69,27 @@ Charged electrode read as a count of two
 Restart pulse lost
    A one-cycle restart that arrived while a conversion was finishing was ignored, and the skipped channels stayed skipped. The request is now held until the controller is between conversions.
 
+Discharge counter with two drivers
+   The reset branch of the rising-edge block also cleared the discharge counter, which the falling-edge block drives. Icarus ran it as intended, but Yosys's default front end in the stock flow resolved the counter to a constant and built a netlist of 135 cells instead of about 530, with only a warning. The line is gone, the falling-edge block resets the counter alone, and the flow reads the RTL through slang (SYNTH_HDL_FRONTEND = slang).
+
+Clock root over its fanout limit
+   With CTS_BUF_DISTANCE = 100 the clock tree's root buffer drove 16 sinks, twice the Liberty fanout limit of 8. At 50 the largest clock fanout is 6. The flow bench prints electrical_violations so that this shows.
+
+Hold slack of 92 ps at the fast corner
+   HOLD_SLACK_MARGIN = 0.1 left 0.092 ns of hold slack at the fast corner once the 5 % derate was applied. At 0.2 the slack is 0.18 ns, for about 90 hold buffers.
+
+Model and its bench
+-------------------
+
+Pump noise read from a parked pump
+   The first noise deck held vc of the core at 1.0 V with chg_h high, and the pump current noise came out near 1e-17 A per root hertz. The trip latch has two stable states while chg_h is high, and the operating point picked the set state even with nodesets on the latch, so the pump was steered into vcp. The pump noise now comes from the leaf pump with its trip_h pin held low, fed by the reference as in the core. The comparator noise still comes from the extracted core, where the latch state does not matter.
+
+Start charge that moved with the sample
+   The start charge is found from a 10 pF ramp, sample by sample, as the charge on the electrode and on vc less the charge that the pump delivered. Between 0.2 and 0.7 V the estimates swung by 16 to 22 fC, because the buffer hands vc from one input pair to the other there and the gate charge it takes depends on the direction and speed of the ramp, which differ between the start run and the up and down ramps of the vc charge table. Above 0.8 V they agree within 1 fC. The model takes the mean of the samples above 0.8 V, and the start run lasts 3 us so that there are enough of them at every corner.
+
+Noise spectra lost between analyses
+   After a second .noise analysis, ngspice's current plot is the integrated noise and not the spectrum, and a one-point analysis makes no integrated plot at all, so the deck read stale vectors. The deck names the spectrum plots (noise1, noise3 and noise5) and gives every noise input source an AC value.
+
 Channel assembly and benches
 ----------------------------
 

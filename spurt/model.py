@@ -227,24 +227,27 @@ def windowed_charge_noise(current_noise, window):
     return math.sqrt(integrate(f, current_noise.y**2 * weight))
 
 
-def start_charges(electrode, vc, c_electrode, pump, charge_on, charge_off, tracking, skip=10):
+def start_charges(electrode, vc, c_electrode, pump, charge_on, charge_off, tracking, v_from=0.8):
     """Charges at the start of a ramp from one run with a known electrode.
 
     electrode and vc are tables of voltage against time after the chg_h edge.
     Each later sample gives q = Ce dVe + Qvc(vc) - Qvc(vc0) - int I(vc) dt, whose mean
-    is the charge brought in at the edge; the tracking share is then taken out. The first
-    samples are skipped because the buffer hands vc from one input pair to the other near
-    0.3 V, where the vc charge moves with the ramp's direction and speed.
+    is the charge brought in at the edge; the tracking share is then taken out. Samples
+    below v_from are skipped because the buffer hands vc from one input pair to the other
+    between 0.2 and 0.7 V, where the vc charge moves with the ramp's direction and speed.
     """
-    if not np.array_equal(electrode.x, vc.x) or len(electrode.x) <= skip + 1:
-        raise ModelError("the start tables do not match or are too short")
+    if not np.array_equal(electrode.x, vc.x):
+        raise ModelError("the start tables do not match")
+    later = [k for k in range(len(vc.x)) if vc.y[k] >= v_from]
+    if len(later) < 3:
+        raise ModelError(f"the start run has fewer than three samples above {v_from:g} V")
     time, ve, v = electrode.x, electrode.y, vc.y
     q_open = c_electrode * ve[0] + charge_off.held(0.0) * v[0]
 
     current = np.array([pump.held(x) for x in v])
     delivered = np.concatenate(([0.0], np.cumsum((current[1:] + current[:-1]) * np.diff(time) / 2)))
     injected = [c_electrode * (ve[k] - ve[0]) + node_charge(charge_on, v[0], v[k]) - delivered[k]
-                for k in range(skip, len(time))]
+                for k in later]
     spread = max(injected) - min(injected)
     q_mean = float(np.mean(injected))
     return q_open, q_mean - shared_charge(charge_on, charge_off, tracking, v[0]), spread

@@ -107,7 +107,7 @@ def test_count_noise_adds_its_sources_in_power():
 # start charge
 def test_start_charge_of_a_ramp_with_a_known_step():
     c_electrode = 10e-12
-    time = np.arange(15) * 1e-7
+    time = np.arange(31) * 1e-7
     step = 0.13e-12
     ve = (step + CURRENT * time) / c_electrode
     ve[0] = 0.0

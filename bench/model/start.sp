@@ -57,7 +57,7 @@ rhalf2 half 0 1meg
 .control
 set num_threads=1
 save v(vc) v(e0) v(chg_h) v(half)
-tran 1n 4.2u 0 2n
+tran 1n 5.4u 0 2n
 
 * delay from the midpoint of the controller's chg edge to chg_h
 meas tran t_chg_h when v(chg_h)=v(half) rise=1
@@ -66,7 +66,7 @@ echo "table ls_delay 0 $&t_ls"
 
 * electrode and vc at the chg_h edge and every 100 ns after it
 let step = 0
-while step le 20
+while step le 30
   let t_after = step * 1e-7
   let t_at = t_chg_h + t_after
   meas tran ve_at find v(e0) at=$&t_at

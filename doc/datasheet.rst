@@ -1,0 +1,198 @@
+SPURT capacitance-to-time converter channel
+============================================
+
+SPURT converts the capacitance of a touch electrode into a 12-bit count. You connect up to four
+electrodes of 5 to 140 pF (pad and trace included), give the channel a 1.0 V reference, a 2.0 V
+threshold and a 50 MHz count clock, and read one count for each electrode at about 20 counts per
+pF. The channel runs from a 3.0 to 3.6 V analog supply and a 1.08 to 1.32 V logic supply, from
+-20 to 85 C, on IHP SG13G2 (sg13_hv devices for the analog part, sg13g2_stdcell for the
+controller).
+
+A cascoded PMOS pump charges the selected electrode from ground with Ip = VREF / R_T, 5 uA at range
+code 00, until a comparator sees vc reach VTH. The controller counts the clock meanwhile, so the
+count is Cs VTH / Ip in clock periods plus a fixed latency. While no electrode is charging, the pump
+current is steered into the dump node vcp, which a rail-to-rail class-AB buffer holds at vc. The
+pump output therefore never changes voltage when it switches onto vc, and the count stays straight
+down to the smallest electrode.
+
+Every figure below carries a tag that says where it comes from:
+
+- **extracted**: transistors, with the pump, buffer and comparator simulated from the drawn and
+  extracted core (the reference, mux and interface cells are schematics);
+- **schematic**: transistors, from the xschem schematics;
+- **model**: the behavioural model in ``spurt/model.py``, built at each corner from tables that the
+  model bench simulates on the extracted core;
+- **RTL** and **flow**: the controller in Icarus, and the controller routed by the stock OpenROAD
+  flow.
+
+Operation
+---------
+
+The controller converts the enabled channels in turn. For each one it selects the channel with
+sel, asserts Cstart for one cycle with the channel address on cadr, and opens the reset switch by
+taking DSW low on the next falling clock edge. After N_SENSE = 4 cycles, in which the synchronised
+csen must still be low, it raises chg and CNT_EN together and the count starts. When vc reaches VTH
+the comparator's trip latch stops the pump and raises csen. Two clock edges later the synchronised
+csen stops the count. The next edge takes chg and sel low, raises DSW on the falling edge and
+asserts LatchValid for one cycle with the count on count[11:0] and the channel on swad. N_DSW = 4
+cycles later Cend closes the conversion.
+
+.. figure:: spurt_sequence.png
+
+   One conversion, from the RTL with csen rising 230 ns after chg (RTL, ``make datasheet``).
+
+The count of an electrode Cs is
+
+    count = ceil((t_interface + t_ls + t_ramp + t_comp) fclk) + 2
+
+where t_ramp is the time the pump takes to bring vc from its start voltage to VTH, t_ls is the
+level shifter's delay on chg, t_comp is the comparator's delay to csen at the slope that Cs gives,
+and the 2 is the synchroniser. t_ramp is the integral of (Cs + Cvc(V)) / Ip(V) from the start
+voltage to VTH, less the start charge over Ip and less (R_TG + R_trace) Cs, the time by which vc
+runs ahead of the electrode behind the gate and the trace.
+
+A conversion of four channels at 140 pF takes 4 (count + N_SENSE + N_DSW + 3) clock periods. A new
+range code is followed by N_RANGE = 160 cycles before the next Cstart, and after reset every
+channel stays idle for N_GAP = 160 cycles. A channel whose csen is already high at the end of
+N_SENSE, or whose count passes c_er or reaches 4095, raises cerr and is skipped until restart or a
+new range code.
+
+Ports
+-----
+
+.. list-table:: Channel (``spurt_channel``)
+   :header-rows: 1
+
+   * - Port
+     - Direction
+     - Level
+     - Description
+   * - vdda, vssa
+     - supply
+     - 3.0 to 3.6 V
+     - analog supply and ground
+   * - vddl
+     - supply
+     - 1.08 to 1.32 V
+     - level-shifter inputs and the csen output
+   * - ch0 to ch3
+     - inout
+     - 0 to 2.0 V
+     - electrode pads
+   * - vref
+     - input
+     - 1.0 V
+     - reference for Ip
+   * - vth
+     - input
+     - 2.0 V
+     - comparator threshold
+   * - sel0 to sel3, dsw, chg, d1, d0
+     - input
+     - vddl
+     - one-hot select, reset switch, charge enable, range code
+   * - csen
+     - output
+     - vddl
+     - high once vc has reached vth, cleared by chg low
+
+.. list-table:: Controller (``spurt_ctrl``)
+   :header-rows: 1
+
+   * - Port
+     - Direction
+     - Description
+   * - clk, rst_n
+     - input
+     - 50 MHz count clock, asynchronous reset
+   * - csen
+     - input
+     - comparator output, through a two-stage synchroniser
+   * - rng[1:0], c_er[11:0], chan_en[3:0], restart
+     - input
+     - range code, overrun limit, enabled channels, restart of skipped channels
+   * - sel[3:0], dsw, chg, d1, d0
+     - output
+     - channel controls, DSW on the falling edge
+   * - cstart, cadr[1:0], cnt_en, latch_valid, cend, cerr
+     - output
+     - conversion status
+   * - count[11:0], swad[1:0]
+     - output
+     - result and its channel, valid with latch_valid
+
+Operating conditions
+--------------------
+
+.. list-table::
+   :header-rows: 1
+
+   * - Parameter
+     - Range
+   * - Analog supply vdda
+     - 3.0 to 3.6 V
+   * - Logic supply vddl
+     - 1.08 to 1.32 V
+   * - Temperature
+     - -20 to 85 C
+   * - VREF, VTH
+     - 1.0 V and 2.0 V from a 1 kOhm source
+   * - Count clock
+     - 50 MHz
+   * - Electrode
+     - 5 to 140 pF, behind up to 1 kOhm of trace
+   * - Range code
+     - 00 (every figure below)
+
+The corners are tt (3.3 V, 27 C), ss_cold (slow devices, worst-case passives, 3.0 V, -20 C) and
+ff_hot (fast devices, best-case passives, 3.6 V, 85 C).
+
+Characteristics
+---------------
+
+FIGURES_TABLE
+
+Curves
+------
+
+.. figure:: spurt_count.png
+
+   Count against Cs and its INL from the line through 5 and 140 pF (model).
+
+.. figure:: spurt_pump_current.png
+
+   Pump current against Vc at each corner (extracted).
+
+.. figure:: spurt_buffer_tracking.png
+
+   Buffer tracking Vc' - Vc against Vc, with the pump charging vc and parked on vcp, without
+   mismatch (extracted). The tracking row holds the mismatch run with a 10 uA load.
+
+.. figure:: spurt_buffer_loop.png
+
+   Loop gain and phase of the buffer at Vc = 1.0 V with the 140 pF electrode switched in
+   (extracted, tt).
+
+.. figure:: spurt_comparator_delay.png
+
+   Comparator delay from vc crossing VTH to csen, against the slope at VTH (extracted).
+
+The curves are made by ``make datasheet``, which runs the model and buffer_ac benches at the three
+corners with ``signoff sim`` into ``build/datasheet`` and then ``doc/datasheet_plots.py``. The
+sequence comes from ``bench/logic/sequence.sv`` in Icarus.
+
+Design
+------
+
+.. figure:: spurt_pump_schematic.png
+
+   Charge pump, with the operating point at tt beside each device (schematic).
+
+.. figure:: spurt_buffer_schematic.png
+
+   Class-AB buffer, with the operating point at tt beside each device (schematic).
+
+.. figure:: spurt_core_layout.png
+
+   The drawn core, 247.0 um by 86.0 um: comparator at the lower left, pump above it, buffer on the
+   right.
