@@ -56,16 +56,17 @@ def count_plot(channels):
     save(figure, "spurt_count.png", "model, tables from the extracted core; make datasheet")
 
 
-def pump_plot(tables):
+def corner_plot(tables, key, name, labels, scale=(1.0, 1.0), log=False):
+    """One table at every corner on one set of axes."""
     figure, axes = plt.subplots(figsize=(4.5, 3.0))
+    plot = axes.semilogx if log else axes.plot
     for corner, found in tables.items():
-        pump = found["pump"]
-        axes.plot(pump.x, pump.y * 1e6, "o-", ms=3, color=COLOURS[corner], label=corner)
-    axes.set(xlabel="Vc (V)", ylabel="charging current (uA)",
-             title="Pump current against Vc (extracted)")
-    axes.grid(alpha=0.3)
+        curve = found[key]
+        plot(curve.x * scale[0], curve.y * scale[1], "o-", ms=3, color=COLOURS[corner], label=corner)
+    axes.set(xlabel=labels[0], ylabel=labels[1], title=labels[2])
+    axes.grid(alpha=0.3, which="both")
     axes.legend(fontsize=7)
-    save(figure, "spurt_pump_current.png", "extracted core, bench model table pump_table; make datasheet")
+    save(figure, name, labels[3])
 
 
 def tracking_plot(tables):
@@ -100,18 +101,6 @@ def loop_plot(runs):
     save(figure, "spurt_buffer_loop.png", "extracted core, bench buffer_ac at tt; make datasheet")
 
 
-def comparator_plot(tables):
-    figure, axes = plt.subplots(figsize=(4.5, 3.0))
-    for corner, found in tables.items():
-        delay = found["comparator_delay"]
-        axes.semilogx(delay.x * 1e-6, delay.y * 1e9, "o-", ms=3, color=COLOURS[corner], label=corner)
-    axes.set(xlabel="slope at VTH (V/us)", ylabel="delay to csen (ns)",
-             title="Comparator delay against slope (extracted)")
-    axes.grid(alpha=0.3, which="both")
-    axes.legend(fontsize=7)
-    save(figure, "spurt_comparator_delay.png", "extracted core, bench model table comp_table; make datasheet")
-
-
 def sequence_plot(path):
     names = ["clk", "Cstart", "sel0", "DSW", "chg", "CNT_EN", "csen", "LatchValid", "Cend"]
     try:
@@ -141,10 +130,15 @@ def main():
         tables = {corner: corner_tables(runs, corner) for corner in CORNERS}
         channels = {corner: channel_from_tables(found, stages)[0] for corner, found in tables.items()}
         count_plot(channels)
-        pump_plot(tables)
+        corner_plot(tables, "pump", "spurt_pump_current.png", scale=(1.0, 1e6), labels=(
+            "Vc (V)", "charging current (uA)", "Pump current against Vc (extracted)",
+            "extracted core, bench model table pump_table; make datasheet"))
         tracking_plot(tables)
         loop_plot(runs)
-        comparator_plot(tables)
+        corner_plot(tables, "comparator_delay", "spurt_comparator_delay.png", scale=(1e-6, 1e9),
+                    log=True, labels=("slope at VTH (V/us)", "delay to csen (ns)",
+                                      "Comparator delay against slope (extracted)",
+                                      "extracted core, bench model table comp_table; make datasheet"))
         sequence_plot(runs.parent / "sequence.txt")
     except ModelError as error:
         print(f"datasheet: {error}", file=sys.stderr)

@@ -9,16 +9,14 @@ module spurt_ctrl_sequence;
     logic        clk = 1'b0;
     logic        rst_n = 1'b0;
     logic        csen = 1'b0;
-    logic [1:0]  rng = 2'b00;
-    logic [11:0] c_er = 12'd4000;
-    logic [3:0]  chan_en = 4'b0001;
-    logic        restart = 1'b0;
     logic [3:0]  sel;
-    logic        dsw, chg, d1, d0, cstart, cnt_en, latch_valid, cend, cerr;
-    logic [1:0]  cadr, swad;
+    logic        dsw, chg, cstart, cnt_en, latch_valid, cend;
     logic [11:0] count;
 
-    spurt_ctrl dut (.*);
+    // channel 0 alone at range 00
+    spurt_ctrl dut (.clk, .rst_n, .csen, .rng(2'b00), .c_er(12'd4000), .chan_en(4'b0001), .restart(1'b0),
+                    .sel, .dsw, .chg, .d1(), .d0(), .cstart, .cadr(), .cnt_en, .latch_valid, .cend,
+                    .cerr(), .count, .swad());
 
     always #10 clk = ~clk;
 
