@@ -17,6 +17,8 @@ AGREEMENT_ELECTRODE = 22e-12
 NOISE_ELECTRODE = 40e-12
 SCAN_ELECTRODE = 140e-12
 FAILURES = ("error", "simulation(s) aborted", "timestep too small", "transient op")
+# a co-simulator that did not load only warns, and the controller then never moves
+FATAL_WARNINGS = ("mismatched xspice/co-simulator",)
 
 
 def environment():
@@ -56,7 +58,8 @@ def simulate(name, text, work):
         raise ModelError(f"ngspice stopped on {name} with code {run.returncode}")
     for line in output.splitlines():
         lowered = line.lower()
-        if any(word in lowered for word in FAILURES) and "warning" not in lowered:
+        if (any(word in lowered for word in FAILURES) and "warning" not in lowered) or \
+                any(word in lowered for word in FATAL_WARNINGS):
             raise ModelError(f"{name}: {line.strip()}")
     return output
 
@@ -83,6 +86,8 @@ def agreement_deck(env):
 
 
 def transistor_count(env, work):
+    if not (ROOT / "build/rtl/spurt_ctrl.vvp").is_file():
+        raise ModelError("build/rtl/spurt_ctrl.vvp is missing; run make rtl")
     simulate("agreement", agreement_deck(env), work)
     try:
         digital = read_wrdata(work / "convert_digital.txt")

@@ -86,7 +86,7 @@ The kit's KLayout DRC finds no error, LVS matches the schematic, and the benches
 
 The core (pump, buffer and comparator) is simulated as drawn and extracted with capacitance. The reference, the mux and the controller's interface cells have no layout and stay schematics, so signoff's own table tags the rows of `signoff/spurt.toml` "schematic" while the core inside them is the extracted netlist. The rows of `signoff/spurt_core.toml` hold the extracted core alone and are tagged "layout".
 
-The extracted figures come from `.ci/run` on a clean clone of commit f52291e with an empty HOME, on this machine's 8 cores with nothing else running. The schematic figures come from `signoff sim signoff/spurt.toml convert pump buffer_dc buffer_ac iref_ac startup iref_step --schematic` with the schematics of commit 3f160b4, whose core cells have lost their estimated wire loads to the drawn core. The reference rows (iref_pm, startup, iref_step) simulate the reference as a schematic with the extracted core as its load. Ranges give the least and greatest of the mismatch samples. The model and flow rows have no figures yet.
+The extracted figures come from `.ci/run` on a clean clone of commit f52291e with an empty HOME, on this machine's 8 cores with nothing else running. The schematic figures come from `signoff sim signoff/spurt.toml convert pump buffer_dc buffer_ac iref_ac startup iref_step --schematic` with the schematics of commit 3f160b4, whose core cells have lost their estimated wire loads to the drawn core. The reference rows (iref_pm, startup, iref_step) simulate the reference as a schematic with the extracted core as its load. Ranges give the least and greatest of the mismatch samples.
 
 | Row | Limit | Netlist | tt | ss_cold | ff_hot |
 |---|---|---|---|---|---|
@@ -111,6 +111,10 @@ The extracted figures come from `.ci/run` on a clean clone of commit f52291e wit
 | | | schematic | | 50.6 | |
 | logic_bench, failures (defaults and N_RANGE = 300) | 0 | RTL | 0 | | |
 | logic_reset, unknown outputs | 0 | RTL | 0 | | |
+
+The model rows come from the model bench, which at each corner simulates its tables on the extracted core (the pump noise on the leaf pump, see `doc/failures.rst`), builds the model of `spurt/model.py` from them and runs one transistor conversion of a 22 pF electrode on channel 0 for the agreement row. The count noise is an estimate from .noise, because ngspice has no periodic noise analysis and its devices are silent in transient. The flow rows come from the flow bench, which runs the stock OpenROAD flow on spurt_ctrl at 50 MHz (`flow/run.sh`) and times the routed controller at the slow (1.08 V, 125 C) and fast (1.32 V, -40 C) Liberty corners, one at a time, with a 5 % derate and the flow's extracted parasitics.
+
+MODEL_FLOW_TABLE
 
 The faults check catches all four planted faults of `signoff/spurt.toml` (the PMOS input pair strapped off fails buffer_tracking, the cascode bias shorted to the pump output fails pump_flatness, the tie ring left out fails the own LU.b figure with 32.7 um against 15.0 um, and DSW on the rising edge fails logic_bench), and both of `signoff/spurt_core.toml`. `signoff/spurt_core.toml` ends SIGNOFF PASS, and `signoff/spurt.toml` ends SIGNOFF OPEN on the rows listed in `signoff/pending`. No operating point in that run needed the transient fallback.
 
