@@ -150,7 +150,131 @@ ff_hot (fast devices, best-case passives, 3.6 V, 85 C).
 Characteristics
 ---------------
 
-FIGURES_TABLE
+The table gives every row of the specification at the three corners, with the limit it is held
+to. Transistor figures come from CI (``.ci/run``) on a clean clone of commit CI_COMMIT, model figures
+from the model bench in the same run, and the controller's from its logic and flow benches there.
+Ranges give the least and greatest of the mismatch samples.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Characteristic
+     - Limit
+     - Tag
+     - tt
+     - ss_cold
+     - ff_hot
+   * - Channels converted correctly, of four
+     - 4
+     - extracted
+     - 4
+     - 4
+     - 4
+   * - Count at 10 and 22 pF
+     -
+     - extracted
+     - 208, 447
+     - 227, 488
+     - 190, 407
+   * - Gain, counts/pF, 5 mismatch samples
+     - 14 to 26
+     - extracted
+     - 19.83 to 20.25
+     - 21.58 to 22.00
+     - 18.00 to 18.33
+   * - Count at 5 and 140 pF
+     -
+     - model
+     - 108, 2799
+     - 118, 3055
+     - 99, 2547
+   * - INL over 5 to 140 pF, % of full scale
+     - 0.3 (stretch 0.1)
+     - model
+     - 0.0053
+     - 0.0050
+     - 0.0057
+   * - Count noise at 40 pF, counts rms (estimated from .noise)
+     - 0.5
+     - model
+     - 0.127
+     - 0.134
+     - 0.120
+   * - Model against transistors at 22 pF, %
+     - 1.0
+     - model, extracted
+     - 0 (447 and 447)
+     - 0 (488 and 488)
+     - 0 (407 and 407)
+   * - Scan of four channels at 140 pF, us
+     -
+     - model
+     - 224.8
+     - 245.3
+     - 204.6
+   * - Supply current, logic excluded, uA
+     - 130
+     - extracted
+     - 83.7
+     -
+     -
+   * - Pump current change over Vc = 0.05 to 2.0 V at 3.0 V, %
+     - 1.0
+     - extracted
+     - 0.189
+     - 0.174
+     - 0.205
+   * - Buffer tracking at 3.0 V, 10 uA load, mean + 3 sigma of 30, mV
+     - 10 (stretch 3)
+     - extracted
+     - 4.54
+     - 4.47
+     - 4.81
+   * - Buffer phase margin, 140 pF switched in, degrees
+     - 55
+     - extracted
+     - 73.6
+     - 76.1
+     - 66.4
+   * - Reference loop phase margin, degrees
+     - 55
+     - schematic, extracted load
+     - 79.5
+     - 80.5
+     - 78.3
+   * - Reference current 20 us after supply ramps of 1 and 100 us, uA
+     - 3.5 to 6.5
+     - schematic, extracted load
+     - 4.99
+     - 4.57
+     - 5.48
+   * - Reference settling after a range step, cycles to 0.1 %
+     - 80
+     - schematic, extracted load
+     -
+     - 50.6
+     -
+   * - Comparator input noise, uV rms
+     -
+     - extracted
+     - 233
+     - 220
+     - 249
+   * - Controller bench failures, RTL and gate level
+     - 0
+     - RTL, flow
+     - 0, 0
+     -
+     -
+   * - Routed controller: violations, setup and hold slack (slow, fast), ns
+     - 0, 0, 0
+     - flow
+     - 0, 2.909 and 3.467, 0.507 and 0.182
+     -
+     -
+
+The buffer tracking misses its stretch limit of 3 mV at every corner. Every other row meets its
+limit, the INL row also its stretch limit.
 
 Curves
 ------

@@ -26,12 +26,12 @@ The plan was read before design by reviewers who had only the specification and 
      - vc node charge, TG and trace resistance, level-shifter delay and synchroniser latency are missing from the model, which then misses the transistor count at 22 pF by 0.7 to 2.9 %.
      - high
      - The model also reads the vc charge, the TG resistance at VTH, the level-shifter delay and the RTL latency.
-     - not yet: the model is not built (pending row model_agreement)
+     - model_agreement at every corner: the model and the extracted transistors give the same count at 22 pF (447, 488 and 407)
    * - R4
      - Neither planted circuit fault moves a model figure, because start charge and a bent pump current do not depend on Cs.
      - high
      - The buffer fault (PMOS pair strapped off) is caught by buffer_tracking, and the pump fault (cascode bias shorted to the output) by pump_flatness. The model-moving fault is taken up in T2.
-     - the faults check on the drawn core; the model-moving fault is not yet built (pending, see T2)
+     - the faults check on the drawn core; the model-moving fault is taken up in T2
    * - R5
      - At vc = 0.05 V with the 10 uA bench load the buffer must source or sink about 15 uA, since the dump leg is in triode.
      - medium
@@ -56,7 +56,7 @@ The plan was read before design by reviewers who had only the specification and 
      - Slopes of 0.033 to 1.04 V/us over the corners fall outside a delay table of 0.036 to 1 V/us.
      - low
      - Comparator delay tabled over 0.025 to 1.5 V/us.
-     - comp_delay prints 0.025 to 1.5 V/us; the model's table is not yet built
+     - comp_delay prints 0.025 to 1.5 V/us, and the model's comparator table spans 0.025 to 1.41 V/us at tt; the model fails on a slope outside its table
    * - R10
      - Pump output resistance of 40 MOhm gives 0.975 % against the 1.0 % row, with no room for layout.
      - low
@@ -80,8 +80,8 @@ The plan was read before design by reviewers who had only the specification and 
    * - T2
      - The comparator fault of R4 (second-stage bias cut to a quarter) changes the delay by about 74 ns, of which at most a fifth appears as INL, far short of the 0.3 % row.
      - high
-     - The model-moving fault is aimed at count noise, with the noise estimate shown before the fault is built.
-     - not yet: the model is not built (pending)
+     - The model-moving fault is aimed at count noise. The estimate (0.5 count at 40 pF is about 1.24 mV rms at the comparator input) and the slips that fell short are in the failures document. The fault exchanges the sizes of the preamplifier's pair and loads, in the schematic and the layout script alike.
+     - the faults check: comparator_swapped_preamp gives 0.564 to 0.590 count against the 0.5 limit at the three corners (0.120 to 0.134 without it)
    * - T3
      - The kit's LU.b flags an N+ area only when all of it lies beyond 20 um of every tie, so leaving out the ring beside the buffer pairs can pass it while the far end of a pair is 26 um from a tie.
      - high

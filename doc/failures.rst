@@ -60,6 +60,12 @@ Short third-stage sink
 Noise over 300 uV
    With 1u/1.25u loads the input-referred noise was 324 uV at tt. The noise integrated at the preamplifier output falls with its gain, so the loads were made 1u/2.5u (219 to 255 uV).
 
+Model-moving fault out of reach of a sizing slip in the drawn footprint
+   The planted comparator fault must fail count_noise at every corner. At 40 pF the ramp is about 0.124 V/us at tt, so 0.5 count rms is about 1.24 mV rms at the comparator input, against 0.22 to 0.25 mV in the design, and the pump adds about 0.085 count. The noise integrated at the preamplifier output is close to kT/C, so a slip has to cut the preamplifier gain to move it. Single-device slips that fit the drawn rows were simulated on the comparator schematic at the three corners: the input pair at minimum size (0.54 mV at tt), the loads at minimum length (0.54 mV), both (1.19 mV at tt but 1.02 mV at ss_cold), and the loads' gates on vssa (0.64 mV). A tail at the wrong length either left the noise under 1.2 mV or stopped the comparator from tripping at ss_cold. The fault that is built exchanges the sizes of the input pair and the loads (pair 1u/2.5u, loads 8u/1u), which gives a preamplifier gain near 0.5 and 1.26 to 1.59 mV, and count noise of 0.56 to 0.59 count. The layout script draws the pair as four 0.5 um fingers and the loads as ten 2 um fingers in the same footprint.
+
+Operating point of the comparator fault
+   With the preamplifier of the comparator fault, outn floats within a few millivolts of vdda while vinp is low, because the wide load carries almost no current. For most placements of the pair and loads ngspice needed its transient fallback for the operating point of the vc charge table at tt, and one placement stopped comp_table at ff_hot with "timestep too small". The fault places the pair at 9.7 um with the loads half a pitch east of it, where every deck converges at every corner. A later change to the core can tip the fault back into a failed operating point, so the faults check must be rerun after any change to the core.
+
 Controller (spurt_ctrl)
 -----------------------
 
@@ -86,6 +92,9 @@ Pump noise read from a parked pump
 
 Start charge that moved with the sample
    The start charge is found from a 10 pF ramp, sample by sample, as the charge on the electrode and on vc less the charge that the pump delivered. Between 0.2 and 0.7 V the estimates swung by 16 to 22 fC, because the buffer hands vc from one input pair to the other there and the gate charge it takes depends on the direction and speed of the ramp, which differ between the start run and the up and down ramps of the vc charge table. Above 0.8 V they agree within 1 fC. The model takes the mean of the samples above 0.8 V, and the start run lasts 3 us so that there are enough of them at every corner.
+
+Co-simulated controller missing from the agreement run
+   The agreement conversion ran in a copy of the project without build/rtl/spurt_ctrl.vvp. d_cosim then only warns of mismatched input and output counts, the controller never moves, and the run ended with no conversion. The model bench now stops when the file is missing or the warning appears. ngspice also lowers the case of the path in sim_args, so the project must sit at a path without capitals.
 
 Noise spectra lost between analyses
    After a second .noise analysis, ngspice's current plot is the integrated noise and not the spectrum, and a one-point analysis makes no integrated plot at all, so the deck read stale vectors. The deck names the spectrum plots (noise1, noise3 and noise5) and gives every noise input source an AC value.

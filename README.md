@@ -114,9 +114,20 @@ The extracted figures come from `.ci/run` on a clean clone of commit f52291e wit
 
 The model rows come from the model bench, which at each corner simulates its tables on the extracted core (the pump noise on the leaf pump, see `doc/failures.rst`), builds the model of `spurt/model.py` from them and runs one transistor conversion of a 22 pF electrode on channel 0 for the agreement row. The count noise is an estimate from .noise, because ngspice has no periodic noise analysis and its devices are silent in transient. The flow rows come from the flow bench, which runs the stock OpenROAD flow on spurt_ctrl at 50 MHz (`flow/run.sh`) and times the routed controller at the slow (1.08 V, 125 C) and fast (1.32 V, -40 C) Liberty corners, one at a time, with a 5 % derate and the flow's extracted parasitics.
 
-MODEL_FLOW_TABLE
+| Row | Limit | Source | tt | ss_cold | ff_hot |
+|---|---|---|---|---|---|
+| inl, % of full scale (line through 5 and 140 pF) | 0.3 max | model | 0.0053 | 0.0050 | 0.0057 |
+| inl_stretch (printed, gates nothing) | 0.1 max | model | 0.0053, met | 0.0050, met | 0.0057, met |
+| count_noise at 40 pF, counts rms (estimated from .noise) | 0.5 max | model | 0.127 | 0.134 | 0.120 |
+| model_agreement at 22 pF, % (model and transistor counts) | 1.0 max | model, extracted | 0 (447, 447) | 0 (488, 488) | 0 (407, 407) |
+| scan of four channels at 140 pF, us (no row) | | model | 224.8 | 245.3 | 204.6 |
+| comparator input noise, uV rms (no row) | | extracted | 233 | 220 | 249 |
+| flow_violations, routing, DRC and antenna | 0 | flow | 0 | | |
+| flow_setup, ns (slow, fast) | 0 min | flow | 2.909 (2.909, 3.467) | | |
+| flow_hold, ns (slow, fast) | 0 min | flow | 0.182 (0.507, 0.182) | | |
+| gate-level logic bench, failures (no row) | | flow | 0 on the synthesised and the routed netlist | | |
 
-The faults check catches all four planted faults of `signoff/spurt.toml` (the PMOS input pair strapped off fails buffer_tracking, the cascode bias shorted to the pump output fails pump_flatness, the tie ring left out fails the own LU.b figure with 32.7 um against 15.0 um, and DSW on the rising edge fails logic_bench), and both of `signoff/spurt_core.toml`. `signoff/spurt_core.toml` ends SIGNOFF PASS, and `signoff/spurt.toml` ends SIGNOFF OPEN on the rows listed in `signoff/pending`. No operating point in that run needed the transient fallback.
+The faults check catches all five planted faults of `signoff/spurt.toml`: the PMOS input pair strapped off fails buffer_tracking, the cascode bias shorted to the pump output fails pump_flatness, the comparator's pair and loads with their sizes exchanged fail count_noise, the tie ring left out fails the own LU.b figure with 32.7 um against 15.0 um, and DSW on the rising edge fails logic_bench. Both faults of `signoff/spurt_core.toml` are caught as well. `signoff/spurt_core.toml` ends SIGNOFF PASS, and `signoff/spurt.toml` ends CI_VERDICT. No operating point in that run needed the transient fallback.
 
 One convert run on the extracted core at tt, run alone with `make convert`, took 5.0 CPU-minutes for 22 us of simulated time, because the bench now stops a few cycles after the fourth Cend. The whole of `.ci/run` took 31.3 minutes of wall time and 152 CPU-minutes, against the aim of 30 minutes. Its faults check took 14.5 of those minutes, most of them in the buffer fault, which reruns the 90 mismatch runs of buffer_dc on the extracted core.
 
@@ -134,8 +145,19 @@ Install the Python requirements and run the test suite:
 
 CI runs `.ci/run`, which builds everything from source, runs `make test`, runs `signoff run` on each configuration in `signoff/` and prints `signoff/pending`.
 
+Other targets run outside CI:
+
+| Target | What it does |
+|---|---|
+| `make flow` | takes spurt_ctrl through the stock OpenROAD flow in `$FLOW_HOME` (`flow/run.sh`) |
+| `make datasheet` | runs the model and buffer_ac benches at the three corners and draws the datasheet's curves (needs matplotlib) |
+| `make drawings` | exports the pump and buffer schematics as PNG (needs rsvg-convert from Debian's librsvg2-bin) |
+| `make picture` | draws the core's layout as PNG |
+| `make crossings` | runs each block's shortest bench at the crossings of the ranges |
+
 ## Documents
 
+- `doc/datasheet.rst` is the user guide: operation, ports, conditions, every row at every corner, and the main curves.
 - `doc/design_review.rst` lists the cases found in the plan and what covers each.
 - `doc/failures.rst` lists the design failures met so far, with cause and fix.
 - `doc/crossings.rst` gives the block benches at the crossings of the supply, temperature and process ranges (`make crossings`, outside CI).
