@@ -127,7 +127,7 @@ The model rows come from the model bench, which at each corner simulates its tab
 | flow_hold, ns (slow, fast) | 0 min | flow | 0.182 (0.507, 0.182) | | |
 | gate-level logic bench, failures (no row) | | flow | 0 on the synthesised and the routed netlist | | |
 
-The faults check catches all five planted faults of `signoff/spurt.toml`: the PMOS input pair strapped off fails buffer_tracking, the cascode bias shorted to the pump output fails pump_flatness, the comparator's pair and loads with their sizes exchanged fail count_noise, the tie ring left out fails the own LU.b figure with 32.7 um against 15.0 um, and DSW on the rising edge fails logic_bench. Both faults of `signoff/spurt_core.toml` are caught as well. `signoff/spurt_core.toml` ends SIGNOFF PASS, and `signoff/spurt.toml` ends CI_VERDICT. No operating point in that run needed the transient fallback.
+The faults check catches all five planted faults of `signoff/spurt.toml`: the PMOS input pair strapped off fails buffer_tracking, the cascode bias shorted to the pump output fails pump_flatness, the comparator's pair and loads with their sizes exchanged fail count_noise, the tie ring left out fails the own LU.b figure with 32.7 um against 15.0 um, and DSW on the rising edge fails logic_bench. Both faults of `signoff/spurt_core.toml` are caught as well. `signoff/spurt_core.toml` ends SIGNOFF PASS, and `signoff/spurt.toml` ends CI_VERDICT. One run in CI reached its operating point only through ngspice's transient fallback: buffer_dc at ss_cold with mismatch sample 26, where the comparator's preamplifier output carries no current. Its cause is in `doc/failures.rst`, and the fix (keep-alive sinks on the preamplifier outputs) stays open in `signoff/pending`.
 
 One convert run on the extracted core at tt, run alone with `make convert`, took 5.0 CPU-minutes for 22 us of simulated time, because the bench now stops a few cycles after the fourth Cend. The whole of `.ci/run` took 31.3 minutes of wall time and 152 CPU-minutes, against the aim of 30 minutes. Its faults check took 14.5 of those minutes, most of them in the buffer fault, which reruns the 90 mismatch runs of buffer_dc on the extracted core.
 
