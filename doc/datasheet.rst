@@ -151,7 +151,7 @@ Characteristics
 ---------------
 
 The table gives every row of the specification at the three corners, with the limit it is held
-to. Transistor figures come from CI (``.ci/run``) on a clean clone of commit CI_COMMIT, model figures
+to. Transistor figures come from CI (``.ci/run``) on a clean clone of commit 4ac8053, model figures
 from the model bench in the same run, and the controller's from its logic and flow benches there.
 Ranges give the least and greatest of the mismatch samples.
 
@@ -175,13 +175,13 @@ Ranges give the least and greatest of the mismatch samples.
      - extracted
      - 208, 447
      - 227, 488
-     - 190, 407
+     - 189, 407
    * - Gain, counts/pF, 5 mismatch samples
      - 14 to 26
      - extracted
-     - 19.83 to 20.25
-     - 21.58 to 22.00
-     - 18.00 to 18.33
+     - 19.92 to 20.17
+     - 21.75 to 22.08
+     - 18.17 to 18.42
    * - Count at 5 and 140 pF
      -
      - model
@@ -228,8 +228,8 @@ Ranges give the least and greatest of the mismatch samples.
      - 10 (stretch 3)
      - extracted
      - 4.54
-     - 4.47
-     - 4.81
+     - 4.46
+     - 4.84
    * - Buffer phase margin, 140 pF switched in, degrees
      - 55
      - extracted
@@ -274,7 +274,10 @@ Ranges give the least and greatest of the mismatch samples.
      -
 
 The buffer tracking misses its stretch limit of 3 mV at every corner. Every other row meets its
-limit, the INL row also its stretch limit.
+limit, the INL row also its stretch limit. One mismatch run of the tracking bench at ss_cold
+reached its operating point only through ngspice's transient fallback, because the comparator's
+preamplifier output carries no current while vc is far below VTH. A keep-alive sink on each
+preamplifier output is the open fix.
 
 Curves
 ------
@@ -303,7 +306,8 @@ Curves
 
 The curves are made by ``make datasheet``, which runs the model and buffer_ac benches at the three
 corners with ``signoff sim`` into ``build/datasheet`` and then ``doc/datasheet_plots.py``. The
-sequence comes from ``bench/logic/sequence.sv`` in Icarus.
+sequence comes from ``bench/logic/sequence.sv`` in Icarus. The curves shown here come from
+``make datasheet`` at commit 5e1a2a6.
 
 Design
 ------

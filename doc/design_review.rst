@@ -91,7 +91,7 @@ The plan was read before design by reviewers who had only the specification and 
      - The drawn core, the model, the flow and five faults push CI to about 250 CPU-minutes, over the 30 minutes on 8 cores.
      - medium
      - buffer_dc holds each level 1 us, and convert stops a few cycles after its fourth Cend.
-     - the wall time of the CI run, 31.3 minutes on 8 cores, which still misses the aim by 1.3 minutes
+     - the wall time of the CI run: 31.3 minutes on 8 cores with the drawn core, and 58.8 minutes (218 CPU-minutes) once the model, the flow and the comparator fault came in, which misses the aim; the faults check alone took 33.8 minutes
    * - T5
      - The controller's wait counters were 8 bits wide, so an N_RANGE of 256 or more wrapped to a few cycles, and the logic bench, which passed its own copy of the waits, could not see it.
      - medium
