@@ -45,7 +45,8 @@ The count of an electrode Cs is
 
     count = ceil((t_interface + t_ls + t_ramp + t_comp) fclk) + 2
 
-where t_ramp is the time the pump takes to bring vc from its start voltage to VTH, t_ls is the
+where t_interface is the 0.3 ns of the controller's output edge and csen input in the testbench,
+t_ramp is the time the pump takes to bring vc from its start voltage to VTH, t_ls is the
 level shifter's delay on chg, t_comp is the comparator's delay to csen at the slope that Cs gives,
 and the 2 is the synchroniser. t_ramp is the integral of (Cs + Cvc(V)) / Ip(V) from the start
 voltage to VTH, less the start charge over Ip and less (R_TG + R_trace) Cs, the time by which vc
