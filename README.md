@@ -127,7 +127,7 @@ The model rows come from the model bench, which at each corner simulates its tab
 | flow_hold, ns (slow, fast) | 0 min | flow | 0.182 (0.507, 0.182) | | |
 | gate-level logic bench, failures (no row) | | flow | 0 on the synthesised and the routed netlist | | |
 
-The faults check catches all five planted faults of `signoff/spurt.toml`: the PMOS input pair strapped off fails buffer_tracking, the cascode bias shorted to the pump output fails pump_flatness, the comparator's pair and loads with their sizes exchanged fail count_noise, the tie ring left out fails the own LU.b figure with 32.7 um against 15.0 um, and DSW on the rising edge fails logic_bench. Both faults of `signoff/spurt_core.toml` are caught as well. `signoff/spurt_core.toml` ends SIGNOFF PASS, and `signoff/spurt.toml` ends SIGNOFF PASS. One run in CI reached its operating point only through ngspice's transient fallback: buffer_dc at ss_cold with mismatch sample 26, where the comparator's preamplifier output carries no current. Its cause is in `doc/failures.rst`, and the fix (keep-alive sinks on the preamplifier outputs) stays open in `signoff/pending`.
+The faults check catches all five planted faults of `signoff/spurt.toml`: the PMOS input pair strapped off fails buffer_tracking, the cascode bias shorted to the pump output fails pump_flatness, the comparator's pair and loads with their sizes exchanged fail count_noise, the tie ring left out fails the own LU.b figure with 32.7 um against 15.0 um, and DSW on the rising edge fails logic_bench. Both faults of `signoff/spurt_core.toml` are caught as well. `signoff/spurt_core.toml` ends SIGNOFF PASS, and `signoff/spurt.toml` ends SIGNOFF PASS. `signoff run signoff/spurt.toml --release`, run afterwards in the same clone at commit 0c384a0, which differs only in documents and `signoff/pending`, also ends SIGNOFF PASS. One run in CI reached its operating point only through ngspice's transient fallback: buffer_dc at ss_cold with mismatch sample 26, where the comparator's preamplifier output carries no current. Its cause is in `doc/failures.rst`, and the fix (keep-alive sinks on the preamplifier outputs) stays open in `signoff/pending`.
 
 One convert run on the extracted core at tt, run alone with `make convert`, took 5.0 CPU-minutes for 22 us of simulated time. One model run takes 4.5 to 6 minutes (its tables about 2 minutes, the rest the transistor conversion), and the flow bench about 2.5 minutes. The whole of `.ci/run` took 58.8 minutes of wall time and 218 CPU-minutes, which misses the aim of 30 minutes. The specification group took 24.4 minutes and the faults check 33.8 minutes, most of it in the buffer fault, which reruns the 90 mismatch runs of buffer_dc on the extracted core, and in the comparator fault, which reruns the model at three corners.
 
