@@ -9,8 +9,8 @@ ROOT = Path(__file__).resolve().parents[2]
 sys.path.insert(0, str(ROOT))
 
 from spurt.measure import MeasureError, conversions, read_wrdata
-from spurt.model import (ModelError, channel_from_tables, read_tables, rms_noise, rtl_timing,
-                         scalar, table)
+from spurt.model import (BOLTZMANN, ModelError, channel_from_tables, read_tables, rms_noise,
+                         rtl_timing, scalar, table)
 
 DECKS = ["pump_table", "vc_charge", "tg_resistance", "start", "comp_table", "noise"]
 AGREEMENT_ELECTRODE = 22e-12
@@ -102,7 +102,7 @@ def transistor_count(env, work):
 
 def rppd_noise_ratio(tables, temperature):
     resistance = scalar(tables, "rppd_resistance")
-    expected = (4 * 1.380649e-23 * (temperature + 273.15) * resistance) ** 0.5
+    expected = (4 * BOLTZMANN * (temperature + 273.15) * resistance) ** 0.5
     return scalar(tables, "rppd_noise") / expected
 
 
