@@ -36,8 +36,9 @@ vin_p vcs_p 0 dc 1.0 ac 1
 vsense vcs_p vc_p 0
 hsense isense 0 vsense 1
 vvcp vcp_p 0 1.0
-rbuf_load ibias_buf_p 0 1g
-rcomp_load ibias_comp_p 0 1g
+* kit-device diodes stand in for the buffer and comparator bias inputs of the core
+xbuf_load ibias_buf_p ibias_buf_p vdda vdda sg13_hv_pmos w=4u l=4u ng=1 m=1
+xcomp_load ibias_comp_p ibias_comp_p vdda vdda sg13_hv_pmos w=2u l=4u ng=1 m=1
 
 * lone rppd resistor, to show that the kit's resistors make thermal noise here
 irppd 0 rtest dc 10u ac 1
