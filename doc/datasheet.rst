@@ -152,7 +152,7 @@ Characteristics
 ---------------
 
 The table gives every row of the specification at the three corners, with the limit it is held
-to. Transistor figures come from CI (``.ci/run``) on a clean clone of commit 4ac8053, model figures
+to. Transistor figures come from CI (``.ci/run``) on clean clones of commits 4ac8053 and febd5f5 (the same figures), model figures
 from the model bench in the same run, and the controller's from its logic and flow benches there.
 Ranges give the least and greatest of the mismatch samples.
 

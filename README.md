@@ -86,7 +86,7 @@ The kit's KLayout DRC finds no error, LVS matches the schematic, and the benches
 
 The core (pump, buffer and comparator) is simulated as drawn and extracted with capacitance. The reference, the mux and the controller's interface cells have no layout and stay schematics, so signoff's own table tags the rows of `signoff/spurt.toml` "schematic" while the core inside them is the extracted netlist. The rows of `signoff/spurt_core.toml` hold the extracted core alone and are tagged "layout".
 
-The extracted, model and flow figures come from `.ci/run` on a clean clone of commit 4ac8053 with an empty HOME, on this machine's 8 cores. Only documents and `signoff/pending` changed after that commit. The schematic figures come from `signoff sim signoff/spurt.toml convert pump buffer_dc buffer_ac iref_ac startup iref_step --schematic` with the schematics of commit 3f160b4, whose core cells have lost their estimated wire loads to the drawn core. The reference rows (iref_pm, startup, iref_step) simulate the reference as a schematic with the extracted core as its load. Ranges give the least and greatest of the mismatch samples.
+The extracted, model and flow figures come from `.ci/run` on a clean clone of commit 4ac8053 with an empty HOME, on this machine's 8 cores, and the same figures came out of `.ci/run` on a clean clone of commit febd5f5, which removed an unused deck and loads the noise deck's reference outputs with diodes. The schematic figures come from `signoff sim signoff/spurt.toml convert pump buffer_dc buffer_ac iref_ac startup iref_step --schematic` with the schematics of commit 3f160b4, whose core cells have lost their estimated wire loads to the drawn core. The reference rows (iref_pm, startup, iref_step) simulate the reference as a schematic with the extracted core as its load. Ranges give the least and greatest of the mismatch samples.
 
 | Row | Limit | Netlist | tt | ss_cold | ff_hot |
 |---|---|---|---|---|---|
@@ -129,7 +129,7 @@ The model rows come from the model bench, which at each corner simulates its tab
 
 The faults check catches all five planted faults of `signoff/spurt.toml`: the PMOS input pair strapped off fails buffer_tracking, the cascode bias shorted to the pump output fails pump_flatness, the comparator's pair and loads with their sizes exchanged fail count_noise, the tie ring left out fails the own LU.b figure with 32.7 um against 15.0 um, and DSW on the rising edge fails logic_bench. Both faults of `signoff/spurt_core.toml` are caught as well. `signoff/spurt_core.toml` ends SIGNOFF PASS, and `signoff/spurt.toml` ends SIGNOFF PASS. `signoff run signoff/spurt.toml --release`, run afterwards in the same clone at commit 0c384a0, which differs only in documents and `signoff/pending`, also ends SIGNOFF PASS. One run in CI reached its operating point only through ngspice's transient fallback: buffer_dc at ss_cold with mismatch sample 26, where the comparator's preamplifier output carries no current. Its cause is in `doc/failures.rst`, and the fix (keep-alive sinks on the preamplifier outputs) stays open in `signoff/pending`.
 
-One convert run on the extracted core at tt, run alone with `make convert`, took 5.0 CPU-minutes for 22 us of simulated time. One model run takes 4.5 to 6 minutes (its tables about 2 minutes, the rest the transistor conversion), and the flow bench about 2.5 minutes. The whole of `.ci/run` took 58.8 minutes of wall time and 218 CPU-minutes, which misses the aim of 30 minutes. The specification group took 24.4 minutes and the faults check 33.8 minutes, most of it in the buffer fault, which reruns the 90 mismatch runs of buffer_dc on the extracted core, and in the comparator fault, which reruns the model at three corners.
+One convert run on the extracted core at tt, run alone with `make convert`, took 5.0 CPU-minutes for 22 us of simulated time. One model run takes 4.5 to 6 minutes (its tables about 2 minutes, the rest the transistor conversion), and the flow bench about 2.5 minutes. The whole of `.ci/run` on febd5f5 took 50.2 minutes of wall time and 196 CPU-minutes (58.8 minutes on 4ac8053, with other work on the machine), which misses the aim of 30 minutes. The specification group took 22.6 minutes and the faults check 27.2 minutes, most of it in the buffer fault, which reruns the 90 mismatch runs of buffer_dc on the extracted core, and in the comparator fault, which reruns the model at three corners.
 
 ## Getting started
 
