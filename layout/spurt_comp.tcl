@@ -135,6 +135,7 @@ proc comp_draw {} {
     set y_tail 6.0
     set y_pair 11.4
     set y_p 17.5
+    set x_bias 34.0
     array set comp_row [list n $y_tail p $y_p vssa $vssa_top vdda $vdda_bottom]
 
     # Metal3 track heights
@@ -189,7 +190,7 @@ proc comp_draw {} {
     # Close the row with MB2 and a dummy
     set nbias_bus [expr {[comp_pad $y_tail 3.2 top] + 0.07}]
     comp_hwire metal1 [expr {[comp_gate $x 4 6 1] - 1.98}] 32.0 $nbias_bus
-    set x 34.0
+    set x $x_bias
     comp_mos XMB2 nmos $x $y_tail 2 4 2
     foreach j {1 2} {
         comp_vwire metal2 [comp_strip $x 4 2 $j] $vssa_top $y_tail
@@ -275,8 +276,8 @@ proc comp_draw {} {
         comp_vwire metal2 $strip [expr {$track - 0.15}] $y_p
         comp_via2 $strip $track
     }
-    comp_hwire metal3 [expr {[comp_strip $x_pair $l_pair 8 0] - 0.15}] 23.75 $t_outn
-    comp_hwire metal3 [expr {[comp_strip $x_pair $l_pair 8 2] - 0.15}] [expr {$strip + 0.15}] $t_outp
+    comp_hwire metal3 [expr {[comp_strip $x_pair $l_pair 8 0] - 0.15}] [expr {[comp_strip $x_bias 5 2 0] + 0.15}] $t_outn
+    comp_hwire metal3 [expr {[comp_strip $x_pair $l_pair 8 2] - 0.15}] [expr {[comp_strip $x_bias 5 2 2] + 0.15}] $t_outp
 
     # Place the second stage M5 M6 M6 M5 between two dummies
     set x 23.0
@@ -350,7 +351,7 @@ proc comp_draw {} {
     comp_hwire metal3 [expr {$x - 0.59}] 42.15 $t_y
 
     # Place the bias mirror (nbias MB1 vdda MB0 ibias)
-    set x 34.0
+    set x $x_bias
     comp_mos XMB01 pmos $x $y_p 2 4 2
     comp_vwire metal2 $x $y_p $vdda_bottom
     set pad [comp_pad $y_p 2 bottom]
@@ -361,6 +362,33 @@ proc comp_draw {} {
     comp_vwire metal2 $strip [expr {$t_ibias - 0.15}] $y_p
     comp_via2 $strip $t_ibias
     comp_hwire metal3 [expr {$strip - 0.15}] $width $t_ibias
+
+    # Place the keep-alive sinks MK1 MK2 over MB2, on its source strip
+    set x $x_bias
+    set y_keep $y_pair
+    comp_mos XMK nmos $x $y_keep 0.3 5 2 bottom
+    comp_vwire metal2 $x $y_tail $y_keep
+
+    # Lengthen the narrow strips' Metal1 upwards to its minimum area
+    foreach j {0 1 2} {
+        comp_vwire metal1 [comp_strip $x 5 2 $j] [expr {$y_keep - 0.1}] [expr {$y_keep + 0.45}] 0.2
+    }
+
+    # Tie both gates to the nbias strap of MB2
+    set bus [expr {[comp_pad $y_keep 0.3 bottom] - 0.53}]
+    set nbias_strip [comp_strip $x 4 2 0]
+    comp_hwire metal1 [expr {$nbias_strip - 0.15}] [expr {[comp_gate $x 5 2 1] + 0.23}] $bus
+    comp_via1 $nbias_strip $bus
+    foreach k {0 1} {
+        comp_vwire metal1 [comp_gate $x 5 2 $k] $bus [comp_pad $y_keep 0.3 bottom]
+    }
+
+    # Take the drains up to the outn and outp tracks
+    foreach j {0 2} track [list $t_outn $t_outp] {
+        set strip [comp_strip $x 5 2 $j]
+        comp_vwire metal2 $strip $y_keep [expr {$track + 0.15}]
+        comp_via2 $strip $track
+    }
 
     # Trip logic
     comp_inverter XI1 41.0 1.2 0.6 $t_y $t_yb

@@ -56,14 +56,14 @@ N 960 160 1000 160 {lab=outn}
 T {diode load, gain gm1/gm3
 near 6, L trades noise
 against headroom at 3.0 V
-4.09 uA, outn 1.82 V} 770 55 0 0 0.2 0.2 {}
+4.46 uA, outn 1.78 V} 770 55 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_pmos.sym} 1220 100 0 1 {name=M4 l=2.5u w=1u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X text_size_6=0.001 text_size_7=0.001}
 N 1200 70 1200 0 {lab=vdda}
 N 1200 100 1200 70 {lab=vdda}
 N 1240 100 1240 150 {lab=outp}
 N 1240 150 1200 150 {lab=outp}
 T {matches M3
-4.09 uA, outp 1.82 V} 1265 60 0 0 0.2 0.2 {}
+4.46 uA, outp 1.78 V} 1265 60 0 0 0.2 0.2 {}
 N 1000 130 1000 230 {lab=outn}
 N 1200 130 1200 230 {lab=outp}
 C {sg13g2_pr/sg13_hv_nmos.sym} 980 260 0 0 {name=M1 l=1u w=8u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X text_size_6=0.001 text_size_7=0.001}
@@ -91,6 +91,20 @@ N 1100 420 1100 450 {lab=vssa}
 T {8 uA tail, Vds is 2.0 V
 minus Vgs of M1
 8.18 uA, tail1 1.06 V} 1190 380 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 1400 420 0 0 {name=MK1 l=5u w=0.3u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X text_size_6=0.001 text_size_7=0.001}
+N 1420 390 1420 210 {lab=outn}
+N 1380 420 1380 480 {lab=nbias}
+N 1420 450 1420 520 {lab=vssa}
+N 1420 420 1420 450 {lab=vssa}
+C {sg13g2_pr/sg13_hv_nmos.sym} 1540 420 0 0 {name=MK2 l=5u w=0.3u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X text_size_6=0.001 text_size_7=0.001}
+N 1560 390 1560 180 {lab=outp}
+N 1520 420 1520 480 {lab=nbias}
+N 1560 450 1560 520 {lab=vssa}
+N 1560 420 1560 450 {lab=vssa}
+T {keep-alive, holds
+each output while
+its side is off
+0.37 uA each} 1430 235 0 0 0.2 0.2 {}
 T {Second stage} 1560 -50 0 0 0.3 0.3 {}
 C {sg13g2_pr/sg13_hv_pmos.sym} 1720 100 0 1 {name=M7 l=0.5u w=1u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X text_size_6=0.001 text_size_7=0.001}
 N 1700 70 1700 0 {lab=vdda}
@@ -111,15 +125,12 @@ N 1900 130 1900 230 {lab=x2}
 C {sg13g2_pr/sg13_hv_nmos.sym} 1680 260 0 0 {name=M6 l=0.5u w=2u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X text_size_6=0.001 text_size_7=0.001}
 N 1700 260 1750 260 {lab=vssa}
 C {lab_pin.sym} 1750 260 0 1 {name=l5 sig_type=std_logic lab=vssa text_size_0=0.2}
-T {small pair loads the
-preamplifier lightly,
-4 uA each
-4.08 uA, tail2 0.93 V} 1455 225 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_nmos.sym} 1880 260 0 0 {name=M5 l=0.5u w=2u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X text_size_6=0.001 text_size_7=0.001}
 N 1900 260 1950 260 {lab=vssa}
 C {lab_pin.sym} 1950 260 0 1 {name=l6 sig_type=std_logic lab=vssa text_size_0=0.2}
-T {matches M6
-4.08 uA} 1990 225 0 0 0.2 0.2 {}
+T {matches M6, a small pair that
+loads the preamplifier lightly
+4.08 uA each, tail2 0.90 V} 1990 225 0 0 0.2 0.2 {}
 N 1000 210 1620 210 {lab=outn}
 N 1620 210 1620 260 {lab=outn}
 N 1620 260 1660 260 {lab=outn}
@@ -137,7 +148,7 @@ N 1800 420 1800 450 {lab=vssa}
 T {8 uA tail, its ratio to MB2
 sets how delay varies with
 slope
-8.16 uA, tail2 0.93 V} 1890 380 0 0 0.2 0.2 {}
+8.17 uA, tail2 0.90 V} 1890 380 0 0 0.2 0.2 {}
 T {Third stage} 2200 -50 0 0 0.3 0.3 {}
 C {sg13g2_pr/sg13_hv_pmos.sym} 2280 100 0 0 {name=M9 l=0.5u w=1u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X text_size_6=0.001 text_size_7=0.001}
 N 2300 70 2300 0 {lab=vdda}
@@ -147,7 +158,7 @@ N 2240 160 2240 100 {lab=x2}
 N 2240 100 2260 100 {lab=x2}
 T {copy of M8, 4 uA when x2
 sits at the mirror voltage
-4.08 uA, y 2.37 V} 2390 55 0 0 0.2 0.2 {}
+4.08 uA, y 2.36 V} 2390 55 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_nmos.sym} 2280 420 0 0 {name=MT3 l=4u w=3.2u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X text_size_6=0.001 text_size_7=0.001}
 N 2260 420 2260 480 {lab=nbias}
 N 2300 450 2300 520 {lab=vssa}
