@@ -7,7 +7,7 @@ The three sign-off corners pair slow transistors with the cold end and low suppl
 
    make crossings
 
-The target runs ``signoff sim bench/crossings.toml`` on the benches pump, buffer_dc, buffer_ac, iref_ac, startup, comp_delay and ls_delay. The configuration includes the channel's own and adds the corners. The figures below come from that run at commit bac207e. The pump, buffer and reference benches simulate the extracted core with the reference and the mux as schematics. comp_delay and ls_delay hold the comparator and the level shifter as schematics on their own.
+The target runs ``signoff sim bench/crossings.toml`` on the benches pump, buffer_dc, buffer_ac, iref_ac, startup, comp_delay and ls_delay. The configuration includes the channel's own and adds the corners. The figures below come from that run at commit e56234a. The pump, buffer and reference benches simulate the extracted core with the reference and the mux as schematics. comp_delay and ls_delay hold the comparator and the level shifter as schematics on their own.
 
 .. list-table:: Corners
    :header-rows: 1
@@ -91,15 +91,15 @@ The limits of pump flatness, phase margins and start-up are the specification's 
    * - comparator delay at 1 V/us, ns
      - 30 max
      - 8.2
-     - 7.3
+     - 7.4
      - 7.3
      - 8.0
    * - comparator delay change over 0.025 to 1.5 V/us, ns
      - 40 max
-     - 11.2
-     - 10.1
-     - 9.8
-     - 11.8
+     - 11.3
+     - 10.3
+     - 9.9
+     - 11.9
    * - csen edges in the trip sequence
      - 1
      - 1
@@ -108,10 +108,10 @@ The limits of pump flatness, phase margins and start-up are the specification's 
      - 1
    * - comparator input noise, uV rms
      - 300 max
-     - 235
-     - 275
-     - 229
-     - 271
+     - 246
+     - 292
+     - 239
+     - 282
    * - level-shifter delay, rising and falling, ns
      - 10 max
      - 0.58, 2.33
@@ -119,4 +119,4 @@ The limits of pump flatness, phase margins and start-up are the specification's 
      - 0.58, 2.33
      - 0.29, 1.19
 
-Every block works at every crossing and meets its limit there, so no case was added to the sign-off configuration. Every operating point in the run converged without the transient fallback.
+Every block works at every crossing and meets its limit there, so no case was added to the sign-off configuration. The comparator input noise comes closest, with 292 uV rms at ff_hot_low_supply against 300 uV on the schematic. Every operating point in the run converged without the transient fallback.

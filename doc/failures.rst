@@ -61,13 +61,13 @@ Noise over 300 uV
    With 1u/1.25u loads the input-referred noise was 324 uV at tt. The noise integrated at the preamplifier output falls with its gain, so the loads were made 1u/2.5u (219 to 255 uV).
 
 Preamplifier output with no current at -20 C
-   In CI, buffer_dc at ss_cold with mismatch sample 26 reached its operating point only through ngspice's transient fallback, in all four of its runs. The bench holds vth at 2.5 V and starts vc at 0.05 V, so M1 is off and its diode load M3 carries no current, which leaves outn set by leakage alone. A 1 TOhm resistor from each net of the extracted core and of the reference to ground was tried in turn on the operating point of that run, and only the one on xcomp_outn made it converge without the fallback. The same sample had converged in the previous CI run. The redrawn reference schematic lists its devices in a new order, which is the only change in that bench's netlist, so the mismatch draws moved. The fix is a keep-alive sink of about 0.1 uA on outn and on outp from nbias, as on the buffer's switch node. It needs two long devices in the comparator's layout, which are not drawn yet, so the item stays open in signoff/pending.
+   In CI, buffer_dc at ss_cold with mismatch sample 26 reached its operating point only through ngspice's transient fallback, in all four of its runs. The bench holds vth at 2.5 V and starts vc at 0.05 V, so M1 is off and its diode load M3 carries no current, which leaves outn set by leakage alone. A 1 TOhm resistor from each net of the extracted core and of the reference to ground was tried in turn on the operating point of that run, and only the one on xcomp_outn made it converge without the fallback. The same sample had converged in the previous CI run. The redrawn reference schematic lists its devices in a new order, which is the only change in that bench's netlist, so the mismatch draws moved. Each preamplifier output now has a keep-alive sink to vssa with its gate on nbias, as the buffer's switch node has. MK1 and MK2 are 0.3u/5u and carry 0.37 uA each at tt, 9 % of the pair current. A sink of 0.1 uA would need a length near 14 um, which the free space over MB2 does not hold, and 0.37 uA lowers the preamplifier gain only from 6.5 to 6.25. The two sinks are drawn as one two-finger device over MB2 that shares its source strip. With them, buffer_dc at ss_cold converged in all 30 mismatch runs without the fallback, and comp_delay at tt, which had stopped at 0.54 us with "timestep too small" at vth on the comparator schematic, ran to its end. The longer outn and outp tracks to the sinks add capacitance to the preamplifier outputs, so the comparator input noise of the extracted core fell from 233 to 182 uV rms at tt.
 
 Model-moving fault out of reach of a sizing slip in the drawn footprint
    The planted comparator fault must fail count_noise at every corner. At 40 pF the ramp is about 0.124 V/us at tt, so 0.5 count rms is about 1.24 mV rms at the comparator input, against 0.22 to 0.25 mV in the design, and the pump adds about 0.085 count. The noise integrated at the preamplifier output is close to kT/C, so a slip has to cut the preamplifier gain to move it. Single-device slips that fit the drawn rows were simulated on the comparator schematic at the three corners: the input pair at minimum size (0.54 mV at tt), the loads at minimum length (0.54 mV), both (1.19 mV at tt but 1.02 mV at ss_cold), and the loads' gates on vssa (0.64 mV). A tail at the wrong length either left the noise under 1.2 mV or stopped the comparator from tripping at ss_cold. The fault that is built exchanges the sizes of the input pair and the loads (pair 1u/2.5u, loads 8u/1u), which gives a preamplifier gain near 0.5 and 1.26 to 1.59 mV, and count noise of 0.56 to 0.59 count. The layout script draws the pair as four 0.5 um fingers and the loads as ten 2 um fingers in the same footprint.
 
 Operating point of the comparator fault
-   With the preamplifier of the comparator fault, outn floats within a few millivolts of vdda while vinp is low, because the wide load carries almost no current. For most placements of the pair and loads ngspice needed its transient fallback for the operating point of the vc charge table at tt, and one placement stopped comp_table at ff_hot with "timestep too small". The fault places the pair at 9.7 um with the loads half a pitch east of it, where every deck converges at every corner. A later change to the core can tip the fault back into a failed operating point, so the faults check must be rerun after any change to the core.
+   With the preamplifier of the comparator fault, outn floats within a few millivolts of vdda while vinp is low, because the wide load carries almost no current. For most placements of the pair and loads ngspice needed its transient fallback for the operating point of the vc charge table at tt, and one placement stopped comp_table at ff_hot with "timestep too small". The fault places the pair at 9.7 um with the loads half a pitch east of it, where every deck converges at every corner. A later change to the core can tip the fault back into a failed operating point, so the faults check must be rerun after any change to the core. Since the keep-alive sinks were added, outn of the fault sits at 2.67 V with vinp low at tt instead of floating, and the placement is kept. The sinks also lowered the fault's noise, which now gives 0.519 to 0.545 count at the three corners.
 
 Controller (spurt_ctrl)
 -----------------------

@@ -26,7 +26,7 @@ While a channel is not charging, the pump current is steered into the dump node 
 | spurt_iref | xschem | beta-multiplier bias core with start-up, PMOS-input op-amp, NMOS pass device, R_T of 200 to 500 kOhm in rppd |
 | spurt_pump | xschem | cascoded 1:1 PMOS mirror, steering pair to vc and vcp, cascoded NMOS dump leg |
 | spurt_buffer | xschem | complementary input pairs with constant-gm current switch and keep-alive, folded cascode, Monticelli class-AB output |
-| spurt_comp | xschem | NMOS-input preamplifier, second stage, set-dominant trip latch, csen driver on vddl |
+| spurt_comp | xschem | NMOS-input preamplifier with keep-alive sinks on its outputs, second stage, set-dominant trip latch, csen driver on vddl |
 | spurt_core | SPICE, Magic | pump, buffer and comparator, drawn by `layout/spurt_core.tcl` |
 | spurt_channel | SPICE | mux, reference and core |
 | spurt_ctrl | SystemVerilog | conversion sequence, synchroniser, 12-bit saturating counter |
