@@ -84,7 +84,7 @@ The kit's KLayout DRC finds no error, LVS matches the schematic, and the benches
 
 ## Results
 
-The core (pump, buffer and comparator) is simulated as drawn and extracted with capacitance. The reference, the mux and the controller's interface cells have no layout and stay schematics, so signoff's own table tags the rows of `signoff/spurt.toml` "schematic" while the core inside them is the extracted netlist. The rows of `signoff/spurt_core.toml` hold the extracted core alone and are tagged "layout".
+The core (pump, buffer and comparator) is simulated as drawn and extracted with capacitance. The reference, the mux and the controller's interface cells have no layout and stay schematics, so signoff's own table tags the rows of `signoff/spurt.toml` "schematic" while the core inside them is the extracted netlist. The rows of `signoff/spurt_core.toml` hold the extracted core alone and are tagged "layout". The gain row of `signoff/spurt_channel.toml` holds the whole channel drawn and extracted as one block. The channel is not drawn as one block yet, so that row runs on the schematic and stays open in `signoff/pending`.
 
 The extracted, model and flow figures come from `.ci/run` on a clean clone of commit 4ac8053 with an empty HOME, on this machine's 8 cores, and the same figures came out of `.ci/run` on a clean clone of commit febd5f5, which removed an unused deck and loads the noise deck's reference outputs with diodes. The schematic figures come from `signoff sim signoff/spurt.toml convert pump buffer_dc buffer_ac iref_ac startup iref_step --schematic` with the schematics of commit 3f160b4, whose core cells have lost their estimated wire loads to the drawn core. The reference rows (iref_pm, startup, iref_step) simulate the reference as a schematic with the extracted core as its load. Ranges give the least and greatest of the mismatch samples.
 
