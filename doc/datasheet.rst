@@ -152,7 +152,7 @@ Characteristics
 ---------------
 
 The table gives every row of the specification at the three corners, with the limit it is held
-to. Transistor figures come from CI (``.ci/run``) on clean clones of commits 4ac8053 and febd5f5 (the same figures), model figures
+to. Transistor figures come from CI (``.ci/run``) on a clean clone of commit 6c78d68, model figures
 from the model bench in the same run, and the controller's from its logic and flow benches there.
 Ranges give the least and greatest of the mismatch samples.
 
@@ -174,15 +174,15 @@ Ranges give the least and greatest of the mismatch samples.
    * - Count at 10 and 22 pF
      -
      - extracted
-     - 208, 447
+     - 208, 448
      - 227, 488
-     - 189, 407
+     - 190, 408
    * - Gain, counts/pF, 5 mismatch samples
      - 14 to 26
      - extracted
-     - 19.92 to 20.17
-     - 21.75 to 22.08
-     - 18.17 to 18.42
+     - 19.92 to 20.25
+     - 21.75 to 22.00
+     - 18.08 to 18.33
    * - Count at 5 and 140 pF
      -
      - model
@@ -192,15 +192,15 @@ Ranges give the least and greatest of the mismatch samples.
    * - INL over 5 to 140 pF, % of full scale
      - 0.3 (stretch 0.1)
      - model
-     - 0.0053
-     - 0.0050
-     - 0.0057
+     - 0.0072
+     - 0.0069
+     - 0.0073
    * - Count noise at 40 pF, counts rms (estimated from .noise)
      - 0.5
      - model
-     - 0.127
-     - 0.134
+     - 0.113
      - 0.120
+     - 0.106
    * - Model against transistors at 22 pF, %
      - 1.0
      - model, extracted
@@ -216,7 +216,7 @@ Ranges give the least and greatest of the mismatch samples.
    * - Supply current, logic excluded, uA
      - 130
      - extracted
-     - 83.7
+     - 84.4
      -
      -
    * - Pump current change over Vc = 0.05 to 2.0 V at 3.0 V, %
@@ -228,9 +228,9 @@ Ranges give the least and greatest of the mismatch samples.
    * - Buffer tracking at 3.0 V, 10 uA load, mean + 3 sigma of 30, mV
      - 10 (stretch 3)
      - extracted
-     - 4.54
-     - 4.46
-     - 4.84
+     - 3.75
+     - 3.69
+     - 3.95
    * - Buffer phase margin, 140 pF switched in, degrees
      - 55
      - extracted
@@ -258,9 +258,9 @@ Ranges give the least and greatest of the mismatch samples.
    * - Comparator input noise, uV rms
      -
      - extracted
-     - 233
-     - 220
-     - 249
+     - 182
+     - 171
+     - 196
    * - Controller bench failures, RTL and gate level
      - 0
      - RTL, flow
@@ -275,10 +275,10 @@ Ranges give the least and greatest of the mismatch samples.
      -
 
 The buffer tracking misses its stretch limit of 3 mV at every corner. Every other row meets its
-limit, the INL row also its stretch limit. One mismatch run of the tracking bench at ss_cold
-reached its operating point only through ngspice's transient fallback, because the comparator's
-preamplifier output carries no current while vc is far below VTH. A keep-alive sink on each
-preamplifier output is the open fix.
+limit, the INL row also its stretch limit. The gain row is also held on the whole channel drawn
+and extracted as one block, which is not drawn yet, so that row is open. On the schematic it gives
+20.0, 21.75 and 18.17 counts/pF at tt, ss_cold and ff_hot. Every operating point converged without
+ngspice's transient fallback.
 
 Curves
 ------

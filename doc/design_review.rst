@@ -81,7 +81,7 @@ The plan was read before design by reviewers who had only the specification and 
      - The comparator fault of R4 (second-stage bias cut to a quarter) changes the delay by about 74 ns, of which at most a fifth appears as INL, far short of the 0.3 % row.
      - high
      - The model-moving fault is aimed at count noise. The estimate (0.5 count at 40 pF is about 1.24 mV rms at the comparator input) and the slips that fell short are in the failures document. The fault exchanges the sizes of the preamplifier's pair and loads, in the schematic and the layout script alike.
-     - the faults check: comparator_swapped_preamp gives 0.564 to 0.590 count against the 0.5 limit at the three corners (0.120 to 0.134 without it)
+     - the faults check: comparator_swapped_preamp gives 0.519 to 0.545 count against the 0.5 limit at the three corners (0.106 to 0.120 without it), in the CI run of commit 6c78d68
    * - T3
      - The kit's LU.b flags an N+ area only when all of it lies beyond 20 um of every tie, so leaving out the ring beside the buffer pairs can pass it while the far end of a pair is 26 um from a tie.
      - high
@@ -91,7 +91,7 @@ The plan was read before design by reviewers who had only the specification and 
      - The drawn core, the model, the flow and five faults push CI to about 250 CPU-minutes, over the 30 minutes on 8 cores.
      - medium
      - buffer_dc holds each level 1 us, and convert stops a few cycles after its fourth Cend.
-     - the wall time of the CI run: 31.3 minutes on 8 cores with the drawn core, and 58.8 minutes (218 CPU-minutes) once the model, the flow and the comparator fault came in, which misses the aim; the faults check alone took 33.8 minutes
+     - the wall time of the CI run: 31.3 minutes on 8 cores with the drawn core, and 58.8 minutes (218 CPU-minutes) once the model, the flow and the comparator fault came in, which misses the aim; the faults check alone took 33.8 minutes. The CI run of commit 6c78d68, with the gain row of the whole channel added, took 64.3 minutes (247 CPU-minutes)
    * - T5
      - The controller's wait counters were 8 bits wide, so an N_RANGE of 256 or more wrapped to a few cycles, and the logic bench, which passed its own copy of the waits, could not see it.
      - medium

@@ -86,23 +86,23 @@ The kit's KLayout DRC finds no error, LVS matches the schematic, and the benches
 
 The core (pump, buffer and comparator) is simulated as drawn and extracted with capacitance. The reference, the mux and the controller's interface cells have no layout and stay schematics, so signoff's own table tags the rows of `signoff/spurt.toml` "schematic" while the core inside them is the extracted netlist. The rows of `signoff/spurt_core.toml` hold the extracted core alone and are tagged "layout". The gain row of `signoff/spurt_channel.toml` holds the whole channel drawn and extracted as one block. The channel is not drawn as one block yet, so that row runs on the schematic and stays open in `signoff/pending`.
 
-The extracted, model and flow figures come from `.ci/run` on a clean clone of commit 4ac8053 with an empty HOME, on this machine's 8 cores, and the same figures came out of `.ci/run` on a clean clone of commit febd5f5, which removed an unused deck and loads the noise deck's reference outputs with diodes. The schematic figures come from `signoff sim signoff/spurt.toml convert pump buffer_dc buffer_ac iref_ac startup iref_step --schematic` with the schematics of commit 3f160b4, whose core cells have lost their estimated wire loads to the drawn core. The reference rows (iref_pm, startup, iref_step) simulate the reference as a schematic with the extracted core as its load. Ranges give the least and greatest of the mismatch samples.
+The extracted, model and flow figures come from `.ci/run` on a clean clone of commit 6c78d68 with an empty HOME, on this machine's 8 cores. The schematic figures come from `signoff sim signoff/spurt.toml convert pump buffer_dc buffer_ac iref_ac startup iref_step --schematic` with the schematics of commit 3f160b4, whose core cells have lost their estimated wire loads to the drawn core, and whose comparator has no keep-alive sinks yet. That run was not repeated after the sinks were added. The reference rows (iref_pm, startup, iref_step) simulate the reference as a schematic with the extracted core as its load. Ranges give the least and greatest of the mismatch samples.
 
 | Row | Limit | Netlist | tt | ss_cold | ff_hot |
 |---|---|---|---|---|---|
-| conversion_tt, channels (counts at 10, 22, 5, 5 pF) | 4 | extracted | 4 (208, 447, 109, 109) | | |
-| conversion, channels | 4 | extracted | 4 | 4 (227, 488, 118, 118) | 4 (189, 407, 99, 99) |
+| conversion_tt, channels (counts at 10, 22, 5, 5 pF) | 4 | extracted | 4 (208, 448, 109, 109) | | |
+| conversion, channels | 4 | extracted | 4 | 4 (227, 488, 119, 119) | 4 (190, 408, 99, 99) |
 | | | schematic | 4 | 4 | 4 |
-| gain, counts/pF, 5 mismatch samples | 14 to 26 | extracted | 19.92 to 20.17 | 21.75 to 22.08 | 18.17 to 18.42 |
+| gain, counts/pF, 5 mismatch samples | 14 to 26 | extracted | 19.92 to 20.25 | 21.75 to 22.00 | 18.08 to 18.33 |
 | | | schematic | 19.92 to 20.17 | 21.67 to 22.00 | 18.08 to 18.33 |
-| supply_current, uA | 130 max | extracted | 83.7 | | |
+| supply_current, uA | 130 max | extracted | 84.4 | | |
 | | | schematic | 83.9 | | |
 | pump_flatness at 3.0 V, %, core alone (`spurt_core.toml`) | 1.0 max | extracted | 0.189 | 0.174 | 0.205 |
 | pump_flatness at 3.0 V, %, fed by the reference | 1.0 max | extracted | 0.190 | 0.178 | 0.203 |
 | | | schematic | 0.186 | 0.175 | 0.200 |
-| buffer_tracking at 3.0 V, mV, mean + 3 sigma of 30 | 10 max | extracted | 4.54 | 4.46 | 4.84 |
+| buffer_tracking at 3.0 V, mV, mean + 3 sigma of 30 | 10 max | extracted | 3.75 | 3.69 | 3.95 |
 | | | schematic | 3.39 | 3.33 | 3.62 |
-| buffer_tracking_stretch, mV (printed, gates nothing) | 3 max | extracted | 4.54, missed | 4.46, missed | 4.84, missed |
+| buffer_tracking_stretch, mV (printed, gates nothing) | 3 max | extracted | 3.75, missed | 3.69, missed | 3.95, missed |
 | buffer_pm, degrees | 55 min | extracted | 73.6 | 76.1 | 66.4 |
 | | | schematic | 74.8 | 77.2 | 67.9 |
 | iref_pm, degrees | 55 min | extracted core | 79.5 | 80.5 | 78.3 |
@@ -116,20 +116,20 @@ The model rows come from the model bench, which at each corner simulates its tab
 
 | Row | Limit | Source | tt | ss_cold | ff_hot |
 |---|---|---|---|---|---|
-| inl, % of full scale (line through 5 and 140 pF) | 0.3 max | model | 0.0053 | 0.0050 | 0.0057 |
-| inl_stretch (printed, gates nothing) | 0.1 max | model | 0.0053, met | 0.0050, met | 0.0057, met |
-| count_noise at 40 pF, counts rms (estimated from .noise) | 0.5 max | model | 0.127 | 0.134 | 0.120 |
+| inl, % of full scale (line through 5 and 140 pF) | 0.3 max | model | 0.0072 | 0.0069 | 0.0073 |
+| inl_stretch (printed, gates nothing) | 0.1 max | model | 0.0072, met | 0.0069, met | 0.0073, met |
+| count_noise at 40 pF, counts rms (estimated from .noise) | 0.5 max | model | 0.113 | 0.120 | 0.106 |
 | model_agreement at 22 pF, % (model and transistor counts) | 1.0 max | model, extracted | 0 (447, 447) | 0 (488, 488) | 0 (407, 407) |
 | scan of four channels at 140 pF, us (no row) | | model | 224.8 | 245.3 | 204.6 |
-| comparator input noise, uV rms (no row) | | extracted | 233 | 220 | 249 |
+| comparator input noise, uV rms (no row) | | extracted | 182 | 171 | 196 |
 | flow_violations, routing, DRC and antenna | 0 | flow | 0 | | |
 | flow_setup, ns (slow, fast) | 0 min | flow | 2.909 (2.909, 3.467) | | |
 | flow_hold, ns (slow, fast) | 0 min | flow | 0.182 (0.507, 0.182) | | |
 | gate-level logic bench, failures (no row) | | flow | 0 on the synthesised and the routed netlist | | |
 
-The faults check catches all five planted faults of `signoff/spurt.toml`: the PMOS input pair strapped off fails buffer_tracking, the cascode bias shorted to the pump output fails pump_flatness, the comparator's pair and loads with their sizes exchanged fail count_noise, the tie ring left out fails the own LU.b figure with 32.7 um against 15.0 um, and DSW on the rising edge fails logic_bench. Both faults of `signoff/spurt_core.toml` are caught as well. `signoff/spurt_core.toml` ends SIGNOFF PASS, and `signoff/spurt.toml` ends SIGNOFF PASS. `signoff run signoff/spurt.toml --release`, run afterwards in the same clone at commit 0c384a0, which differs only in documents and `signoff/pending`, also ends SIGNOFF PASS. One run in CI reached its operating point only through ngspice's transient fallback: buffer_dc at ss_cold with mismatch sample 26, where the comparator's preamplifier output carries no current. Its cause is in `doc/failures.rst`, and the fix (keep-alive sinks on the preamplifier outputs) stays open in `signoff/pending`.
+The faults check catches all five planted faults of `signoff/spurt.toml`: the PMOS input pair strapped off fails buffer_tracking, the cascode bias shorted to the pump output fails pump_flatness, the comparator's pair and loads with their sizes exchanged fail count_noise with 0.519 to 0.545 count, the tie ring left out fails the own LU.b figure with 32.7 um against 15.0 um, and DSW on the rising edge fails logic_bench. Both faults of `signoff/spurt_core.toml` are caught as well. `signoff/spurt_core.toml` and `signoff/spurt.toml` end SIGNOFF PASS. `signoff/spurt_channel.toml` ends SIGNOFF OPEN, because its gain row (20.0, 21.75 and 18.17 counts/pF on the schematic) waits for the drawn channel. Every operating point in the run converged without ngspice's transient fallback. The comparator's preamplifier outputs have had keep-alive sinks since commit e56234a, which mended the one run of the previous CI that needed it (see `doc/failures.rst`). `signoff run signoff/spurt.toml --release` was last run at commit 0c384a0, before the sinks, and ended SIGNOFF PASS. It was not repeated.
 
-One convert run on the extracted core at tt, run alone with `make convert`, took 5.0 CPU-minutes for 22 us of simulated time. One model run takes 4.5 to 6 minutes (its tables about 2 minutes, the rest the transistor conversion), and the flow bench about 2.5 minutes. The whole of `.ci/run` on febd5f5 took 50.2 minutes of wall time and 196 CPU-minutes (58.8 minutes on 4ac8053, with other work on the machine), which misses the aim of 30 minutes. The specification group took 22.6 minutes and the faults check 27.2 minutes, most of it in the buffer fault, which reruns the 90 mismatch runs of buffer_dc on the extracted core, and in the comparator fault, which reruns the model at three corners.
+One convert run on the extracted core at tt, run alone with `make convert`, took 5.0 CPU-minutes for 22 us of simulated time. One model run takes 4.5 to 6 minutes (its tables about 2 minutes, the rest the transistor conversion), and the flow bench about 2.5 minutes. The whole of `.ci/run` on 6c78d68 took 64.3 minutes of wall time and 247 CPU-minutes, which misses the aim of 30 minutes. The specification group of `signoff/spurt.toml` took 26.1 minutes, its faults check 31.7 minutes and the gain row of `signoff/spurt_channel.toml` 5.8 minutes, most of it in the buffer fault, which reruns the 90 mismatch runs of buffer_dc on the extracted core, and in the comparator fault, which reruns the model at three corners.
 
 ## Getting started
 
