@@ -63,8 +63,11 @@ Noise over 300 uV
 Preamplifier output with no current at -20 C
    In CI, buffer_dc at ss_cold with mismatch sample 26 reached its operating point only through ngspice's transient fallback, in all four of its runs. The bench holds vth at 2.5 V and starts vc at 0.05 V, so M1 is off and its diode load M3 carries no current, which leaves outn set by leakage alone. A 1 TOhm resistor from each net of the extracted core and of the reference to ground was tried in turn on the operating point of that run, and only the one on xcomp_outn made it converge without the fallback. The same sample had converged in the previous CI run. The redrawn reference schematic lists its devices in a new order, which is the only change in that bench's netlist, so the mismatch draws moved. Each preamplifier output now has a keep-alive sink to vssa with its gate on nbias, as the buffer's switch node has. MK1 and MK2 are 0.3u/5u and carry 0.37 uA each at tt, 9 % of the pair current. A sink of 0.1 uA would need a length near 14 um, which the free space over MB2 does not hold, and 0.37 uA lowers the preamplifier gain only from 6.5 to 6.25. The two sinks are drawn as one two-finger device over MB2 that shares its source strip. With them, buffer_dc at ss_cold converged in all 30 mismatch runs without the fallback, and comp_delay at tt, which had stopped at 0.54 us with "timestep too small" at vth on the comparator schematic, ran to its end. The longer outn and outp tracks to the sinks add capacitance to the preamplifier outputs, so the comparator input noise of the extracted core fell from 233 to 182 uV rms at tt.
 
+Keep-alive strips under the Metal1 minimum area
+   The first drawing of the keep-alive sinks failed the kit's DRC with three M1.d errors (Metal1 area under 0.09 um2), one on each source and drain strip. The 0.3 um wide device leaves its contact strips too short. Each strip's Metal1 is now drawn 0.55 um long, upwards and away from the gate contacts, and DRC and LVS pass.
+
 Model-moving fault out of reach of a sizing slip in the drawn footprint
-   The planted comparator fault must fail count_noise at every corner. At 40 pF the ramp is about 0.124 V/us at tt, so 0.5 count rms is about 1.24 mV rms at the comparator input, against 0.22 to 0.25 mV in the design, and the pump adds about 0.085 count. The noise integrated at the preamplifier output is close to kT/C, so a slip has to cut the preamplifier gain to move it. Single-device slips that fit the drawn rows were simulated on the comparator schematic at the three corners: the input pair at minimum size (0.54 mV at tt), the loads at minimum length (0.54 mV), both (1.19 mV at tt but 1.02 mV at ss_cold), and the loads' gates on vssa (0.64 mV). A tail at the wrong length either left the noise under 1.2 mV or stopped the comparator from tripping at ss_cold. The fault that is built exchanges the sizes of the input pair and the loads (pair 1u/2.5u, loads 8u/1u), which gives a preamplifier gain near 0.5 and 1.26 to 1.59 mV, and count noise of 0.56 to 0.59 count. The layout script draws the pair as four 0.5 um fingers and the loads as ten 2 um fingers in the same footprint.
+   The planted comparator fault must fail count_noise at every corner. At 40 pF the ramp is about 0.124 V/us at tt, so 0.5 count rms is about 1.24 mV rms at the comparator input, against 0.22 to 0.25 mV in the design at the time, and the pump adds about 0.085 count. The noise integrated at the preamplifier output is close to kT/C, so a slip has to cut the preamplifier gain to move it. Single-device slips that fit the drawn rows were simulated on the comparator schematic at the three corners: the input pair at minimum size (0.54 mV at tt), the loads at minimum length (0.54 mV), both (1.19 mV at tt but 1.02 mV at ss_cold), and the loads' gates on vssa (0.64 mV). A tail at the wrong length either left the noise under 1.2 mV or stopped the comparator from tripping at ss_cold. The fault that is built exchanges the sizes of the input pair and the loads (pair 1u/2.5u, loads 8u/1u), which gave a preamplifier gain near 0.5 and 1.26 to 1.59 mV, and count noise of 0.56 to 0.59 count, before the keep-alive sinks. The layout script draws the pair as four 0.5 um fingers and the loads as ten 2 um fingers in the same footprint.
 
 Operating point of the comparator fault
    With the preamplifier of the comparator fault, outn floats within a few millivolts of vdda while vinp is low, because the wide load carries almost no current. For most placements of the pair and loads ngspice needed its transient fallback for the operating point of the vc charge table at tt, and one placement stopped comp_table at ff_hot with "timestep too small". The fault places the pair at 9.7 um with the loads half a pitch east of it, where every deck converges at every corner. A later change to the core can tip the fault back into a failed operating point, so the faults check must be rerun after any change to the core. Since the keep-alive sinks were added, outn of the fault sits at 2.67 V with vinp low at tt instead of floating, and the placement is kept. The sinks also lowered the fault's noise, which now gives 0.519 to 0.545 count at the three corners.
@@ -132,3 +135,6 @@ Operating point of one ss_cold mismatch run
    At time zero the controller drives every select and DSW low, so vc was joined to nothing but off transistors and gates, and its voltage was set only by picoamperes of leakage, which are smallest at ss_cold. A channel-only deck with every select low showed the same failure, and one with DSW high reached its operating point by gmin stepping. The mux now holds vc at ground through a stack of four NMOS devices, gated by the complements of the four selects, whenever no channel is selected. The stack is off during every conversion, and vc always has a DC path.
 
    With the stack in place, the second and fifth ss_cold runs still failed. The bench started from vc at 2.1 V and ch0 at 1.0 V through .ic, while at time zero the reset switch holds ch0 at ground and the stack holds vc there. The operating point then had to meet initial conditions that the circuit contradicts, and it converged or not by chance (a 1 TOhm shunt on almost any node of the pump, the comparator or the mux tipped it either way). Without the .ic lines the same decks converge by gmin stepping. A charged vc can no longer arise between conversions, and a charged electrode is emptied by its reset switch within tens of nanoseconds, so the bench now starts from its operating point. The charged-electrode case of the controller stays in the logic bench.
+
+Lock check failed on a new locked file
+   The first CI run after the comparator's keep-alive sinks failed the lock check, because the shared lock had gained the limits of the drawn channel (a gain row on the whole channel drawn and extracted) and the project had no copy. The file was copied in with the other locked limits, signoff/spurt_channel.toml runs its row, and the row stays open in signoff/pending until the channel is drawn.

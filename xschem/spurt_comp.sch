@@ -103,7 +103,9 @@ N 1560 450 1560 520 {lab=vssa}
 N 1560 420 1560 450 {lab=vssa}
 T {keep-alive, holds
 each output while
-its side is off
+its side is off, L
+the most that fits
+over MB2
 0.37 uA each} 1430 235 0 0 0.2 0.2 {}
 T {Second stage} 1560 -50 0 0 0.3 0.3 {}
 C {sg13g2_pr/sg13_hv_pmos.sym} 1720 100 0 1 {name=M7 l=0.5u w=1u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X text_size_6=0.001 text_size_7=0.001}
