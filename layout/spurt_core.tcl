@@ -6,24 +6,6 @@ source [file join $core_dir spurt_pump.tcl]
 source [file join $core_dir spurt_buffer.tcl]
 source [file join $core_dir spurt_comp.tcl]
 
-# Join a block's Metal3 pin to a Metal2 trunk in the channel
-proc core_stub {x_pin x_trunk y} {
-    set x0 [expr {min($x_pin, $x_trunk) - 0.15}]
-    set x1 [expr {max($x_pin, $x_trunk) + 0.15}]
-    draw_rect metal3 $x0 [expr {$y - 0.15}] $x1 [expr {$y + 0.15}]
-    draw_via2 $x_trunk $y
-}
-
-proc core_trunk {x y0 y1} {
-    draw_rect metal2 [expr {$x - 0.15}] [expr {$y0 - 0.15}] [expr {$x + 0.15}] [expr {$y1 + 0.15}]
-}
-
-proc core_place {cell orient child_x x y} {
-    box values 0 0 0 0
-    getcell $cell $orient child [format %.3fum $child_x] 0 parent [format %.3fum $x] [format %.3fum $y]
-    select clear
-}
-
 proc core_draw {} {
     load spurt_core
     box values -1000um -1000um 1000um 1000um
@@ -37,66 +19,46 @@ proc core_draw {} {
     set pump_x [expr {$column - 39.5}]
     set pump_y [expr {$height - 42.4}]
     set buffer_x 77.0
+    set right [expr {$buffer_x + 170.0}]
 
-    # The comparator is mirrored, so its left-edge pins face the channel at x = column
-    core_place spurt_comp h $column 0 0
-    core_place spurt_pump 0 0 $pump_x $pump_y
-    core_place spurt_buffer 0 0 $buffer_x 0
+    # Place the blocks; the comparator is mirrored, so its left-edge pins face the channel
+    foreach {cell orient child_x x y} [list spurt_comp h $column 0 0 \
+            spurt_pump 0 0 $pump_x $pump_y spurt_buffer 0 0 $buffer_x 0] {
+        box values 0 0 0 0
+        getcell $cell $orient child [draw_um $child_x] 0 parent [draw_um $x] [draw_um $y]
+        select clear
+    }
 
-    # Channel trunks
-    set x_vssa0 71.0
-    set x_vssa1 72.0
-    set x_chg 72.6
-    set x_trip 73.4
-    set x_vc 74.2
-    set x_vcp 75.0
+    # Run each channel trunk between its lowest and highest pin, with a Metal3 stub to every pin
+    set trunks [list \
+        vc 74.2 [list $column 13.1 $buffer_x 22.7 $column [expr {$pump_y + 16.7}]] \
+        vcp 75.0 [list $buffer_x 4.2 $buffer_x 22.0 $column [expr {$pump_y + 16.1}]] \
+        trip_h 73.4 [list $column 6.6 $column [expr {$pump_y + 17.3}]] \
+        chg_h 72.6 [list $column 5.4 $column [expr {$pump_y + 17.9}]]]
+    foreach {net x pins} $trunks {
+        set heights {}
+        foreach {x_pin y} $pins {
+            draw_path metal3 $x_pin $y $x $y
+            draw_via2 $x $y
+            lappend heights $y
+        }
+        draw_path metal2 $x [tcl::mathfunc::min {*}$heights] $x [tcl::mathfunc::max {*}$heights]
+        set trunk($net) $x
+    }
 
-    # Pin heights in the core
-    set comp_vinp 13.1
-    set comp_chg 5.4
-    set comp_trip 6.6
-    set buffer_vinp 22.7
-    set buffer_vinn 22.0
-    set buffer_vout 4.2
-    set pump_vcp [expr {$pump_y + 16.1}]
-    set pump_vc [expr {$pump_y + 16.7}]
-    set pump_trip [expr {$pump_y + 17.3}]
-    set pump_chg [expr {$pump_y + 17.9}]
-
-    # vc: comparator input, buffer input and pump output
-    core_trunk $x_vc $comp_vinp $pump_vc
-    core_stub $column $x_vc $comp_vinp
-    core_stub $buffer_x $x_vc $buffer_vinp
-    core_stub $column $x_vc $pump_vc
-
-    # vcp: buffer output and inverting input, pump dump output
-    core_trunk $x_vcp $buffer_vout $pump_vcp
-    core_stub $buffer_x $x_vcp $buffer_vout
-    core_stub $buffer_x $x_vcp $buffer_vinn
-    core_stub $column $x_vcp $pump_vcp
-
-    # trip_h and chg_h between comparator and pump
-    core_trunk $x_trip $comp_trip $pump_trip
-    core_stub $column $x_trip $comp_trip
-    core_stub $column $x_trip $pump_trip
-    core_trunk $x_chg $comp_chg $pump_chg
-    core_stub $column $x_chg $comp_chg
-    core_stub $column $x_chg $pump_chg
-
-    # vssa: bottom rail across the channel, and a trunk up to the pump's rail
+    # Join vssa across the channel and up to the pump's rail
     draw_rect metal2 $column 0 $buffer_x 3.0
-    draw_rect metal2 $x_vssa0 0 $x_vssa1 [expr {$pump_y + 3.0}]
-    draw_rect metal2 $column $pump_y $x_vssa1 [expr {$pump_y + 3.0}]
+    draw_rect metal2 71.0 0 72.0 [expr {$pump_y + 3.0}]
+    draw_rect metal2 $column $pump_y 72.0 [expr {$pump_y + 3.0}]
 
-    # vdda: top rail over the whole width, and a strap down to the comparator's rail
+    # Join vdda over the whole width and down to the comparator's rail
     draw_rect metal2 0 [expr {$height - 3.0}] $buffer_x $height
     draw_rect metal2 0 22.0 3.0 $height
 
-    # Ports
-    set right [expr {$buffer_x + 170.0}]
-    draw_port vc metal2 [expr {$x_vc - 0.15}] 30.0 [expr {$x_vc + 0.15}] 31.0
-    draw_port vcp metal2 [expr {$x_vcp - 0.15}] 30.0 [expr {$x_vcp + 0.15}] 31.0
-    draw_port chg_h metal2 [expr {$x_chg - 0.15}] 30.0 [expr {$x_chg + 0.15}] 31.0
+    # Label the ports
+    foreach net {vc vcp chg_h} {
+        draw_port $net metal2 [expr {$trunk($net) - 0.15}] 30.0 [expr {$trunk($net) + 0.15}] 31.0
+    }
     draw_port vth metal3 0 4.05 0.3 4.35
     draw_port ibias_comp metal3 0 15.45 0.3 15.75
     draw_port csen metal3 0 13.25 0.3 13.55
