@@ -1,12 +1,12 @@
 # SPURT drawing vocabulary, shared by every block script
 #
-#   draw_mos     place a kit MOS PCell by its gate centre
+#   draw_mos     place a kit MOS PCell by its gate centre, draw_row a row of them by their edges
 #   draw_place   place any other kit PCell (rppd, cap_cmim) by its origin
 #   draw_sd, draw_gx, draw_pad, draw_edge   ask a placed device for its strips
-#   draw_hwire, draw_vwire                  strap on one layer
-#   draw_via1, draw_via2, draw_stack        via between metals
-#   draw_tie, draw_ring                     substrate or well ties
-#   draw_port                               pin of the cell
+#   draw_hwire, draw_vwire, draw_path       strap on one layer
+#   draw_run, draw_lift, draw_bridge        strap a placed device's strips and gate contacts
+#   draw_via1, draw_via2, draw_via2w, draw_stack   via between metals
+#   draw_tie, draw_ring, draw_port          substrate or well ties, pin of the cell
 # Lengths are in um and snap to the 5 nm grid.
 
 proc draw_um {value} {
@@ -135,4 +135,44 @@ proc draw_path {layer x0 y0 x1 y1 {width 0.3}} {
 proc draw_drop {x y0 y1 {via draw_via2} {width 0.3}} {
     draw_vwire metal2 $x $y0 $y1 $width
     if {$via ne "none"} {$via $x $y1}
+}
+
+# Place devices {name type w l nf pads ...} from diffusion edge x, bottoms on y, gap um apart; return the right edge
+proc draw_row {x y gap devices} {
+    foreach {name type w l nf pads} $devices {
+        set half [expr {(0.3 + $nf * [draw_pitch $l]) / 2.0}]
+        draw_mos $name $type $w $l $nf [expr {$x + $half}] [expr {$y + $w / 2.0}] $pads
+        set x [expr {$x + 2.0 * $half + $gap}]
+    }
+    return [expr {$x - $gap}]
+}
+
+# Via2 whose Metal3 landing is long enough for its minimum area, for a via that may end a track
+proc draw_via2w {x y} {draw_via2 $x $y; draw_hwire metal3 [expr {$x - 0.25}] [expr {$x + 0.25}] $y}
+
+# Metal2 on strip j to a via at y (a via proc, or none), from the centre line or from inset um inside the edge facing y
+proc draw_run {name j y {via draw_via2} {width 0.2} {inset ""}} {
+    lassign $::draw_dev($name) x y0 w
+    if {$inset ne ""} {set y0 [expr {$y0 + ($y > $y0 ? 1 : -1) * ($w / 2.0 - $inset)}]}
+    draw_drop [draw_sd $name $j] $y0 $y $via $width
+}
+
+# Lift the gate contacts at x on a Metal1 tab to a via1 lift um out from their centre line, and on Metal2 to a via at y
+proc draw_lift {name x y {via draw_via2} {lift 0.25}} {
+    set out [expr {[lindex $::draw_dev($name) 5] eq "bottom" ? -1 : 1}]
+    set pad [draw_pad $name]
+    draw_vwire metal1 $x [expr {$pad - 0.08 * $out}] [expr {$pad + 0.42 * $out}]
+    draw_via1 $x [expr {$pad + $lift * $out}]
+    draw_drop $x [expr {$pad + $lift * $out}] $y $via
+}
+
+# Join strip j on Metal1, from 0.2 um inside the diffusion to the outer edge of the gate contacts, across to x
+# (by default the nearest gate), for diodes and dummies
+proc draw_bridge {name j {x ""}} {
+    set out [expr {[lindex $::draw_dev($name) 5] eq "bottom" ? -1 : 1}]
+    set pad [draw_pad $name]
+    set strip [draw_sd $name $j]
+    if {$x eq ""} {set x [draw_gx $name [expr {max($j - 1, 0)}]]}
+    draw_rect metal1 [expr {min($strip, $x) - 0.15}] [expr {$pad - 0.42 * $out}] \
+        [expr {max($strip, $x) + 0.15}] [expr {$pad + 0.08 * $out}]
 }

@@ -2,131 +2,45 @@
 
 source [file join [file dirname [file normalize [info script]]] draw.tcl]
 
-proc comp_hwire {layer x1 x2 y {width 0.3}} {
-    set half [expr {$width / 2.0}]
-    draw_rect $layer $x1 [expr {$y - $half}] $x2 [expr {$y + $half}]
-}
-
-proc comp_vwire {layer x y1 y2 {width 0.3}} {
-    set half [expr {$width / 2.0}]
-    draw_rect $layer [expr {$x - $half}] $y1 [expr {$x + $half}] $y2
-}
-
-proc comp_via1 {x y} {draw_via via1 metal1 metal2 $x $y}
-proc comp_via2 {x y} {draw_via via2 metal2 metal3 $x $y}
-proc comp_track {y from to} {comp_hwire metal3 [expr {$from - 0.15}] [expr {$to + 0.15}] $y}
-proc comp_stack {x y} {
-    draw_rect metal2 [expr {$x - 0.15}] [expr {$y - 0.25}] [expr {$x + 0.15}] [expr {$y + 0.25}]
-    comp_via1 $x $y
-    comp_via2 $x $y
-}
-
-# Finger geometry of the kit's MOS generator (no gate vias, one contact column)
-proc comp_pitch {l} {return [expr {$l + 0.38}]}
-proc comp_strip {x l nf j} {return [expr {$x + ($j - $nf / 2.0) * [comp_pitch $l]}]}
-proc comp_gate {x l nf k} {return [expr {$x + ($k - ($nf - 1) / 2.0) * [comp_pitch $l]}]}
-proc comp_pad {y w side} {
-    if {$side eq "top"} {return [expr {$y + $w / 2.0 + 0.22}]}
-    return [expr {$y - $w / 2.0 - 0.22}]
-}
-
-# Place a device centred on its diffusion at x y
-proc comp_mos {name type x y w l nf {pads both}} {
-    set top 1
-    set bottom 1
-    set shift 0.0
-    # The generator centres the bounding box, so one-sided gate contacts move the diffusion by 0.095 um.
-    if {$pads eq "top"} {
-        set bottom 0
-        set shift 0.095
-    } elseif {$pads eq "bottom"} {
-        set top 0
-        set shift -0.095
-    }
-    box values 0 0 0 0
-    magic::gencell sg13g2::sg13_hv_$type $name w $w l $l nf $nf m 1 \
-        viagate 0 doports 0 topc $top botc $bottom
-    select cell $name
-    set master [instance list celldef $name]
-    delete
-    getcell $master child 0 0 parent [draw_um $x] [draw_um [expr {$y + $shift}]]
-    identify $name
-    select clear
-}
-
-# Widen an unused gate contact to meet the Metal1 minimum area
-proc comp_island {x y l side} {
-    set half [expr {($l - 0.04) / 2.0}]
-    if {$side eq "top"} {
-        draw_rect metal1 [expr {$x - $half}] [expr {$y - 0.08}] [expr {$x + $half}] [expr {$y + 0.14}]
-    } else {
-        draw_rect metal1 [expr {$x - $half}] [expr {$y - 0.14}] [expr {$x + $half}] [expr {$y + 0.08}]
-    }
-}
-
-# Short a stand-alone NMOS dummy with Metal1 and drop it to the vssa rail
-proc comp_nmos_dummy {name x y w l rail} {
-    comp_mos $name nmos $x $y $w $l 1
-    set reach [expr {[comp_pitch $l] / 2.0 + 0.15}]
-    draw_rect metal1 [expr {$x - $reach}] [expr {$y - $w / 2.0 - 0.6}] \
-        [expr {$x + $reach}] [expr {[comp_pad $y $w top] + 0.08}]
-    set via [expr {$y - $w / 2.0 - 0.45}]
-    draw_rect metal2 [expr {$x - $reach + 0.05}] [expr {$via - 0.15}] \
-        [expr {$x + $reach - 0.05}] [expr {$y + $w / 2.0 - 0.03}]
-    comp_via1 $x $via
-    comp_vwire metal2 $x $rail $via
-}
-
-proc comp_label {name layer x1 y1 x2 y2 index} {
-    draw_rect $layer $x1 $y1 $x2 $y2
-    label $name c $layer
-    select area label
-    port make $index
-    select clear
-}
+# Rows of the logic: NMOS and PMOS gate centres, vssa rail top, vdda rail bottom
+array set comp_row {n 6.0 p 17.5 vssa 3.0 vdda 22.0}
 
 # Inverter column: PMOS over NMOS, shared gate on Metal1, output on Metal2
 proc comp_inverter {name x wp wn input output {supply ""}} {
     global comp_row
     if {$supply eq ""} {set supply $comp_row(vdda)}
-    set yn $comp_row(n)
-    set yp $comp_row(p)
-    comp_mos ${name}P pmos $x $yp $wp 0.4 1 bottom
-    comp_mos ${name}N nmos $x $yn $wn 0.45 1 top
-    comp_vwire metal1 $x [comp_pad $yn $wn top] [comp_pad $yp $wp bottom]
-    comp_vwire metal2 [expr {$x - 0.4}] $yn $yp
-    comp_vwire metal2 [expr {$x + 0.4}] $yp $supply
-    comp_vwire metal2 [expr {$x + 0.4}] $comp_row(vssa) $yn
+    draw_mos ${name}P pmos $wp 0.4 1 $x $comp_row(p) bottom
+    draw_mos ${name}N nmos $wn 0.45 1 $x $comp_row(n) top
+    draw_vwire metal1 $x [draw_pad ${name}N] [draw_pad ${name}P]
+    draw_vwire metal2 [expr {$x - 0.4}] $comp_row(n) $comp_row(p)
+    draw_vwire metal2 [expr {$x + 0.4}] $comp_row(p) $supply
+    draw_vwire metal2 [expr {$x + 0.4}] $comp_row(vssa) $comp_row(n)
     if {$input ne ""} {
-        comp_hwire metal1 $x [expr {$x + 1.15}] $input
-        comp_stack [expr {$x + 1.0}] $input
+        draw_hwire metal1 $x [expr {$x + 1.15}] $input
+        draw_stack [expr {$x + 1.0}] $input
     }
-    comp_via2 [expr {$x - 0.4}] $output
+    draw_via2 [expr {$x - 0.4}] $output
 }
 
-# NOR-type latch half: series PMOS pair and parallel NMOS pair
+# NOR-type latch half: series PMOS pair and parallel NMOS pair, gates on Metal1 from the west and east
 proc comp_latch {name x west east output} {
     global comp_row
-    set yn $comp_row(n)
-    set yp $comp_row(p)
-    comp_mos ${name}P pmos $x $yp 2.4 0.4 2 bottom
-    comp_mos ${name}N nmos $x $yn 0.6 0.45 2 top
+    draw_mos ${name}P pmos 2.4 0.4 2 $x $comp_row(p) bottom
+    draw_mos ${name}N nmos 0.6 0.45 2 $x $comp_row(n) top
     foreach side {-1 1} input [list $west $east] {
         set gate [expr {$x + $side * 0.4}]
-        comp_vwire metal1 $gate [comp_pad $yn 0.6 top] [comp_pad $yp 2.4 bottom]
-        comp_hwire metal1 $gate [expr {$x + $side * 1.65}] $input
-        comp_stack [expr {$x + $side * 1.5}] $input
+        draw_vwire metal1 $gate [draw_pad ${name}N] [draw_pad ${name}P]
+        draw_hwire metal1 $gate [expr {$x + $side * 1.65}] $input
+        draw_stack [expr {$x + $side * 1.5}] $input
     }
-    comp_vwire metal2 [expr {$x - 0.78}] $yp $comp_row(vdda)
-    comp_vwire metal2 $x $comp_row(vssa) $yn
-    comp_vwire metal2 [expr {$x + 0.8}] $yn $yp
-    comp_vwire metal2 [expr {$x - 0.83}] $yn [expr {$output + 0.15}]
-    comp_via2 [expr {$x + 0.8}] $output
-    comp_via2 [expr {$x - 0.83}] $output
+    draw_vwire metal2 [expr {$x - 0.78}] $comp_row(p) $comp_row(vdda)
+    draw_vwire metal2 $x $comp_row(vssa) $comp_row(n)
+    draw_vwire metal2 [expr {$x + 0.8}] $comp_row(n) $comp_row(p)
+    draw_drop [expr {$x - 0.83}] $comp_row(n) $output
+    draw_via2 [expr {$x + 0.8}] $output
 }
 
 proc comp_draw {} {
-    global comp_row
     set width 70.5
     set height 25.0
     set vssa_top 3.0
@@ -136,288 +50,202 @@ proc comp_draw {} {
     set y_pair 11.4
     set y_p 17.5
     set x_bias 34.0
-    array set comp_row [list n $y_tail p $y_p vssa $vssa_top vdda $vdda_bottom]
 
-    # Metal3 track heights
-    set t_vinn 4.2
-    set t_shield 4.8
-    set t_chg 5.4
-    set t_trip 6.6
-    set t_tail1 8.6
-    set t_tail2 9.2
-    set t_y 9.8
-    set t_outp_low 10.15
-    set t_outn 13.8
-    set t_outp 14.4
-    set t_x2 15.0
-    set t_ibias 15.6
-    set t_yb 8.6
-    set t_set 9.2
-    set t_reset 10.4
-    set t_q 11.0
-    set t_qb 11.6
-    set t_trip_local 12.2
-    set t_tripb 12.8
-    set t_csen 13.4
+    # Metal3 tracks: the analogue nets on the left, the logic nets from x = 40 on
+    array set t {
+        vinn 4.2  shield 4.8  chg 5.4  trip 6.6  tail1 8.6  tail2 9.2  y 9.8  outp_low 10.15
+        outn 13.8  outp 14.4  x2 15.0  ibias 15.6
+        yb 8.6  set 9.2  reset 10.4  q 11.0  qb 11.6  trip_local 12.2  tripb 12.8  csen 13.4
+    }
 
     # Draw the supply rails, substrate ties and the vdda well
-    foreach layer {metal1 metal2} {
-        draw_rect $layer 0 0 $width $vssa_top
-        draw_rect $layer 0 $vdda_bottom $width $height
-    }
+    draw_rect metal1 0 0 $width $vssa_top
+    draw_rect metal1 0 $vdda_bottom $width $height
     draw_rect via1 1.0 0.4 [expr {$width - 1.0}] 0.8
     draw_rect via1 1.0 24.2 [expr {$width - 1.0}] 24.6
-    draw_rect hvpsd 1.0 1.0 [expr {$width - 1.0}] 2.0
-    draw_rect hvpsc 1.2 1.2 [expr {$width - 1.2}] 1.8
+    draw_tie p 1.0 1.0 [expr {$width - 1.0}] 2.0 0.2
     draw_rect nwell 1.0 15.3 63.3 24.3
-    draw_rect hvnsd 1.8 22.6 62.6 23.6
-    draw_rect hvnsc 2.0 22.8 62.4 23.4
+    draw_tie n 1.8 22.6 62.6 23.6 0.2
 
-    # Place the tail mirrors in one row: dummy, MT1 MT1 MT2 MT2 MT3
+    # Place the tail mirrors in one row: dummy, MT1 MT1 MT2 MT2 MT3, the dummy's gate on vssa
     set x_tail 14.3
-    set x $x_tail
-    comp_mos XMT nmos $x $y_tail 3.2 4 6
-    foreach j {0 1 3 5} {
-        comp_vwire metal2 [comp_strip $x 4 6 $j] $vssa_top $y_tail
-    }
-    foreach j {2 4 6} track [list $t_tail1 $t_tail2 $t_y] {
-        set strip [comp_strip $x 4 6 $j]
-        comp_vwire metal2 $strip $y_tail [expr {$track + 0.15}]
-        comp_via2 $strip $track
-    }
-    comp_vwire metal1 [comp_gate $x 4 6 0] $vssa_top [comp_pad $y_tail 3.2 bottom]
+    draw_mos XMT nmos 3.2 4 6 $x_tail $y_tail both
+    foreach j {0 1 3 5} {draw_run XMT $j $vssa_top none 0.3}
+    foreach j {2 4 6} net {tail1 tail2 y} {draw_run XMT $j $t($net) draw_via2 0.3}
+    draw_vwire metal1 [draw_gx XMT 0] $vssa_top [draw_pad XMT bottom]
 
-    # Close the row with MB2 and a dummy
-    set nbias_bus [expr {[comp_pad $y_tail 3.2 top] + 0.07}]
-    comp_hwire metal1 [expr {[comp_gate $x 4 6 1] - 1.98}] 32.0 $nbias_bus
-    set x $x_bias
-    comp_mos XMB2 nmos $x $y_tail 2 4 2
-    foreach j {1 2} {
-        comp_vwire metal2 [comp_strip $x 4 2 $j] $vssa_top $y_tail
-    }
-    comp_vwire metal1 [comp_gate $x 4 2 1] $vssa_top [comp_pad $y_tail 2 bottom]
-    comp_vwire metal1 [comp_gate $x 4 2 0] [comp_pad $y_tail 2 top] $nbias_bus
-    set strip [comp_strip $x 4 2 0]
-    comp_vwire metal2 $strip $y_tail $y_p
-    comp_via1 $strip $nbias_bus
+    # Close the row with MB2 and a dummy, and strap the gates on the nbias bus to MB2's drain
+    set nbias_bus [expr {[draw_pad XMT top] + 0.07}]
+    draw_hwire metal1 [expr {[draw_gx XMT 1] - 1.98}] 32.0 $nbias_bus
+    draw_mos XMB2 nmos 2 4 2 $x_bias $y_tail both
+    foreach j {1 2} {draw_run XMB2 $j $vssa_top none 0.3}
+    draw_vwire metal1 [draw_gx XMB2 1] $vssa_top [draw_pad XMB2 bottom]
+    draw_vwire metal1 [draw_gx XMB2 0] [draw_pad XMB2 top] $nbias_bus
+    draw_vwire metal2 [draw_sd XMB2 0] $y_tail $y_p
+    draw_via1 [draw_sd XMB2 0] $nbias_bus
 
-    # Input pair: dummy, A B B A A B B A, dummy (A is M1 on vinp, B is M2 on vinn)
+    # Place the input pair: dummy, A B B A A B B A, dummy (A is M1 on vinp, B is M2 on vinn)
     set x_pair 10.0
     set w_pair 2.0
     set l_pair 1.0
     set fingers_a {0 3 4 7}
     set fingers_b {1 2 5 6}
-    set x $x_pair
-    set w $w_pair
-    set l $l_pair
-    set pad_half [expr {($l - 0.04) / 2.0}]
-    set gap [expr {[comp_pitch $l] + 0.62}]
-    comp_mos XM12 nmos $x $y_pair $w $l 8
-    comp_nmos_dummy XM12DW [expr {[comp_gate $x $l 8 0] - $gap}] $y_pair $w $l $vssa_top
-    comp_nmos_dummy XM12DE [expr {[comp_gate $x $l 8 7] + $gap}] $y_pair $w $l $vssa_top
-    foreach j {1 3 5 7} {
-        set strip [comp_strip $x $l 8 $j]
-        comp_vwire metal2 $strip [expr {$t_tail1 - 0.15}] $y_pair
-        comp_via2 $strip $t_tail1
-    }
-    foreach j {0 2 4 6 8} track [list $t_outn $t_outp $t_outn $t_outp $t_outn] {
-        set strip [comp_strip $x $l 8 $j]
-        comp_vwire metal2 $strip $y_pair [expr {$track + 0.15}]
-        comp_via2 $strip $track
-    }
-    set strip [comp_strip $x $l 8 6]
-    comp_vwire metal2 $strip [expr {$t_outp_low - 0.15}] $y_pair
-    comp_via2 $strip $t_outp_low
-    comp_hwire metal3 [expr {[comp_strip $x $l 8 1] - 0.15}] [expr {[comp_strip $x $l 8 7] + 0.15}] $t_tail1
+    set nf [expr {[llength $fingers_a] * 2}]
+    draw_mos XM12 nmos $w_pair $l_pair $nf $x_pair $y_pair both
 
-    # Run vinp above the pair and vinn below it
-    set pad_top [comp_pad $y_pair $w top]
-    set pad_bottom [comp_pad $y_pair $w bottom]
+    # Take the sources down to tail1, and the drains up to outn and outp in turn, the last outp also down to outp_low
+    for {set j 0} {$j <= $nf} {incr j} {
+        draw_run XM12 $j $t([expr {$j % 2 ? "tail1" : $j % 4 ? "outp" : "outn"}]) draw_via2 0.3
+    }
+    draw_run XM12 [expr {$nf - 2}] $t(outp_low) draw_via2 0.3
+    draw_path metal3 [draw_sd XM12 1] $t(tail1) [draw_sd XM12 [expr {$nf - 1}]] $t(tail1)
+
+    # Run vinp on Metal1 above the pair and vinn below it, each to its gates
+    set pad_top [draw_pad XM12 top]
+    set pad_bottom [draw_pad XM12 bottom]
+    set pad_half [expr {($l_pair - 0.04) / 2.0}]
     set vinp_bus [expr {$pad_top + 0.48}]
     set vinn_bus [expr {$pad_bottom - 0.48}]
-    comp_hwire metal1 1.65 [expr {[comp_gate $x $l 8 7] + $pad_half}] $vinp_bus
-    comp_hwire metal1 [expr {[comp_strip $x $l 8 0] - 0.15}] [expr {[comp_gate $x $l 8 6] + $pad_half}] $vinn_bus
-    foreach k $fingers_a {
-        comp_vwire metal1 [comp_gate $x $l 8 $k] $pad_top $vinp_bus
-        comp_island [comp_gate $x $l 8 $k] $pad_bottom $l bottom
-    }
-    foreach k $fingers_b {
-        comp_vwire metal1 [comp_gate $x $l 8 $k] $vinn_bus $pad_bottom
-        comp_island [comp_gate $x $l 8 $k] $pad_top $l top
-    }
-    comp_stack 1.8 $vinp_bus
-    comp_hwire metal3 0 1.95 $vinp_bus
-    set drop [comp_strip $x $l 8 0]
-    comp_via1 $drop $vinn_bus
-    comp_vwire metal2 $drop [expr {$t_vinn - 0.15}] $vinn_bus
-    comp_via2 $drop $t_vinn
-    comp_hwire metal3 [expr {$drop - 0.15}] $width $t_vinn
+    set drop [draw_sd XM12 0]
+    draw_hwire metal1 1.65 [expr {[draw_gx XM12 [lindex $fingers_a end]] + $pad_half}] $vinp_bus
+    draw_hwire metal1 [expr {$drop - 0.15}] [expr {[draw_gx XM12 [lindex $fingers_b end]] + $pad_half}] $vinn_bus
+    foreach k $fingers_a {draw_vwire metal1 [draw_gx XM12 $k] $pad_top $vinp_bus}
+    foreach k $fingers_b {draw_vwire metal1 [draw_gx XM12 $k] $vinn_bus $pad_bottom}
+
+    # Bring vinp in from the left edge, and take vinn down from the first strip to its track to the right edge
+    draw_stack 1.8 $vinp_bus
+    draw_hwire metal3 0 1.95 $vinp_bus
+    draw_via1 $drop $vinn_bus
+    draw_drop $drop $vinn_bus $t(vinn)
+    draw_hwire metal3 [expr {$drop - 0.15}] $width $t(vinn)
 
     # Run a vssa track between vinn and the logic lines above it, because trip_h switches right after the decision.
-    comp_hwire metal3 [expr {$drop - 0.15}] 70.15 $t_shield
-    comp_via2 70.0 $t_shield
-    comp_vwire metal2 70.0 $vssa_top $t_shield
+    draw_hwire metal3 [expr {$drop - 0.15}] 70.15 $t(shield)
+    draw_drop 70.0 $vssa_top $t(shield)
 
-    # Place the loads: dummy, M3 M3, M4 M4, dummy
-    set x [expr {$x_pair + [comp_pitch $l_pair] / 2.0}]
-    comp_mos XM34 pmos $x $y_p 0.5 2.5 6
-    foreach j {0 1 3 5 6} {
-        comp_vwire metal2 [comp_strip $x 2.5 6 $j] $y_p $vdda_bottom
-    }
-    foreach k {0 5} {
-        comp_vwire metal1 [comp_gate $x 2.5 6 $k] [comp_pad $y_p 0.5 top] $vdda_bottom
-    }
-    set bus [expr {[comp_pad $y_p 0.5 bottom] - 0.15}]
-    foreach first {1 3} track [list $t_outn $t_outp] {
-        set strip [comp_strip $x 2.5 6 [expr {$first + 1}]]
-        draw_rect metal1 [expr {[comp_gate $x 2.5 6 $first] - 1.23}] [expr {$bus - 0.15}] \
-            [expr {[comp_gate $x 2.5 6 [expr {$first + 1}]] + 1.23}] [expr {$bus + 0.23}]
-        comp_via1 $strip $bus
-        comp_vwire metal2 $strip [expr {$track - 0.15}] $y_p
-        comp_via2 $strip $track
-    }
-    comp_hwire metal3 [expr {[comp_strip $x_pair $l_pair 8 0] - 0.15}] [expr {[comp_strip $x_bias 5 2 0] + 0.15}] $t_outn
-    comp_hwire metal3 [expr {[comp_strip $x_pair $l_pair 8 2] - 0.15}] [expr {[comp_strip $x_bias 5 2 2] + 0.15}] $t_outp
-
-    # Place the second stage M5 M6 M6 M5 between two dummies
+    # Place the second stage M5 M6 M6 M5, its tail on tail2 and its drains up to the PMOS mirror
     set x 23.0
-    comp_mos XM56 nmos $x $y_pair 1 0.5 4
-    comp_nmos_dummy XM56DW [expr {[comp_gate $x 0.5 4 0] - 1.5}] $y_pair 1 0.5 $vssa_top
-    comp_nmos_dummy XM56DE [expr {[comp_gate $x 0.5 4 3] + 1.5}] $y_pair 1 0.5 $vssa_top
-    foreach j {1 3} {
-        set strip [comp_strip $x 0.5 4 $j]
-        comp_vwire metal2 $strip [expr {$t_tail2 - 0.15}] $y_pair
-        comp_via2 $strip $t_tail2
-    }
-    comp_hwire metal3 [expr {[comp_strip $x_tail 4 6 4] - 0.15}] [expr {$strip + 0.15}] $t_tail2
-    set strip [comp_strip $x 0.5 4 0]
-    comp_vwire metal2 $strip $y_pair [expr {$t_x2 + 0.15}]
-    comp_via2 $strip $t_x2
-    foreach j {2 4} {
-        comp_vwire metal2 [comp_strip $x 0.5 4 $j] $y_pair $y_p
-    }
-    comp_via2 [comp_strip $x 0.5 4 4] $t_x2
-    set pad_top [comp_pad $y_pair 1 top]
-    set pad_bottom [comp_pad $y_pair 1 bottom]
-    comp_hwire metal1 [expr {[comp_gate $x 0.5 4 0] - 0.23}] [expr {[comp_gate $x 0.5 4 3] + 0.23}] $t_outp_low
-    foreach k {0 3} {
-        comp_vwire metal1 [comp_gate $x 0.5 4 $k] $t_outp_low $pad_bottom
-        comp_island [comp_gate $x 0.5 4 $k] $pad_top 0.5 top
-    }
-    comp_stack $x $t_outp_low
-    comp_hwire metal3 [expr {[comp_strip $x_pair $l_pair 8 6] - 0.15}] [expr {$x + 0.15}] $t_outp_low
+    draw_mos XM56 nmos 1 0.5 4 $x $y_pair both
+    foreach j {1 3} {draw_run XM56 $j $t(tail2) draw_via2 0.3}
+    draw_path metal3 [draw_sd XMT 4] $t(tail2) [draw_sd XM56 3] $t(tail2)
+    draw_run XM56 0 $t(x2) draw_via2 0.3
+    foreach j {2 4} {draw_vwire metal2 [draw_sd XM56 $j] $y_pair $y_p}
+    draw_via2 [draw_sd XM56 4] $t(x2)
+
+    # Gate M5 from outp_low under the stage and M6 from outn over it
+    set pad_top [draw_pad XM56 top]
+    set pad_bottom [draw_pad XM56 bottom]
+    draw_hwire metal1 [expr {[draw_gx XM56 0] - 0.23}] [expr {[draw_gx XM56 3] + 0.23}] $t(outp_low)
+    foreach k {0 3} {draw_vwire metal1 [draw_gx XM56 $k] $t(outp_low) $pad_bottom}
+    draw_stack $x $t(outp_low)
+    draw_path metal3 [draw_sd XM12 [expr {$nf - 2}]] $t(outp_low) $x $t(outp_low)
     set m6_bus [expr {$pad_top + 0.43}]
-    comp_hwire metal1 [expr {[comp_gate $x 0.5 4 1] - 0.23}] [expr {$x + 0.75}] $m6_bus
-    foreach k {1 2} {
-        comp_vwire metal1 [comp_gate $x 0.5 4 $k] $pad_top $m6_bus
-        comp_island [comp_gate $x 0.5 4 $k] $pad_bottom 0.5 bottom
-    }
-    comp_via1 [expr {$x + 0.6}] $m6_bus
-    comp_vwire metal2 [expr {$x + 0.6}] $m6_bus [expr {$t_outn + 0.15}]
-    comp_via2 [expr {$x + 0.6}] $t_outn
+    draw_hwire metal1 [expr {[draw_gx XM56 1] - 0.23}] [expr {$x + 0.75}] $m6_bus
+    foreach k {1 2} {draw_vwire metal1 [draw_gx XM56 $k] $pad_top $m6_bus}
+    draw_via1 [expr {$x + 0.6}] $m6_bus
+    draw_drop [expr {$x + 0.6}] $m6_bus $t(outn)
 
-    # Place M7/M8 with dummies, drains straight above M5/M6
-    set x 23.88
-    comp_mos XM78 pmos $x $y_p 0.5 0.5 6
-    foreach j {0 1 3 5 6} {
-        comp_vwire metal2 [comp_strip $x 0.5 6 $j] $y_p $vdda_bottom
-    }
-    foreach k {0 5} {
-        comp_vwire metal1 [comp_gate $x 0.5 6 $k] [comp_pad $y_p 0.5 top] $vdda_bottom
-    }
-    foreach k {1 2 3 4} {
-        comp_island [comp_gate $x 0.5 6 $k] [comp_pad $y_p 0.5 top] 0.5 top
-    }
-    foreach k {0 5} {
-        comp_island [comp_gate $x 0.5 6 $k] [comp_pad $y_p 0.5 bottom] 0.5 bottom
-    }
-    set bus [expr {[comp_pad $y_p 0.5 bottom] - 0.15}]
-    draw_rect metal1 [expr {[comp_gate $x 0.5 6 1] - 0.23}] [expr {$bus - 0.15}] \
-        [expr {[comp_gate $x 0.5 6 4] + 0.23}] [expr {$bus + 0.23}]
-    comp_via1 [comp_strip $x 0.5 6 2] $bus
-
-    # Place M9 with its drain straight above the MT3 drain
-    set x [expr {[comp_strip $x_tail 4 6 6] + 0.44}]
-    comp_mos XM9 pmos $x $y_p 1 0.5 1 bottom
-    comp_vwire metal2 [expr {$x + 0.44}] $y_p $vdda_bottom
-    comp_vwire metal2 [expr {$x - 0.44}] [expr {$t_y - 0.15}] $y_p
-    comp_via2 [expr {$x - 0.44}] $t_y
-    set pad [comp_pad $y_p 1 bottom]
-    draw_rect metal1 [expr {$x - 0.23}] [expr {$pad - 0.08}] [expr {$x + 1.05}] [expr {$pad + 0.08}]
-    comp_via1 [expr {$x + 0.9}] [expr {$pad - 0.23}]
-    comp_vwire metal2 [expr {$x + 0.9}] [expr {$t_x2 - 0.15}] [expr {$pad - 0.23}]
-    comp_via2 [expr {$x + 0.9}] $t_x2
-    comp_hwire metal3 [expr {[comp_strip 23.0 0.5 4 0] - 0.15}] [expr {$x + 1.05}] $t_x2
-    comp_hwire metal3 [expr {$x - 0.59}] 42.15 $t_y
-
-    # Place the bias mirror (nbias MB1 vdda MB0 ibias)
-    set x $x_bias
-    comp_mos XMB01 pmos $x $y_p 2 4 2
-    comp_vwire metal2 $x $y_p $vdda_bottom
-    set pad [comp_pad $y_p 2 bottom]
-    draw_rect metal1 [expr {[comp_gate $x 4 2 0] - 1.98}] [expr {$pad - 0.38}] \
-        [expr {[comp_strip $x 4 2 2] + 0.15}] [expr {$pad + 0.08}]
-    set strip [comp_strip $x 4 2 2]
-    comp_via1 $strip [expr {$pad - 0.23}]
-    comp_vwire metal2 $strip [expr {$t_ibias - 0.15}] $y_p
-    comp_via2 $strip $t_ibias
-    comp_hwire metal3 [expr {$strip - 0.15}] $width $t_ibias
-
-    # Place the keep-alive sinks MK1 MK2 over MB2, on its source strip
-    set x $x_bias
-    set y_keep $y_pair
-    comp_mos XMK nmos $x $y_keep 0.3 5 2 bottom
-    comp_vwire metal2 $x $y_tail $y_keep
-
-    # Lengthen the narrow strips' Metal1 upwards to its minimum area
-    foreach j {0 1 2} {
-        comp_vwire metal1 [comp_strip $x 5 2 $j] [expr {$y_keep - 0.1}] [expr {$y_keep + 0.45}] 0.2
+    # Close the input pair and the second stage with a dummy at each end, shorted on Metal1 and dropped to vssa
+    foreach {main k side w l} [list XM12 0 -1 $w_pair $l_pair XM12 [expr {$nf - 1}] 1 $w_pair $l_pair \
+            XM56 0 -1 1 0.5 XM56 3 1 1 0.5] {
+        set name $main[expr {$side < 0 ? "DW" : "DE"}]
+        set x [expr {[draw_gx $main $k] + $side * ([draw_pitch $l] + 0.62)}]
+        draw_mos $name nmos $w $l 1 $x $y_pair both
+        set via [expr {[draw_edge $name bottom] - 0.45}]
+        draw_rect metal1 [expr {[draw_sd $name 0] - 0.15}] [expr {$via - 0.15}] \
+            [expr {[draw_sd $name 1] + 0.15}] [expr {[draw_pad $name top] + 0.08}]
+        draw_rect metal2 [expr {[draw_sd $name 0] - 0.1}] [expr {$via - 0.15}] \
+            [expr {[draw_sd $name 1] + 0.1}] [expr {[draw_edge $name top] - 0.03}]
+        draw_via1 $x $via
+        draw_vwire metal2 $x $vssa_top $via
     }
 
-    # Tie both gates to the nbias strap of MB2
-    set bus [expr {[comp_pad $y_keep 0.3 bottom] - 0.53}]
-    set nbias_strip [comp_strip $x 4 2 0]
-    comp_hwire metal1 [expr {$nbias_strip - 0.15}] [expr {[comp_gate $x 5 2 1] + 0.23}] $bus
-    comp_via1 $nbias_strip $bus
-    foreach k {0 1} {
-        comp_vwire metal1 [comp_gate $x 5 2 $k] $bus [comp_pad $y_keep 0.3 bottom]
+    # Place the loads (dummy, M3 M3, M4 M4, dummy) over the pair, and M7 M8 with dummies over the second stage.
+    # Take the strips between the halves and the dummies' gates to vdda, and join each diode's gates on a bus
+    # under the row to its drain, which runs to outn or outp
+    foreach {name l x w nf vdda_strips vdda_gates halves} [list \
+            XM34 2.5 [expr {$x_pair + [draw_pitch $l_pair] / 2.0}] 0.5 6 {0 1 3 5 6} {0 5} {1 2 2 outn 3 4 4 outp} \
+            XM78 0.5 23.88 0.5 6 {0 1 3 5 6} {0 5} {1 4 2 -}] {
+        draw_mos $name pmos $w $l $nf $x $y_p both
+        foreach j $vdda_strips {draw_run $name $j $vdda_bottom none 0.3}
+        foreach k $vdda_gates {draw_vwire metal1 [draw_gx $name $k] [draw_pad $name top] $vdda_bottom}
+        set pad [draw_pad $name bottom]
+        set h [expr {$l / 2.0 - 0.02}]
+        foreach {first last drains net} $halves {
+            draw_rect metal1 [expr {[draw_gx $name $first] - $h}] [expr {$pad - 0.3}] \
+                [expr {[draw_gx $name $last] + $h}] [expr {$pad + 0.08}]
+            foreach j $drains {
+                draw_via1 [draw_sd $name $j] [expr {$pad - 0.15}]
+                if {$net ne "-"} {draw_run $name $j $t($net) draw_via2 0.3}
+            }
+        }
     }
 
-    # Take the drains up to the outn and outp tracks
-    foreach j {0 2} track [list $t_outn $t_outp] {
-        set strip [comp_strip $x 5 2 $j]
-        comp_vwire metal2 $strip $y_keep [expr {$track + 0.15}]
-        comp_via2 $strip $track
+    # Widen each gate contact left unconnected to the Metal1 minimum area
+    foreach {name l side gates} [list XM12 $l_pair bottom $fingers_a XM12 $l_pair top $fingers_b \
+            XM56 0.5 top {0 3} XM56 0.5 bottom {1 2} XM78 0.5 top {1 2 3 4} XM78 0.5 bottom {0 5}] {
+        set h [expr {($l - 0.04) / 2.0}]
+        set y [expr {[draw_pad $name $side] + ($side eq "top" ? 0.03 : -0.03)}]
+        foreach k $gates {draw_hwire metal1 [expr {[draw_gx $name $k] - $h}] [expr {[draw_gx $name $k] + $h}] $y 0.22}
     }
 
-    # Trip logic
-    comp_inverter XI1 41.0 1.2 0.6 $t_y $t_yb
-    comp_inverter XI2 44.0 1.2 0.6 $t_yb $t_set
-    comp_inverter XI3 47.0 1.2 0.6 "" $t_reset
-    comp_latch XG1 51.0 $t_reset $t_qb $t_q
-    comp_latch XG2 55.0 $t_set $t_q $t_qb
-    comp_inverter XI4 59.0 2.4 1.2 $t_qb $t_trip_local
-    comp_inverter XI5 62.0 1.2 0.6 $t_trip_local $t_tripb
-    comp_inverter XI6 67.0 3.0 1.0 $t_tripb $t_csen $vddl_bottom
+    # Place M9 with its drain straight above the MT3 drain, its gate on x2
+    set x [expr {[draw_sd XMT 6] + 0.44}]
+    draw_mos XM9 pmos 1 0.5 1 $x $y_p bottom
+    draw_run XM9 1 $vdda_bottom none 0.3
+    draw_run XM9 0 $t(y) draw_via2 0.3
+    set pad [draw_pad XM9]
+    draw_hwire metal1 [expr {$x - 0.23}] [expr {$x + 1.05}] $pad 0.16
+    draw_via1 [expr {$x + 0.9}] [expr {$pad - 0.23}]
+    draw_drop [expr {$x + 0.9}] [expr {$pad - 0.23}] $t(x2)
+    draw_hwire metal3 [expr {[draw_sd XM56 0] - 0.15}] [expr {$x + 1.05}] $t(x2)
+    draw_path metal3 [draw_sd XM9 0] $t(y) 42.0 $t(y)
+
+    # Place the bias mirror (nbias MB1 vdda MB0 ibias), MB0 a diode on the ibias track
+    draw_mos XMB01 pmos 2 4 2 $x_bias $y_p both
+    draw_run XMB01 1 $vdda_bottom none 0.3
+    set pad [draw_pad XMB01 bottom]
+    draw_hwire metal1 [expr {[draw_gx XMB01 0] - 1.98}] [expr {[draw_sd XMB01 2] + 0.15}] [expr {$pad - 0.15}] 0.46
+    draw_via1 [draw_sd XMB01 2] [expr {$pad - 0.23}]
+    draw_run XMB01 2 $t(ibias) draw_via2 0.3
+    draw_hwire metal3 [expr {[draw_sd XMB01 2] - 0.15}] $width $t(ibias)
+
+    # Place the keep-alive sinks MK1 MK2 over MB2 on its source strip, their Metal1 strips lengthened to minimum area
+    draw_mos XMK nmos 0.3 5 2 $x_bias $y_pair bottom
+    draw_run XMK 1 $y_tail none 0.3
+    foreach j {0 1 2} {draw_vwire metal1 [draw_sd XMK $j] [expr {$y_pair - 0.1}] [expr {$y_pair + 0.45}] 0.2}
+
+    # Tie both gates to the nbias strap of MB2, and take the drains up to outn and outp
+    set bus [expr {[draw_pad XMK] - 0.53}]
+    draw_hwire metal1 [expr {[draw_sd XMB2 0] - 0.15}] [expr {[draw_gx XMK 1] + 0.23}] $bus
+    draw_via1 [draw_sd XMB2 0] $bus
+    foreach k {0 1} {draw_vwire metal1 [draw_gx XMK $k] $bus [draw_pad XMK]}
+    foreach j {0 2} net {outn outp} {
+        draw_run XMK $j $t($net) draw_via2 0.3
+        draw_path metal3 [draw_sd XM12 $j] $t($net) [draw_sd XMK $j] $t($net)
+    }
+
+    # Place the trip logic: the inverters to set and reset, the NOR latch, and the trip_h and csen drivers
+    comp_inverter XI1 41.0 1.2 0.6 $t(y) $t(yb)
+    comp_inverter XI2 44.0 1.2 0.6 $t(yb) $t(set)
+    comp_inverter XI3 47.0 1.2 0.6 "" $t(reset)
+    comp_latch XG1 51.0 $t(reset) $t(qb) $t(q)
+    comp_latch XG2 55.0 $t(set) $t(q) $t(qb)
+    comp_inverter XI4 59.0 2.4 1.2 $t(qb) $t(trip_local)
+    comp_inverter XI5 62.0 1.2 0.6 $t(trip_local) $t(tripb)
+    comp_inverter XI6 67.0 3.0 1.0 $t(tripb) $t(csen) $vddl_bottom
 
     # Bring chg_h up to the XI3 gate and take trip_h off the XI4 output
-    comp_hwire metal1 47.0 48.15 7.6
-    comp_via1 48.0 7.6
-    comp_vwire metal2 48.0 $t_chg 7.6
-    comp_via2 48.0 $t_chg
-    comp_via2 58.6 $t_trip
+    draw_hwire metal1 47.0 48.15 7.6
+    draw_via1 48.0 7.6
+    draw_drop 48.0 7.6 $t(chg)
+    draw_via2 58.6 $t(trip)
 
     # Join the logic nets
-    comp_track $t_yb 40.6 45.0
-    comp_track $t_set 43.6 53.5
-    comp_track $t_reset 46.6 49.5
-    comp_track $t_q 50.17 56.5
-    comp_track $t_qb 52.5 60.0
-    comp_track $t_trip_local 58.6 63.0
-    comp_track $t_tripb 61.6 68.0
-    comp_hwire metal3 66.45 $width $t_csen
-    comp_hwire metal3 0 58.75 $t_trip
-    comp_hwire metal3 0 48.15 $t_chg
+    foreach {net x0 x1} {yb 40.6 45.0 set 43.6 53.5 reset 46.6 49.5 q 50.17 56.5 qb 52.5 60.0 trip_local 58.6 63.0
+                         tripb 61.6 68.0 csen 66.6 70.35 trip 0.15 58.6 chg 0.15 48.0} {
+        draw_path metal3 $x0 $t($net) $x1 $t($net)
+    }
 
     # Give the csen driver its own vddl well and rail
     draw_rect nwell 65.3 15.3 69.2 21.9
@@ -427,16 +255,16 @@ proc comp_draw {} {
     draw_rect metal2 64.5 $vddl_bottom $width 21.2
     draw_rect via1 66.3 20.5 68.2 20.9
 
-    # Ports
-    comp_label vinp metal3 0 [expr {$vinp_bus - 0.15}] 0.3 [expr {$vinp_bus + 0.15}] 1
-    comp_label vinn metal3 [expr {$width - 0.3}] [expr {$t_vinn - 0.15}] $width [expr {$t_vinn + 0.15}] 2
-    comp_label chg_h metal3 0 [expr {$t_chg - 0.15}] 0.3 [expr {$t_chg + 0.15}] 3
-    comp_label trip_h metal3 0 [expr {$t_trip - 0.15}] 0.3 [expr {$t_trip + 0.15}] 4
-    comp_label csen metal3 [expr {$width - 0.3}] [expr {$t_csen - 0.15}] $width [expr {$t_csen + 0.15}] 5
-    comp_label ibias metal3 [expr {$width - 0.3}] [expr {$t_ibias - 0.15}] $width [expr {$t_ibias + 0.15}] 6
-    comp_label vddl metal2 [expr {$width - 0.3}] $vddl_bottom $width 21.2 7
-    comp_label vdda metal2 0 $vdda_bottom $width $height 8
-    comp_label vssa metal2 0 0 $width $vssa_top 9
+    # Label the ports
+    draw_port vinp metal3 0 [expr {$vinp_bus - 0.15}] 0.3 [expr {$vinp_bus + 0.15}] 1
+    draw_port vinn metal3 [expr {$width - 0.3}] [expr {$t(vinn) - 0.15}] $width [expr {$t(vinn) + 0.15}] 2
+    draw_port chg_h metal3 0 [expr {$t(chg) - 0.15}] 0.3 [expr {$t(chg) + 0.15}] 3
+    draw_port trip_h metal3 0 [expr {$t(trip) - 0.15}] 0.3 [expr {$t(trip) + 0.15}] 4
+    draw_port csen metal3 [expr {$width - 0.3}] [expr {$t(csen) - 0.15}] $width [expr {$t(csen) + 0.15}] 5
+    draw_port ibias metal3 [expr {$width - 0.3}] [expr {$t(ibias) - 0.15}] $width [expr {$t(ibias) + 0.15}] 6
+    draw_port vddl metal2 [expr {$width - 0.3}] $vddl_bottom $width 21.2 7
+    draw_port vdda metal2 0 $vdda_bottom $width $height 8
+    draw_port vssa metal2 0 0 $width $vssa_top 9
 }
 
 cellname create spurt_comp
