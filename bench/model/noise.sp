@@ -26,19 +26,20 @@ xcomp_side vc_c vcp_c vth iref_c ibias_buf_c ibias_comp_c chg_h csen_c vddl vdda
 vin_c vc_c 0 dc 2.0 ac 1
 ccsen_c csen_c 0 5f
 
-* pump into a held vc, its current read as a voltage across 1 Ohm
-* The leaf pump is used here because its trip_h is a pin, while the core's latch
-* can settle either way in an operating point with chg_h high.
+* pump into a held vc through the drawn core, its current read as a voltage across 1 Ohm
+* The trip latch is started clear, because with chg_h high it holds either state in an
+* operating point. Its nodes are named xcomp_q in the extracted core and xcomp.q in the
+* schematic. ngspice ignores the nodeset of the name that is absent, but only with a
+* plain value, so the schematic's latch gets q alone and comes last.
 xiref_p vref iref_p ibias_buf_p ibias_comp_p d1_hb d0_hb vdda 0 spurt_iref
-xpump iref_p vc_p vcp_p chg_h trip_p vdda 0 spurt_pump
-vtrip trip_p 0 0
+xpump_side vc_p vcp_p vth_p iref_p ibias_buf_p ibias_comp_p chg_h csen_p vddl vdda 0 spurt_core
+vth_p vth_p 0 2.0
 vin_p vcs_p 0 dc 1.0 ac 1
 vsense vcs_p vc_p 0
 hsense isense 0 vsense 1
-vvcp vcp_p 0 1.0
-* kit-device diodes stand in for the buffer and comparator bias inputs of the core
-xbuf_load ibias_buf_p ibias_buf_p vdda vdda sg13_hv_pmos w=4u l=4u ng=1 m=1
-xcomp_load ibias_comp_p ibias_comp_p vdda vdda sg13_hv_pmos w=2u l=4u ng=1 m=1
+ccsen_p csen_p 0 5f
+.nodeset v(xpump_side.trip_h)=0 v(xpump_side.xcomp_qb)={vdd} v(xpump_side.xcomp_q)=0
++ v(xpump_side.xcomp.q)=0
 
 * lone rppd resistor, to show that the kit's resistors make thermal noise here
 irppd 0 rtest dc 10u ac 1
@@ -50,6 +51,8 @@ set num_threads=1
 op
 let r_test = v(rtest) / 10e-6
 echo "table rppd_resistance 0 $&r_test"
+let ip_noise = -i(vsense)
+echo "table noise_pump_current 0 $&ip_noise"
 
 * preamplifier gain, then its output noise over 1 Hz to 10 GHz
 ac dec 1 1k 1k

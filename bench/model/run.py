@@ -67,10 +67,13 @@ def simulate(name, text, work):
 def agreement_deck(env):
     """The convert bench with channel 0 alone at 22 pF, stopped at its first Cend."""
     text = (ROOT / "bench/convert.sp").read_text()
+    shared = (ROOT / "bench/convert_channel.inc").read_text()
     edits = [
         (".include $ROOT/spice/spurt_channel.spice",
          ".include @HEADER@\n.include @NETLIST@\n.include @STDCELLS@\n"
          ".include @ROOT@/spice/spurt_channel.spice"),
+        (".include $ROOT/spice/spurt_channel_wires.spice", ".include @ROOT@/spice/spurt_channel_wires.spice"),
+        (".include $ROOT/bench/convert_channel.inc", shared),
         ("$ROOT/build/rtl/spurt_ctrl.vvp", "@ROOT@/build/rtl/spurt_ctrl.vvp"),
         ("ce0 e0 0 10p\nce1 e1 0 22p", "ce0 e0 0 22p\nce1 e1 0 10p"),
         ("aen3 den3 tie_hi\naen2 den2 tie_hi\naen1 den1 tie_hi",
@@ -127,6 +130,10 @@ def main():
     print(f"rppd_noise_ratio = {ratio:.4f}")
     if not 0.8 < ratio < 1.25:
         raise ModelError(f"the rppd test resistor gives {ratio:.3f} of its thermal noise")
+
+    # refuse the noise of a parked pump, whose trip latch settled in its set state
+    if scalar(tables, "noise_pump_current") < 1e-6:
+        raise ModelError("noise: the pump is parked, its current is under 1 uA")
 
     # model figures
     comparator_vrms = rms_noise(table(tables, "comparator_noise")) / scalar(tables, "comparator_gain")
