@@ -85,11 +85,16 @@ flow:
 	bash flow/run.sh
 
 # controller for d_cosim
-rtl: build/rtl/spurt_ctrl.vvp
+rtl: build/rtl/spurt_ctrl.vvp build/rtl/spurt_ctrl_pair.vvp
 
 build/rtl/spurt_ctrl.vvp: rtl/spurt_ctrl.sv bench/spurt_ctrl_cosim.sv
 	@mkdir -p build/rtl
 	iverilog -g2012 -Wall -o $@ bench/spurt_ctrl_cosim.sv rtl/spurt_ctrl.sv
+
+# controller of the two-channel bench, which ends after its second Cend
+build/rtl/spurt_ctrl_pair.vvp: rtl/spurt_ctrl.sv bench/spurt_ctrl_cosim.sv
+	@mkdir -p build/rtl
+	iverilog -g2012 -Wall -Pspurt_ctrl_cosim.SCAN_CENDS=2 -o $@ bench/spurt_ctrl_cosim.sv rtl/spurt_ctrl.sv
 
 clean:
 	rm -rf build

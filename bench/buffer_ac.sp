@@ -1,5 +1,7 @@
 * buffer_ac: buffer loop into the dump node, 140 pF selected
 .include $ROOT/spice/spurt_channel.spice
+* estimated bias-line loads of the channel, read only where the channel is not drawn as one block
+.include $ROOT/spice/spurt_channel_wires.spice
 
 .param vin=1.0
 

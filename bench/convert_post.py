@@ -12,6 +12,8 @@ ELECTRODES_PF = [10.0, 22.0, 5.0, 5.0]
 
 
 def main():
+    # the bench's electrodes in pF, channel 0 first, when they are not the four above
+    electrodes = [float(value) for value in sys.argv[1:]] or ELECTRODES_PF
     folder = Path(os.environ.get("SIGNOFF_DIR", "."))
     try:
         vddl = float(os.environ["SIGNOFF_VDDL"])
@@ -24,16 +26,16 @@ def main():
         found = conversions(digital, analog["time"], analog["v(csen)"], vddl)
         if not found:
             raise MeasureError("no conversion finished")
-        for channel, conversion in enumerate(found[:len(ELECTRODES_PF)]):
+        for channel, conversion in enumerate(found[:len(electrodes)]):
             print(f"count{channel} = {conversion.count}")
             print(f"address{channel} = {conversion.address}")
             print(f"csen_edges{channel} = {conversion.csen_edges}")
-        print(f"channels_ok = {judge_scan(found, ELECTRODES_PF)}")
+        print(f"channels_ok = {judge_scan(found, electrodes)}")
         if len(found) >= 2:
-            gain = (found[1].count - found[0].count) / (ELECTRODES_PF[1] - ELECTRODES_PF[0])
+            gain = (found[1].count - found[0].count) / (electrodes[1] - electrodes[0])
             print(f"gain_cpf = {gain:.4f}")
         supply = -(analog["i(vdda)"] + analog["i(vddl)"])
-        last = found[min(len(found), len(ELECTRODES_PF)) - 1].latch_time
+        last = found[min(len(found), len(electrodes)) - 1].latch_time
         idd = mean_between(analog["time"], supply, found[0].start, last)
         print(f"idd_ua = {idd * 1e6:.3f}")
     except (MeasureError, KeyError) as error:

@@ -2,7 +2,9 @@
 
 `timescale 1ns / 1ps
 
-module spurt_ctrl_cosim (
+module spurt_ctrl_cosim #(
+    parameter int SCAN_CENDS = 4
+) (
     input  logic [21:0] din,
     output logic [29:0] dout
 );
@@ -35,7 +37,7 @@ module spurt_ctrl_cosim (
         .swad       (swad)
     );
 
-    // flag the end of the first scan, a few cycles after its fourth Cend
+    // flag the end of the bench, a few cycles after its last Cend
     logic [2:0] cends;
     logic [3:0] tail;
     logic       done;
@@ -44,7 +46,7 @@ module spurt_ctrl_cosim (
         if (!din[20]) begin
             cends <= '0;
             tail  <= '0;
-        end else if (cends < 3'd4) begin
+        end else if (cends < 3'(SCAN_CENDS)) begin
             if (cend) cends <= cends + 3'd1;
         end else if (tail != 4'hf) begin
             tail <= tail + 4'd1;

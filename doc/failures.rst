@@ -138,3 +138,6 @@ Operating point of one ss_cold mismatch run
 
 Lock check failed on a new locked file
    The first CI run after the comparator's keep-alive sinks failed the lock check, because the shared lock had gained the limits of the drawn channel (a gain row on the whole channel drawn and extracted) and the project had no copy. The file was copied in with the other locked limits, signoff/spurt_channel.toml runs its row, and the row stays open in signoff/pending until the channel is drawn.
+
+Pump noise read from a parked pump
+   When the model's pump noise was first taken from a second drawn core instead of the leaf pump, the count noise at tt fell from 0.113 to 0.074 count. The core's trip latch had settled in its set state in the operating point, so the pump carried 8.5e-15 A and only the buffer's noise reached vc. A nodeset on trip_h alone did not hold the latch, and the bench's threshold of 3.0 V lay outside the comparator's input range, which held csen high. The bench now sets the threshold to 2.0 V and starts the latch's own nodes clear, and the model refuses a noise deck whose pump carries less than 1 uA. The count noise at tt is then 0.1127 count (`signoff sim signoff/spurt.toml model --corner tt --samples 0`).

@@ -4,9 +4,4 @@
 xmux  ch0 ch1 ch2 ch3 vc sel0 sel1 sel2 sel3 dsw chg d1 d0 chg_h d1_hb d0_hb vddl vdda vssa spurt_mux
 xiref vref iref_p ibias_buf ibias_comp d1_hb d0_hb vdda vssa spurt_iref
 xcore vc vcp vth iref_p ibias_buf ibias_comp chg_h csen vddl vdda vssa spurt_core
-
-* estimated wire loads
-cw_iref iref_p     vssa 20f
-cw_ibb  ibias_buf  vssa 10f
-cw_ibc  ibias_comp vssa 10f
 .ends spurt_channel

@@ -1,0 +1,30 @@
+* convert_pair: the gain electrodes, 10 and 22 pF, through spurt_channel and spurt_ctrl
+.include $ROOT/spice/spurt_channel.spice
+.include $ROOT/bench/convert_channel.inc
+
+* electrodes behind 1 kOhm of trace
+rt0 ch0 e0 1k
+rt1 ch1 e1 1k
+rt2 ch2 e2 1k
+rt3 ch3 e3 1k
+ce0 e0 0 10p
+ce1 e1 0 22p
+ce2 e2 0 5p
+ce3 e3 0 5p
+
+* controller that flags the end of the bench after the second Cend
+.model ctrl d_cosim simulation="ivlng" sim_args=["$ROOT/build/rtl/spurt_ctrl_pair.vvp"]
+
+.control
+set wr_singlescale
+set wr_vecnames
+* stop a few cycles after the second Cend, or at the end of the longest record
+* The threshold lies above the bridge's undefined level of vddl/2 at every corner.
+stop when v(done) > 0.8
+tran 5n 40u
+wrdata convert_analog.txt v(csen) i(vdda) i(vddl)
+linearize cstart cadr1 cadr0 lv cend cerr q11 q10 q9 q8 q7 q6 q5 q4 q3 q2 q1 q0 swad1 swad0
+wrdata convert_digital.txt cstart cadr1 cadr0 lv cend cerr q11 q10 q9 q8 q7 q6 q5 q4 q3 q2 q1 q0 swad1 swad0
+.endc
+
+.end
