@@ -32,17 +32,12 @@ N 780 -250 780 10 {}
 N 180 -30 420 -30 {}
 N 420 -30 420 40 {}
 N 420 40 440 40 {}
-N 310 -30 310 50 {}
-N 310 110 310 160 {}
 N 520 -280 560 -280 {}
 N 560 -280 560 -210 {}
 N 560 -210 780 -210 {}
 N 740 -280 640 -280 {}
 N 640 -280 640 -180 {}
 N 640 -180 480 -180 {}
-N 480 -10 560 -10 {}
-N 560 -10 560 50 {}
-N 560 110 560 160 {}
 N 740 40 720 40 {}
 N 1140 -280 1140 -310 {}
 N 1140 -310 1140 -440 {}
@@ -53,8 +48,6 @@ N 1080 -280 1080 40 {}
 N 1080 40 1100 40 {}
 N 1140 -250 1140 10 {}
 N 780 -40 1080 -40 {}
-N 960 -40 960 50 {}
-N 960 110 960 160 {}
 N 1140 -120 1180 -120 {}
 N 1520 -280 1520 -310 {}
 N 1520 -310 1520 -440 {}
@@ -76,14 +69,11 @@ C {sg13g2_pr/sg13_hv_pmos.sym} 500 -280 0 1 {name=MPB l=1u w=0.3u ng=1 m=1 model
 C {sg13g2_pr/sg13_hv_pmos.sym} 760 -280 0 0 {name=MPA l=1u w=0.3u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X hide_texts=true}
 C {sg13g2_pr/sg13_hv_nmos.sym} 760 40 0 0 {name=MNA l=0.45u w=2u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X hide_texts=true}
 C {lab_wire.sym} 410 -30 0 0 {name=l1 lab=inb}
-C {capa.sym} 310 80 0 0 {name=Cw3 m=1 value=0.5f}
-C {capa.sym} 560 80 0 0 {name=Cw1 m=1 value=1f}
 C {lab_pin.sym} 480 -130 0 0 {name=l2 lab=x}
 C {lab_pin.sym} 780 -130 0 1 {name=l3 lab=xb}
 C {lab_pin.sym} 720 40 0 0 {name=l4 lab=in}
 C {sg13g2_pr/sg13_hv_pmos.sym} 1120 -280 0 0 {name=MPO l=0.45u w=1u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X hide_texts=true}
 C {sg13g2_pr/sg13_hv_nmos.sym} 1120 40 0 0 {name=MNO l=0.45u w=0.5u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X hide_texts=true}
-C {capa.sym} 960 80 0 0 {name=Cw2 m=1 value=1f}
 C {sg13g2_pr/sg13_hv_pmos.sym} 1500 -280 0 0 {name=MPOB l=0.45u w=1u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X hide_texts=true}
 C {sg13g2_pr/sg13_hv_nmos.sym} 1500 40 0 0 {name=MNOB l=0.45u w=0.5u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X hide_texts=true}
 C {lab_pin.sym} 1420 -120 0 0 {name=l5 lab=x}
@@ -122,8 +112,5 @@ tt: off} 1532 -308 0 0 0.2 0.2 {}
 T {MNOB 0.5u/0.45u
 complement driver
 tt: on, outb 0 V} 1532 12 0 0 0.2 0.2 {}
-T {wire load} 362 66 0 0 0.2 0.2 {}
-T {wire load} 612 66 0 0 0.2 0.2 {}
-T {wire load} 1012 66 0 0 0.2 0.2 {}
 T {Level shifter} -80 -570 0 0 0.5 0.5 {}
 T {Notes give the operating point at tt, 3.3 V, 27 C, with in high (vddl at 1.2 V). The block is static, so only leakage of about 1 pA flows.} -80 -515 0 0 0.2 0.2 {}

@@ -33,11 +33,10 @@ N 360 -310 390 -310 {}
 N 360 -290 390 -290 {}
 N 260 150 260 180 {}
 N 260 180 260 270 {}
-N 420 180 420 270 {}
 N 260 -90 260 -170 {}
 N 420 -90 420 -170 {}
 N 260 -30 260 120 {}
-N 420 -30 420 120 {}
+N 420 -30 420 0 {}
 N 260 0 420 0 {}
 N 160 50 260 50 {}
 N 260 -60 280 -60 {}
@@ -55,11 +54,10 @@ N 840 -310 870 -310 {}
 N 840 -290 870 -290 {}
 N 740 150 740 180 {}
 N 740 180 740 270 {}
-N 900 180 900 270 {}
 N 740 -90 740 -170 {}
 N 900 -90 900 -170 {}
 N 740 -30 740 120 {}
-N 900 -30 900 120 {}
+N 900 -30 900 0 {}
 N 740 0 900 0 {}
 N 640 50 740 50 {}
 N 740 -60 760 -60 {}
@@ -77,11 +75,10 @@ N 1320 -310 1350 -310 {}
 N 1320 -290 1350 -290 {}
 N 1220 150 1220 180 {}
 N 1220 180 1220 270 {}
-N 1380 180 1380 270 {}
 N 1220 -90 1220 -170 {}
 N 1380 -90 1380 -170 {}
 N 1220 -30 1220 120 {}
-N 1380 -30 1380 120 {}
+N 1380 -30 1380 0 {}
 N 1220 0 1380 0 {}
 N 1120 50 1220 50 {}
 N 1220 -60 1240 -60 {}
@@ -99,11 +96,10 @@ N 1800 -310 1830 -310 {}
 N 1800 -290 1830 -290 {}
 N 1700 150 1700 180 {}
 N 1700 180 1700 270 {}
-N 1860 180 1860 270 {}
 N 1700 -90 1700 -170 {}
 N 1860 -90 1860 -170 {}
 N 1700 -30 1700 120 {}
-N 1860 -30 1860 120 {}
+N 1860 -30 1860 0 {}
 N 1700 0 1860 0 {}
 N 1600 50 1700 50 {}
 N 1700 -60 1720 -60 {}
@@ -111,8 +107,6 @@ N 1860 -60 1840 -60 {}
 N 1660 -60 1640 -60 {}
 N 1900 -60 1920 -60 {}
 N 1660 150 1640 150 {}
-N 2180 140 2180 270 {}
-N 2180 80 2180 -170 {}
 N 2420 110 2420 140 {}
 N 2420 140 2420 270 {}
 N 2420 80 2420 -170 {}
@@ -173,7 +167,6 @@ C {lab_pin.sym} 390 -290 0 1 {name=l5 lab=vssa}
 C {sg13g2_pr/sg13_hv_nmos.sym} 240 -60 2 1 {name=MNT0 l=0.45u w=4u ng=2 m=1 model=sg13_hv_nmos spiceprefix=X hide_texts=true}
 C {sg13g2_pr/sg13_hv_pmos.sym} 440 -60 0 1 {name=MPT0 l=0.45u w=8u ng=2 m=1 model=sg13_hv_pmos spiceprefix=X hide_texts=true}
 C {sg13g2_pr/sg13_hv_nmos.sym} 240 150 0 0 {name=MNR0 l=0.45u w=2u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X hide_texts=true}
-C {capa.sym} 420 150 0 0 {name=Cw2 m=1 value=5f}
 C {lab_pin.sym} 280 -60 0 1 {name=l6 lab=vssa}
 C {lab_pin.sym} 400 -60 0 0 {name=l7 lab=vdda}
 C {lab_pin.sym} 200 -60 0 0 {name=l8 lab=sel0_h}
@@ -188,7 +181,6 @@ C {lab_pin.sym} 870 -290 0 1 {name=l15 lab=vssa}
 C {sg13g2_pr/sg13_hv_nmos.sym} 720 -60 2 1 {name=MNT1 l=0.45u w=4u ng=2 m=1 model=sg13_hv_nmos spiceprefix=X hide_texts=true}
 C {sg13g2_pr/sg13_hv_pmos.sym} 920 -60 0 1 {name=MPT1 l=0.45u w=8u ng=2 m=1 model=sg13_hv_pmos spiceprefix=X hide_texts=true}
 C {sg13g2_pr/sg13_hv_nmos.sym} 720 150 0 0 {name=MNR1 l=0.45u w=2u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X hide_texts=true}
-C {capa.sym} 900 150 0 0 {name=Cw3 m=1 value=5f}
 C {lab_pin.sym} 760 -60 0 1 {name=l16 lab=vssa}
 C {lab_pin.sym} 880 -60 0 0 {name=l17 lab=vdda}
 C {lab_pin.sym} 680 -60 0 0 {name=l18 lab=sel1_h}
@@ -203,7 +195,6 @@ C {lab_pin.sym} 1350 -290 0 1 {name=l25 lab=vssa}
 C {sg13g2_pr/sg13_hv_nmos.sym} 1200 -60 2 1 {name=MNT2 l=0.45u w=4u ng=2 m=1 model=sg13_hv_nmos spiceprefix=X hide_texts=true}
 C {sg13g2_pr/sg13_hv_pmos.sym} 1400 -60 0 1 {name=MPT2 l=0.45u w=8u ng=2 m=1 model=sg13_hv_pmos spiceprefix=X hide_texts=true}
 C {sg13g2_pr/sg13_hv_nmos.sym} 1200 150 0 0 {name=MNR2 l=0.45u w=2u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X hide_texts=true}
-C {capa.sym} 1380 150 0 0 {name=Cw4 m=1 value=5f}
 C {lab_pin.sym} 1240 -60 0 1 {name=l26 lab=vssa}
 C {lab_pin.sym} 1360 -60 0 0 {name=l27 lab=vdda}
 C {lab_pin.sym} 1160 -60 0 0 {name=l28 lab=sel2_h}
@@ -218,13 +209,11 @@ C {lab_pin.sym} 1830 -290 0 1 {name=l35 lab=vssa}
 C {sg13g2_pr/sg13_hv_nmos.sym} 1680 -60 2 1 {name=MNT3 l=0.45u w=4u ng=2 m=1 model=sg13_hv_nmos spiceprefix=X hide_texts=true}
 C {sg13g2_pr/sg13_hv_pmos.sym} 1880 -60 0 1 {name=MPT3 l=0.45u w=8u ng=2 m=1 model=sg13_hv_pmos spiceprefix=X hide_texts=true}
 C {sg13g2_pr/sg13_hv_nmos.sym} 1680 150 0 0 {name=MNR3 l=0.45u w=2u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X hide_texts=true}
-C {capa.sym} 1860 150 0 0 {name=Cw5 m=1 value=5f}
 C {lab_pin.sym} 1720 -60 0 1 {name=l36 lab=vssa}
 C {lab_pin.sym} 1840 -60 0 0 {name=l37 lab=vdda}
 C {lab_pin.sym} 1640 -60 0 0 {name=l38 lab=sel3_h}
 C {lab_pin.sym} 1920 -60 0 1 {name=l39 lab=sel3_hb}
 C {lab_pin.sym} 1640 150 0 0 {name=l40 lab=sel3_hb}
-C {capa.sym} 2180 110 0 0 {name=Cw1 m=1 value=30f}
 C {sg13g2_pr/sg13_hv_nmos.sym} 2400 110 0 0 {name=MND l=0.45u w=2u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X hide_texts=true}
 C {lab_pin.sym} 2360 110 0 0 {name=l41 lab=dsw_h}
 C {sg13g2_pr/sg13_hv_nmos.sym} 2720 -80 0 0 {name=MNH0 l=0.45u w=1u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X hide_texts=true}
@@ -274,7 +263,6 @@ T {MNR0 2u/0.45u
 reset, under 1 kOhm
 at 3.0 V
 tt: off} 272 186 0 0 0.2 0.2 {}
-T {pad-side wire} 472 146 0 0 0.2 0.2 {}
 T {MNT1 4u/0.45u ng=2
 TG NMOS, under 2 kOhm
 with the PMOS at 3.0 V
@@ -287,7 +275,6 @@ T {MNR1 2u/0.45u
 reset, under 1 kOhm
 at 3.0 V
 tt: on, 0.72 kOhm} 752 186 0 0 0.2 0.2 {}
-T {pad-side wire} 952 146 0 0 0.2 0.2 {}
 T {MNT2 4u/0.45u ng=2
 TG NMOS, under 2 kOhm
 with the PMOS at 3.0 V
@@ -300,7 +287,6 @@ T {MNR2 2u/0.45u
 reset, under 1 kOhm
 at 3.0 V
 tt: on, 0.72 kOhm} 1232 186 0 0 0.2 0.2 {}
-T {pad-side wire} 1432 146 0 0 0.2 0.2 {}
 T {MNT3 4u/0.45u ng=2
 TG NMOS, under 2 kOhm
 with the PMOS at 3.0 V
@@ -313,9 +299,6 @@ T {MNR3 2u/0.45u
 reset, under 1 kOhm
 at 3.0 V
 tt: on, 0.72 kOhm} 1712 186 0 0 0.2 0.2 {}
-T {pad-side wire} 1912 146 0 0 0.2 0.2 {}
-T {vc bus past
-four TGs} 2232 90 0 0 0.2 0.2 {}
 T {MND 2u/0.45u
 empties vc and the TG
 drains in one cycle
