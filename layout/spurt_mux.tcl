@@ -25,7 +25,8 @@ proc mux_draw {} {
     }
 
     # Place the level shifters
-    foreach {name row k} {xsel0 low 0 xsel1 low 1 xsel2 low 2 xsel3 low 3 xd1 high 0 xd0 high 1 xdsw high 2 xchg high 3} {
+    foreach {name row k} {xsel0 low 0 xsel1 low 1 xsel2 low 2 xsel3 low 3
+            xd1 high 0 xd0 high 1 xdsw high 2 xchg high 3} {
         set x [expr {[set ${row}_x] + 10.0 * $k}]
         set y [set ${row}_y]
         box values 0 0 0 0
@@ -34,7 +35,7 @@ proc mux_draw {} {
         set ls($name) [list $x $y]
     }
 
-    # Slices: MNR and MNT in a substrate ring, MPT in a well ring, neighbours share a ring side
+    # Slices: MNR and MNT in a substrate ring with MNR's source on it, MPT in a well ring, neighbours share a ring side
     foreach k {0 1 2 3} {
         set x [expr {4.0 + 5.0 * $k}]
         draw_mos MNR$k nmos 2 0.45 1 [expr {$x - 0.415}] 4.6 top
@@ -42,6 +43,7 @@ proc mux_draw {} {
         draw_mos MPT$k pmos 4 0.45 2 $x 14.94 top
         draw_ring p [expr {$x - 3.0}] 2.0 [expr {$x + 3.0}] 10.2
         draw_ring n [expr {$x - 3.0}] 11.44 [expr {$x + 3.0}] 18.74
+        draw_vwire metal1 $x 2.5 4.6
 
         # Take MNR and MPT gates to the sel_hb riser east of the devices, MNT gates to the sel_h riser west
         draw_rect metal1 [expr {$x - 0.62}] 5.74 [expr {$x + 1.5}] 5.90
@@ -54,7 +56,6 @@ proc mux_draw {} {
         mux_drop [expr {$x - 1.35}] 8.7 $track(sel${k}_h)
 
         # Join the electrode strips in two columns and bring them to the pin on the south edge
-        draw_vwire metal1 $x 2.5 4.6
         foreach side {-0.83 0.83} {
             draw_vwire metal2 [expr {$x + $side}] 3.45 14.94 0.2
             draw_via2 [expr {$x + $side}] 3.45
@@ -109,7 +110,8 @@ proc mux_draw {} {
         set slice [expr {4.0 + 5.0 * $k}]
         draw_hwire metal3 [expr {$slice - 1.5}] [expr {$x + 9.565}] $track(sel${k}_h)
         set ends [list [expr {$x + 0.585}] [expr {$slice + 1.35}] [expr {27.5 - 1.5 * $k}]]
-        draw_path metal3 [tcl::mathfunc::min {*}$ends] $track(sel${k}_hb) [tcl::mathfunc::max {*}$ends] $track(sel${k}_hb)
+        set y $track(sel${k}_hb)
+        draw_path metal3 [tcl::mathfunc::min {*}$ends] $y [tcl::mathfunc::max {*}$ends] $y
     }
 
     # Take d1_hb and d0_hb to the west edge, chg_h to the east edge
