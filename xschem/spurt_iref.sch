@@ -54,8 +54,6 @@ N 1180 70 1180 100 {}
 N 1360 70 1360 100 {}
 N 1540 70 1540 100 {}
 N 1000 100 1540 100 {}
-N 1250 100 1250 150 {}
-N 1250 210 1250 300 {}
 N 440 600 440 570 {}
 N 440 570 440 520 {}
 N 400 600 380 600 {}
@@ -85,11 +83,6 @@ N 860 760 860 920 {}
 N 860 920 1060 920 {}
 N 1060 830 1060 620 {}
 N 1060 890 1060 950 {}
-N 1060 1010 1060 1050 {}
-N 1060 1110 1060 1150 {}
-N 1060 1210 1060 1250 {}
-N 1060 1310 1060 1350 {}
-N 1060 1410 1060 1460 {}
 N 1340 1390 1340 1420 {}
 N 1340 1420 1340 1460 {}
 N 1340 1230 1320 1230 {}
@@ -120,29 +113,10 @@ N 2200 1270 2200 1230 {}
 N 2200 1230 2400 1230 {}
 N 2400 1230 2400 1270 {}
 N 2400 1230 2400 760 {}
-N 120 1680 120 1650 {}
-N 120 1740 120 1800 {}
-N 270 1680 270 1650 {}
-N 270 1740 270 1800 {}
-N 420 1680 420 1650 {}
-N 420 1740 420 1800 {}
-N 570 1680 570 1650 {}
-N 570 1740 570 1800 {}
-N 720 1680 720 1650 {}
-N 720 1740 720 1800 {}
-N 870 1680 870 1650 {}
-N 870 1740 870 1800 {}
-N 1020 1680 1020 1650 {}
-N 1020 1740 1020 1800 {}
-N 1170 1680 1170 1650 {}
-N 1170 1740 1170 1800 {}
-N 1320 1680 1320 1650 {}
-N 1320 1740 1320 1800 {}
 N 0 -460 1000 -460 {}
-N 0 300 1250 300 {}
-N 0 520 440 520 {}
+N 0 300 1860 300 {}
+N 0 520 700 520 {}
 N 0 1460 2400 1460 {}
-N 0 1800 1320 1800 {}
 C {sg13g2_pr/sg13_hv_pmos.sym} 140 -380 0 0 {name=M8 l=8u w=1u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X hide_texts=true}
 C {lab_pin.sym} 100 -380 0 0 {name=l1 lab=vp}
 C {sg13g2_pr/cap_cmim.sym} 160 40 0 0 {name=C1 model=cap_cmim w=20u l=20u m=1 spiceprefix=X hide_texts=true}
@@ -164,7 +138,6 @@ C {lab_pin.sym} 1380 40 0 1 {name=l9 lab=vssa}
 C {sg13g2_pr/sg13_hv_nmos.sym} 1520 40 0 0 {name=M5 l=4u w=4u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X hide_texts=true}
 C {lab_pin.sym} 1480 40 0 0 {name=l10 lab=vn}
 C {lab_pin.sym} 1560 40 0 1 {name=l11 lab=vssa}
-C {sg13g2_pr/rppd.sym} 1250 180 0 0 {name=R0 w=0.5u l=140u model=rppd body=vssa spiceprefix=X b=0 m=1 hide_texts=true}
 C {lab_wire.sym} 1530 100 0 0 {name=l12 lab=deg}
 C {sg13g2_pr/sg13_hv_pmos.sym} 420 600 0 0 {name=M14 l=8u w=4u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X hide_texts=true}
 C {lab_pin.sym} 380 600 0 0 {name=l13 lab=vp}
@@ -180,14 +153,7 @@ C {sg13g2_pr/cap_cmim.sym} 720 1060 0 0 {name=C2 model=cap_cmim w=20u l=20u m=1 
 C {lab_pin.sym} 540 930 0 0 {name=l18 lab=gate}
 C {sg13g2_pr/sg13_hv_nmos.sym} 1040 860 0 0 {name=M19 l=1u w=20u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X hide_texts=true}
 C {lab_pin.sym} 1080 860 0 1 {name=l19 lab=vssa}
-C {sg13g2_pr/rppd.sym} 1060 980 0 0 {name=R1A w=0.5u l=196.6u model=rppd body=vssa spiceprefix=X b=0 m=1 hide_texts=true}
-C {sg13g2_pr/rppd.sym} 1060 1080 0 0 {name=R1B w=0.5u l=196.6u model=rppd body=vssa spiceprefix=X b=0 m=1 hide_texts=true}
-C {sg13g2_pr/rppd.sym} 1060 1180 0 0 {name=R2A w=0.5u l=196.6u model=rppd body=vssa spiceprefix=X b=0 m=1 hide_texts=true}
-C {sg13g2_pr/rppd.sym} 1060 1280 0 0 {name=R2B w=0.5u l=196.6u model=rppd body=vssa spiceprefix=X b=0 m=1 hide_texts=true}
-C {sg13g2_pr/rppd.sym} 1060 1380 0 0 {name=R3 w=0.5u l=196.6u model=rppd body=vssa spiceprefix=X b=0 m=1 hide_texts=true}
 C {lab_pin.sym} 1060 935 0 0 {name=l20 lab=force}
-C {lab_pin.sym} 1060 1030 0 0 {name=l21 lab=tap1}
-C {lab_pin.sym} 1060 1230 0 0 {name=l22 lab=tap3}
 C {sg13g2_pr/sg13_hv_nmos.sym} 1360 1230 0 1 {name=M20 l=0.45u w=10u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X hide_texts=true}
 C {sg13g2_pr/sg13_hv_nmos.sym} 1360 1390 0 1 {name=M21 l=0.45u w=10u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X hide_texts=true}
 C {lab_pin.sym} 1320 1230 0 0 {name=l23 lab=vssa}
@@ -201,27 +167,8 @@ C {sg13g2_pr/sg13_hv_nmos.sym} 2180 1300 0 0 {name=M12 l=4u w=4u ng=1 m=1 model=
 C {lab_pin.sym} 2140 1300 0 0 {name=l28 lab=vn}
 C {sg13g2_pr/sg13_hv_nmos.sym} 2380 1300 0 0 {name=M13 l=4u w=4u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X hide_texts=true}
 C {lab_pin.sym} 2340 1300 0 0 {name=l29 lab=vn}
-C {capa.sym} 120 1710 0 0 {name=Cw1 m=1 value=5f footprint=1206 device="ceramic capacitor"}
-C {lab_pin.sym} 120 1650 3 1 {name=l30 lab=vn}
-C {capa.sym} 270 1710 0 0 {name=Cw2 m=1 value=5f footprint=1206 device="ceramic capacitor"}
-C {lab_pin.sym} 270 1650 3 1 {name=l31 lab=vp}
-C {capa.sym} 420 1710 0 0 {name=Cw3 m=1 value=2f footprint=1206 device="ceramic capacitor"}
-C {lab_pin.sym} 420 1650 3 1 {name=l32 lab=start}
-C {capa.sym} 570 1710 0 0 {name=Cw4 m=1 value=3f footprint=1206 device="ceramic capacitor"}
-C {lab_pin.sym} 570 1650 3 1 {name=l33 lab=tail}
-C {capa.sym} 720 1710 0 0 {name=Cw5 m=1 value=3f footprint=1206 device="ceramic capacitor"}
-C {lab_pin.sym} 720 1650 3 1 {name=l34 lab=mirror}
-C {capa.sym} 870 1710 0 0 {name=Cw6 m=1 value=5f footprint=1206 device="ceramic capacitor"}
-C {lab_pin.sym} 870 1650 3 1 {name=l35 lab=gate}
-C {capa.sym} 1020 1710 0 0 {name=Cw7 m=1 value=10f footprint=1206 device="ceramic capacitor"}
-C {lab_pin.sym} 1020 1650 3 1 {name=l36 lab=force}
-C {capa.sym} 1170 1710 0 0 {name=Cw8 m=1 value=5f footprint=1206 device="ceramic capacitor"}
-C {lab_pin.sym} 1170 1650 3 1 {name=l37 lab=tap2}
-C {capa.sym} 1320 1710 0 0 {name=Cw9 m=1 value=5f footprint=1206 device="ceramic capacitor"}
-C {lab_pin.sym} 1320 1650 3 1 {name=l38 lab=tap4}
 C {lab_pin.sym} 0 520 0 0 {name=l39 lab=vdda}
 C {lab_pin.sym} 0 1460 0 0 {name=l40 lab=vssa}
-C {lab_pin.sym} 0 1800 0 0 {name=l41 lab=vssa}
 T {M8 1u/8u
 copies the core current
 and pulls start to vdda
@@ -253,16 +200,14 @@ T {M4 4u/4u
 tt: 0.30 uA} 1372 56 0 0 0.2 0.2 {}
 T {M5 4u/4u
 tt: 0.30 uA} 1552 56 0 0 0.2 0.2 {}
-T {R0 0.5u/140u
-about 72k, sets the core current
-tt: 1.18 uA, deg 84 mV} 1264 158 0 0 0.2 0.2 {}
 T {M14 4u/8u
 tail equal to the core current
 tt: 1.18 uA, tail 2.44 V} 452 572 0 0 0.2 0.2 {}
 T {M15 4u/16u
 W/L 1/4 keeps the tail high
 for output headroom, n-well
-at vdda
+at vdda, drawn as two 2u/16u
+halves in A B B A with M16
 tt: 0.59 uA, vref 1.00 V} 288 800 0 1 0.2 0.2 {}
 T {M16 4u/16u
 tt: 0.59 uA,
@@ -281,15 +226,6 @@ T {M19 20u/1u
 wide for a low gate voltage
 at 5 uA
 tt: 4.99 uA, iref_p 2.15 V} 1140 770 0 0 0.2 0.2 {}
-T {R1A 0.5u/196.6u} 1074 974 0 0 0.2 0.2 {}
-T {R1B 0.5u/196.6u} 1074 1074 0 0 0.2 0.2 {}
-T {R2A 0.5u/196.6u} 1074 1174 0 0 0.2 0.2 {}
-T {R2B 0.5u/196.6u} 1074 1274 0 0 0.2 0.2 {}
-T {R3 0.5u/196.6u} 1074 1374 0 0 0.2 0.2 {}
-T {100k units, 385
-squares each
-tt: force 1.00 V,
-tap1 0.50 V} 980 960 0 1 0.2 0.2 {}
 T {M20 10u/0.45u
 shorts R2, Ron under
 0.1% of R_T
@@ -314,4 +250,96 @@ ibias_comp 2.06 V} 2412 1272 0 0 0.2 0.2 {}
 T {Bias core} -80 -590 0 0 0.5 0.5 {}
 T {Notes give the operating point at tt, 3.3 V, 27 C, with range code 00 and the pump charging vc at 1.0 V.} -80 -535 0 0 0.2 0.2 {}
 T {Forcing loop, R_T and bias outputs} -80 410 0 0 0.4 0.4 {}
-T {Estimated wire loads} -80 1570 0 0 0.4 0.4 {}
+C {sg13g2_pr/rppd.sym} 1090 980 1 0 {name=R1A_1 w=0.5u l=49.15u model=rppd body=vssa spiceprefix=X b=0 m=1 hide_texts=true}
+C {sg13g2_pr/rppd.sym} 1150 980 1 0 {name=R1A_2 w=0.5u l=49.15u model=rppd body=vssa spiceprefix=X b=0 m=1 hide_texts=true}
+C {sg13g2_pr/rppd.sym} 1210 980 1 0 {name=R1A_3 w=0.5u l=49.15u model=rppd body=vssa spiceprefix=X b=0 m=1 hide_texts=true}
+C {sg13g2_pr/rppd.sym} 1270 980 1 0 {name=R1A_4 w=0.5u l=49.15u model=rppd body=vssa spiceprefix=X b=0 m=1 hide_texts=true}
+T {R1A 4 x 0.5u/49.15u} 1074 944 0 0 0.2 0.2 {}
+C {sg13g2_pr/rppd.sym} 1270 1080 1 0 {name=R1B_1 w=0.5u l=49.15u model=rppd body=vssa spiceprefix=X b=0 m=1 hide_texts=true}
+C {sg13g2_pr/rppd.sym} 1210 1080 1 0 {name=R1B_2 w=0.5u l=49.15u model=rppd body=vssa spiceprefix=X b=0 m=1 hide_texts=true}
+C {sg13g2_pr/rppd.sym} 1150 1080 1 0 {name=R1B_3 w=0.5u l=49.15u model=rppd body=vssa spiceprefix=X b=0 m=1 hide_texts=true}
+C {sg13g2_pr/rppd.sym} 1090 1080 1 0 {name=R1B_4 w=0.5u l=49.15u model=rppd body=vssa spiceprefix=X b=0 m=1 hide_texts=true}
+T {R1B 4 x 0.5u/49.15u} 1074 1044 0 0 0.2 0.2 {}
+C {sg13g2_pr/rppd.sym} 1090 1180 1 0 {name=R2A_1 w=0.5u l=49.15u model=rppd body=vssa spiceprefix=X b=0 m=1 hide_texts=true}
+C {sg13g2_pr/rppd.sym} 1150 1180 1 0 {name=R2A_2 w=0.5u l=49.15u model=rppd body=vssa spiceprefix=X b=0 m=1 hide_texts=true}
+C {sg13g2_pr/rppd.sym} 1210 1180 1 0 {name=R2A_3 w=0.5u l=49.15u model=rppd body=vssa spiceprefix=X b=0 m=1 hide_texts=true}
+C {sg13g2_pr/rppd.sym} 1270 1180 1 0 {name=R2A_4 w=0.5u l=49.15u model=rppd body=vssa spiceprefix=X b=0 m=1 hide_texts=true}
+T {R2A 4 x 0.5u/49.15u} 1074 1144 0 0 0.2 0.2 {}
+C {sg13g2_pr/rppd.sym} 1270 1280 1 0 {name=R2B_1 w=0.5u l=49.15u model=rppd body=vssa spiceprefix=X b=0 m=1 hide_texts=true}
+C {sg13g2_pr/rppd.sym} 1210 1280 1 0 {name=R2B_2 w=0.5u l=49.15u model=rppd body=vssa spiceprefix=X b=0 m=1 hide_texts=true}
+C {sg13g2_pr/rppd.sym} 1150 1280 1 0 {name=R2B_3 w=0.5u l=49.15u model=rppd body=vssa spiceprefix=X b=0 m=1 hide_texts=true}
+C {sg13g2_pr/rppd.sym} 1090 1280 1 0 {name=R2B_4 w=0.5u l=49.15u model=rppd body=vssa spiceprefix=X b=0 m=1 hide_texts=true}
+T {R2B 4 x 0.5u/49.15u} 1074 1244 0 0 0.2 0.2 {}
+C {sg13g2_pr/rppd.sym} 1090 1380 1 0 {name=R3_1 w=0.5u l=49.15u model=rppd body=vssa spiceprefix=X b=0 m=1 hide_texts=true}
+C {sg13g2_pr/rppd.sym} 1150 1380 1 0 {name=R3_2 w=0.5u l=49.15u model=rppd body=vssa spiceprefix=X b=0 m=1 hide_texts=true}
+C {sg13g2_pr/rppd.sym} 1210 1380 1 0 {name=R3_3 w=0.5u l=49.15u model=rppd body=vssa spiceprefix=X b=0 m=1 hide_texts=true}
+C {sg13g2_pr/rppd.sym} 1270 1380 1 0 {name=R3_4 w=0.5u l=49.15u model=rppd body=vssa spiceprefix=X b=0 m=1 hide_texts=true}
+T {R3 4 x 0.5u/49.15u} 1074 1344 0 0 0.2 0.2 {}
+N 1060 950 1060 980 {}
+N 1300 980 1300 1080 {}
+N 1060 1080 1060 1180 {}
+N 1300 1180 1300 1280 {}
+N 1060 1280 1060 1380 {}
+N 1300 1380 1300 1460 {}
+C {lab_pin.sym} 1300 1030 0 1 {name=l21 lab=tap1}
+C {lab_pin.sym} 1300 1230 0 0 {name=l22 lab=tap3}
+T {100k segments of four
+series units, split to fit
+the 86 um cell; the extra
+heads raise R_T by 0.4 %,
+inside the 2 % Iref budget
+tt: force 1.00 V,
+tap1 0.50 V} 1040 960 0 1 0.2 0.2 {}
+C {sg13g2_pr/rppd.sym} 900 1400 0 0 {name=RD1 w=0.5u l=49.15u model=rppd body=vssa spiceprefix=X b=0 m=1 hide_texts=true}
+N 900 1430 900 1460 {}
+N 900 1370 870 1370 {}
+N 870 1370 870 1460 {}
+C {sg13g2_pr/rppd.sym} 980 1400 0 0 {name=RD2 w=0.5u l=49.15u model=rppd body=vssa spiceprefix=X b=0 m=1 hide_texts=true}
+N 980 1430 980 1460 {}
+N 980 1370 950 1370 {}
+N 950 1370 950 1460 {}
+T {RD1, RD2 0.5u/49.15u
+row end dummies, both
+ends and body at vssa} 850 1300 0 0 0.2 0.2 {}
+C {sg13g2_pr/rppd.sym} 1250 150 0 0 {name=R0_1 w=0.5u l=46.67u model=rppd body=vssa spiceprefix=X b=0 m=1 hide_texts=true}
+C {sg13g2_pr/rppd.sym} 1250 210 0 0 {name=R0_2 w=0.5u l=46.67u model=rppd body=vssa spiceprefix=X b=0 m=1 hide_texts=true}
+C {sg13g2_pr/rppd.sym} 1250 270 0 0 {name=R0_3 w=0.5u l=46.67u model=rppd body=vssa spiceprefix=X b=0 m=1 hide_texts=true}
+N 1250 100 1250 120 {}
+T {R0 3 x 0.5u/46.67u
+about 72k, sets the core current,
+split to fit the resistor row
+tt: 1.18 uA, deg 84 mV} 1264 130 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 1680 40 0 0 {name=MD1 l=4u w=4u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X hide_texts=true}
+N 1700 70 1700 300 {}
+N 1700 10 1720 10 {}
+N 1720 10 1720 300 {}
+N 1660 40 1660 70 {}
+N 1660 70 1700 70 {}
+C {lab_pin.sym} 1700 40 0 1 {name=l1680 lab=vssa}
+C {sg13g2_pr/sg13_hv_nmos.sym} 1800 40 0 0 {name=MD2 l=4u w=4u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X hide_texts=true}
+N 1820 70 1820 300 {}
+N 1820 10 1840 10 {}
+N 1840 10 1840 300 {}
+N 1780 40 1780 70 {}
+N 1780 70 1820 70 {}
+C {lab_pin.sym} 1820 40 0 1 {name=l1800 lab=vssa}
+T {MD1, MD2 4u/4u
+dummies at the ends of
+the M1 to M13 row} 1660 120 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 200 600 0 0 {name=MD3 l=2u w=2u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X hide_texts=true}
+N 220 570 220 520 {}
+N 220 630 240 630 {}
+N 240 630 240 520 {}
+N 180 600 180 570 {}
+N 180 570 220 570 {}
+C {lab_pin.sym} 220 600 0 1 {name=l200 lab=vdda}
+C {sg13g2_pr/sg13_hv_pmos.sym} 640 600 0 0 {name=MD4 l=2u w=2u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X hide_texts=true}
+N 660 570 660 520 {}
+N 660 630 680 630 {}
+N 680 630 680 520 {}
+N 620 600 620 570 {}
+N 620 570 660 570 {}
+C {lab_pin.sym} 660 600 0 1 {name=l640 lab=vdda}
+T {MD3, MD4 2u/2u
+dummies at the ends of
+the M15, M16 row} 600 650 0 0 0.2 0.2 {}
