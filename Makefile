@@ -23,20 +23,21 @@ build/xschem/%.spice: xschem/%.sch $(wildcard xschem/*.sym) $(wildcard xschem/*.
 	  -o build/xschem --netlist_filename $*.spice $<
 	@grep -q '^\.subckt $*' $@ || { echo "no subcircuit in $@"; rm -f $@; exit 1; }
 
-# core drawn in Magic, with EXTBlock added over the rppd resistors
-layout: build/layout/spurt_core.gds
+# blocks drawn in Magic, with EXTBlock added over the rppd resistors
+DRAWN := spurt_ls spurt_mux spurt_iref spurt_core spurt_channel
+layout: $(DRAWN:%=build/layout/%.gds)
 
-build/layout/spurt_core.gds: $(wildcard layout/*.tcl) layout/add_extblock.py
+build/layout/%.gds: $(wildcard layout/*.tcl) layout/add_extblock.py
 	@mkdir -p build/layout
-	cd build/layout && printf 'source ../../layout/spurt_core.tcl\nload spurt_core\ngds write spurt_core.gds\nquit -noprompt\n' \
-	  | magic -dnull -noconsole -rcfile $(MAGICRC) > magic.log 2>&1
-	@grep -q '^spurt_core: drawn' build/layout/magic.log && ! grep -E "^Error|invalid command|can't " build/layout/magic.log \
-	  || { echo "magic did not draw the core, see build/layout/magic.log"; rm -f $@; exit 1; }
+	cd build/layout && printf 'source ../../layout/$*.tcl\nload $*\ngds write $*.gds\nquit -noprompt\n' \
+	  | magic -dnull -noconsole -rcfile $(MAGICRC) > $*.log 2>&1
+	@grep -q '^$*: drawn' build/layout/$*.log && ! grep -E "^Error|invalid command|can't " build/layout/$*.log \
+	  || { echo "magic did not draw $*, see build/layout/$*.log"; rm -f $@; exit 1; }
 	$(PYTHON_EXE) layout/add_extblock.py $@
 
-# own measurement of LU.b and the wide-metal spacing on the drawn core
+# own measurement of LU.b and the wide-metal spacing on every drawn block
 rules: layout
-	$(PYTHON_EXE) layout/rules.py build/layout/spurt_core.gds
+	for block in $(DRAWN); do $(PYTHON_EXE) layout/rules.py build/layout/$$block.gds || exit 1; done
 
 # picture of the drawn core for the documents
 picture: layout

@@ -2,12 +2,6 @@
 
 source [file join [file dirname [file normalize [info script]]] spurt_ls.tcl]
 
-# Metal2 column from y0 to y1 with a via to the Metal3 track at y1
-proc mux_drop {x y0 y1} {
-    draw_vwire metal2 $x $y0 $y1
-    draw_via2 $x $y1
-}
-
 proc mux_draw {} {
     load spurt_mux
     box values -1000um -1000um 1000um 1000um
@@ -52,8 +46,8 @@ proc mux_draw {} {
         draw_via1 [expr {$x + 1.35}] 5.9
         draw_via1 [expr {$x + 1.35}] 17.25
         draw_via1 [expr {$x - 1.35}] 8.7
-        mux_drop [expr {$x + 1.35}] 5.9 $track(sel${k}_hb)
-        mux_drop [expr {$x - 1.35}] 8.7 $track(sel${k}_h)
+        draw_drop [expr {$x + 1.35}] 5.9 $track(sel${k}_hb)
+        draw_drop [expr {$x - 1.35}] 8.7 $track(sel${k}_h)
 
         # Join the electrode strips in two columns and bring them to the pin on the south edge
         foreach side {-0.83 0.83} {
@@ -83,7 +77,7 @@ proc mux_draw {} {
     draw_mos MND nmos 2 0.45 1 29.0 $y_hold top
     foreach x {23.415 24.915 26.415 27.915} {draw_hwire metal2 $x [expr {$x + 0.67}] $y_hold}
     foreach x {22.585 29.415} {draw_vwire metal2 $x 2.9 $y_hold}
-    foreach k {0 1 2 3} {mux_drop [expr {27.5 - 1.5 * $k}] 6.9 $track(sel${k}_hb)}
+    foreach k {0 1 2 3} {draw_drop [expr {27.5 - 1.5 * $k}] 6.9 $track(sel${k}_hb)}
 
     # Run vc from the slices and the hold stack to the east edge, low and away from the level shifters
     draw_via2 28.25 $y_hold
@@ -105,8 +99,8 @@ proc mux_draw {} {
     # Join each select output to its slice and hold gates on its Metal3 track
     foreach k {0 1 2 3} {
         set x [lindex $ls(xsel$k) 0]
-        mux_drop [expr {$x + 9.415}] [expr {$low_y + 0.25}] $track(sel${k}_h)
-        mux_drop [expr {$x + 0.585}] [expr {$low_y + 0.25}] $track(sel${k}_hb)
+        draw_drop [expr {$x + 9.415}] [expr {$low_y + 0.25}] $track(sel${k}_h)
+        draw_drop [expr {$x + 0.585}] [expr {$low_y + 0.25}] $track(sel${k}_hb)
         set slice [expr {4.0 + 5.0 * $k}]
         draw_hwire metal3 [expr {$slice - 1.5}] [expr {$x + 9.565}] $track(sel${k}_h)
         set ends [list [expr {$x + 0.585}] [expr {$slice + 1.35}] [expr {27.5 - 1.5 * $k}]]
@@ -116,7 +110,7 @@ proc mux_draw {} {
 
     # Take d1_hb and d0_hb to the west edge, chg_h to the east edge
     set x [expr {$high_x + 0.585}]
-    mux_drop $x [expr {$high_y + 0.25}] 67.0
+    draw_drop $x [expr {$high_y + 0.25}] 67.0
     draw_hwire metal3 0 [expr {$x + 0.15}] 67.0
     set x [expr {$high_x + 10.585}]
     draw_vwire metal2 $x 67.6 [expr {$high_y + 0.25}]
