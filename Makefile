@@ -39,9 +39,10 @@ build/layout/%.gds: $(wildcard layout/*.tcl) layout/add_extblock.py
 rules: layout
 	for block in $(DRAWN); do $(PYTHON_EXE) layout/rules.py build/layout/$$block.gds || exit 1; done
 
-# picture of the drawn core for the documents
+# pictures of the drawn core and channel for the documents
 picture: layout
 	$(PYTHON_EXE) layout/picture.py build/layout/spurt_core.gds doc/spurt_core_layout.png
+	$(PYTHON_EXE) layout/picture.py build/layout/spurt_channel.gds doc/spurt_channel_layout.png
 
 # schematic drawings for the datasheet, through SVG (rsvg-convert is in Debian's librsvg2-bin)
 drawings: doc/spurt_pump_schematic.png doc/spurt_buffer_schematic.png

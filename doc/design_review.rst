@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan was read before design by reviewers who had only the specification and the plan. Each finding below was worked as a concrete case against the plan's own numbers, and the plan was fixed before the circuits were drawn. A second reading of the plan added the cases S1 and S2, and a reading of the steps that draw the core and build the model added T1 to T5. No limit was eased.
+The plan was read before design by reviewers who had only the specification and the plan. Each finding below was worked as a concrete case against the plan's own numbers, and the plan was fixed before the circuits were drawn. A second reading of the plan added the cases S1 and S2, and a reading of the steps that draw the core and build the model added T1 to T5. A reading of the steps that draw the whole channel and add its modes added U1 to U8; the cases that belong to the modes (U1, U4, U5 and part of U7) are still open, because those modes are not built yet. No limit was eased.
 
 .. list-table::
    :header-rows: 1
@@ -97,3 +97,43 @@ The plan was read before design by reviewers who had only the specification and 
      - medium
      - The counters are sized from their parameters, elaboration fails on a wait that the sequence cannot run, and the logic bench reads the waits from the controller it tests.
      - the logic bench run again with N_RANGE = 300
+   * - U1
+     - Power-down discharges the start-up capacitor C1 so that start-up fires on wake, but the PMOS kicker M9 drives tens of uA (about 70 uA at tt) into the bias core for the whole sleep, against a 1 uA budget.
+     - high
+     - A PMOS switch in M9's source leg, off in power-down, with C1 discharged behind it, so that the kick comes only on wake.
+     - open: power-down is not built yet, so no power-down current row runs
+   * - U2
+     - Each R_T segment was one straight rppd of 0.5 by 196.6 um, which cannot lie in a compact reference, and a folded one fails LVS.
+     - high
+     - Each segment is four series units of 49.15 um and R0 three of 46.67 um, in the schematic and the layout alike, in chain order with a dummy at each end. The reference is 80.0 by 86.0 um. The extra contact heads lower Iref by 0.42 % at tt.
+     - LVS of spurt_iref in `signoff/spurt_channel.toml`; the range ratio (code 11 against 00) of the extracted reference is 2.4963 at tt and 2.4968 at ss_cold from startup and iref_step; the range-ratio row with mismatch is not built yet
+   * - U3
+     - With the mux and the reference extracted, the channel configuration would rerun the four-channel convert for its gain row and double its CPU time.
+     - high
+     - The channel's gain bench is `bench/convert_pair.sp`, two electrodes of 10 and 22 pF that end after the second Cend.
+     - the gain row of `signoff/spurt_channel.toml` and the CI phase times in the README
+   * - U4
+     - Wake is judged on Iref alone, so a first count 3 % off after wake would pass the gain row.
+     - medium
+     - N_WAKE is set from the first conversion after wake, which must lie within 1 count of a steady-state conversion at ss_cold.
+     - open: wake is not built yet
+   * - U5
+     - An electrode tied to vdda is held at ground by its reset switch, which then carries 3.3 mA or more through the shared vssa strap.
+     - medium
+     - The tied-high case measures the reset current on the drawn vssa, or the controller leaves the reset of a flagged channel open.
+     - open: the electrode-fault row is not built yet. The drawn MNR source strap (0.3 um Metal1) and the ch columns (0.2 um Metal2) are not sized for 3.3 mA
+   * - U6
+     - signoff's LVS fails on ideal elements, but spurt_ls carried Cw1 to Cw3 and spurt_channel.spice carried cw_iref, cw_ibb and cw_ibc.
+     - high
+     - The mux, level shifter and reference lost their wire loads to their layouts. The channel's three estimated loads moved into `spice/spurt_channel_wires.spice`, which only the benches of the channel as a netlist read, by instance path.
+     - LVS of spurt_ls, spurt_mux, spurt_iref and spurt_channel in `signoff/spurt_channel.toml`
+   * - U7
+     - A shorted electrode at C_ER 4000 counts for 80 us on transistors, 22 to 40 CPU-minutes in one run; codes 10 and 11 at full scale need 38 to 46 us.
+     - high
+     - The transistor overrun case is to run with C_ER = 200, and per-code conversions with small electrodes.
+     - open: neither case is built yet; C_ER of 4094 and 4095 stay in the logic bench
+   * - U8
+     - Nine level shifters in one row are wider than the mux, and the channel side by side was estimated at 97 % of 0.045 mm2 before rails, shields and ports.
+     - medium
+     - The eight level shifters stand in two rows of four, the resistors are split into units, and the channel's gaps carry the shielded tracks.
+     - spurt_channel.area_um2 from its GDS: 382.4 by 86.0 um, 32,886 um2 (0.0329 mm2) with rails, shields and ports

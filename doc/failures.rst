@@ -141,3 +141,24 @@ Lock check failed on a new locked file
 
 Pump noise read from a parked pump
    When the model's pump noise was first taken from a second drawn core instead of the leaf pump, the count noise at tt fell from 0.113 to 0.074 count. The core's trip latch had settled in its set state in the operating point, so the pump carried 8.5e-15 A and only the buffer's noise reached vc. A nodeset on trip_h alone did not hold the latch, and the bench's threshold of 3.0 V lay outside the comparator's input range, which held csen high. The bench now sets the threshold to 2.0 V and starts the latch's own nodes clear, and the model refuses a noise deck whose pump carries less than 1 uA. The count noise at tt is then 0.1127 count (`signoff sim signoff/spurt.toml model --corner tt --samples 0`).
+
+Level shifter DRC on its first drawing
+   The n-well ties of spurt_ls ran to the cell edge, where the well could not enclose them (NW.e1), the vssa tie sat 0.37 um from two NMOS gates (pSD.j1), and the strips of the 0.3 and 0.5 um devices fell short of minimum metal area (M1.d, M2.d). The ties are inset by 0.62 um, the vssa tie is 0.5 um tall, and the short strips have straps on both metals.
+
+Mux guard rings in the substrate
+   The first mux drawing had its PMOS well rings outside any n-well, since the PCell's own well covers only the device (NW.d1, NW.e1, LU.a, NBL.e). The n-well now reaches 0.62 um beyond each ring.
+
+Select complement missing from three slices
+   Reading the mux script before its first build showed that each sel_hb track ran from the level shifter to the hold gate only, so the slices of channels 1 to 3 were not joined to it. Each track now spans from its least to its greatest drop.
+
+Resistor heads below minimum Metal2 area
+   The kit's rppd cell in Magic puts its own Via1 and a Metal2 pad of 0.133 um2 on each head, under the 0.144 um2 minimum (M2.d). The reference script widens every head's Metal2 to 0.36 by 0.5 um. An extra Via1 on R0's heads sat 2.5 nm from the cell's own, because a unit of 46.665 um is off the 5 nm grid (V1.a), so R0's units are 46.67 um and no head gets a via of its own.
+
+R_T unit shorted into the degeneration net
+   The first LVS of the reference found an R_T unit joined to deg, whose Metal2 drops crossed the resistor heads. The deg track now lies above the heads.
+
+Reference beyond LU.b reach
+   The kit's DRC passed the first reference drawing, but the project's own LU.b measurement found N+ of M19 and M18 26.6 um from a substrate tie. A tie strip beside M19 and the row tie carried to the east edge bring the worst distance to 19.9 um.
+
+Op-amp fault drawn by exchanging the gates
+   The first form of the reference op-amp fault took the gates of M15 and M16 to each other's tracks, and its Metal2 risers met other drops (M2.b, M3.d) and shorted nets in LVS. The fault now exchanges the drains of the matched pair instead, which is the same circuit with the two names exchanged, and the patched copy passes DRC and LVS.
