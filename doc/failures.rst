@@ -140,7 +140,7 @@ Lock check failed on a new locked file
    The first CI run after the comparator's keep-alive sinks failed the lock check, because the shared lock had gained the limits of the drawn channel (a gain row on the whole channel drawn and extracted) and the project had no copy. The file was copied in with the other locked limits, signoff/spurt_channel.toml runs its row, and the row stays open in signoff/pending until the channel is drawn.
 
 Pump noise read from a parked pump
-   When the model's pump noise was first taken from a second drawn core instead of the leaf pump, the count noise at tt fell from 0.113 to 0.074 count. The core's trip latch had settled in its set state in the operating point, so the pump carried 8.5e-15 A and only the buffer's noise reached vc. A nodeset on trip_h alone did not hold the latch, and the bench's threshold of 3.0 V lay outside the comparator's input range, which held csen high. The bench now sets the threshold to 2.0 V and starts the latch's own nodes clear, and the model refuses a noise deck whose pump carries less than 1 uA. The count noise at tt is then 0.1127 count (`signoff sim signoff/spurt.toml model --corner tt --samples 0`).
+   When the model's pump noise was first taken from a second drawn core instead of the leaf pump, the count noise at tt fell from 0.113 to 0.074 count. The core's trip latch had settled in its set state in the operating point, so the pump carried 8.5e-15 A and only the buffer's noise reached vc. A nodeset on trip_h alone did not hold the latch, and the bench's threshold of 3.0 V lay outside the comparator's input range, which held csen high. The bench now sets the threshold to 2.0 V, and the model refuses a noise deck whose pump carries less than 1 uA. Nodesets on the latch's own nodes held it clear at tt, but in the next CI run the ff_hot deck settled in the set state again (3.2 pA of pump current) and the model refused it. The bench now holds the latch's q output at ground through 100 Ohm, which carries only 56 pA of leakage in the clear state and leaves the set state no solution.
 
 Level shifter DRC on its first drawing
    The n-well ties of spurt_ls ran to the cell edge, where the well could not enclose them (NW.e1), the vssa tie sat 0.37 um from two NMOS gates (pSD.j1), and the strips of the 0.3 and 0.5 um devices fell short of minimum metal area (M1.d, M2.d). The ties are inset by 0.62 um, the vssa tie is 0.5 um tall, and the short strips have straps on both metals.

@@ -27,10 +27,11 @@ vin_c vc_c 0 dc 2.0 ac 1
 ccsen_c csen_c 0 5f
 
 * pump into a held vc through the drawn core, its current read as a voltage across 1 Ohm
-* The trip latch is started clear, because with chg_h high it holds either state in an
-* operating point. Its nodes are named xcomp_q in the extracted core and xcomp.q in the
-* schematic. ngspice ignores the nodeset of the name that is absent, but only with a
-* plain value, so the schematic's latch gets q alone and comes last.
+* The trip latch holds either state in an operating point while chg_h is high, so a
+* 100 Ohm pulldown on its q output holds it clear. It carries only leakage (56 pA at
+* ff_hot) in that state, in which the nodeset alone failed at ff_hot. The extracted
+* core names the node xcomp_q and the schematic xcomp.q; on the absent name the
+* resistor ties a spare node to ground.
 xiref_p vref iref_p ibias_buf_p ibias_comp_p d1_hb d0_hb vdda 0 spurt_iref
 xpump_side vc_p vcp_p vth_p iref_p ibias_buf_p ibias_comp_p chg_h csen_p vddl vdda 0 spurt_core
 vth_p vth_p 0 2.0
@@ -38,8 +39,8 @@ vin_p vcs_p 0 dc 1.0 ac 1
 vsense vcs_p vc_p 0
 hsense isense 0 vsense 1
 ccsen_p csen_p 0 5f
-.nodeset v(xpump_side.trip_h)=0 v(xpump_side.xcomp_qb)={vdd} v(xpump_side.xcomp_q)=0
-+ v(xpump_side.xcomp.q)=0
+rclear_x xpump_side.xcomp_q 0 100
+rclear_s xpump_side.xcomp.q 0 100
 
 * lone rppd resistor, to show that the kit's resistors make thermal noise here
 irppd 0 rtest dc 10u ac 1

@@ -21,14 +21,14 @@ While a channel is not charging, the pump current is steered into the dump node 
 
 | Cell | Form | Contents |
 |---|---|---|
-| spurt_ls | xschem | 1.2-to-3.3 V level shifter with true and complement outputs |
-| spurt_mux | xschem | four transmission gates, four reset switches, the DSW switch, a stack that holds vc at ground while no channel is selected, and eight level shifters |
-| spurt_iref | xschem | beta-multiplier bias core with start-up, PMOS-input op-amp, NMOS pass device, R_T of 200 to 500 kOhm in rppd |
+| spurt_ls | xschem, Magic | 1.2-to-3.3 V level shifter with true and complement outputs |
+| spurt_mux | xschem, Magic | four transmission gates, four reset switches, the DSW switch, a stack that holds vc at ground while no channel is selected, and eight level shifters |
+| spurt_iref | xschem, Magic | beta-multiplier bias core with start-up, PMOS-input op-amp, NMOS pass device, R_T of 200 to 500 kOhm in rppd units of 49.15 um |
 | spurt_pump | xschem | cascoded 1:1 PMOS mirror, steering pair to vc and vcp, cascoded NMOS dump leg |
 | spurt_buffer | xschem | complementary input pairs with constant-gm current switch and keep-alive, folded cascode, Monticelli class-AB output |
 | spurt_comp | xschem | NMOS-input preamplifier with keep-alive sinks on its outputs, second stage, set-dominant trip latch, csen driver on vddl |
 | spurt_core | SPICE, Magic | pump, buffer and comparator, drawn by `layout/spurt_core.tcl` |
-| spurt_channel | SPICE | mux, reference and core |
+| spurt_channel | SPICE, Magic | mux, reference and core, drawn by `layout/spurt_channel.tcl` |
 | spurt_ctrl | SystemVerilog | conversion sequence, synchroniser, 12-bit saturating counter |
 
 ## Ports of spurt_channel
@@ -59,19 +59,25 @@ While a channel is not charging, the pump current is steered into the dump node 
 
 After reset every sel stays low and DSW high for the larger of N_GAP and N_RANGE, both 160 cycles. Each conversion starts with Cstart, waits N_SENSE = 4 cycles for the synchronised csen to show the selected electrode, then raises chg and CNT_EN together. A channel whose csen is already high, or whose count passes c_er or reaches 4095, raises cerr and is skipped until a restart or a new range code. A new range code is followed by N_RANGE cycles before the next Cstart, which is three times the 51 cycles that Iref needs at ss_cold to settle within 0.1 % (the iref_step row). Each wait counter is as wide as its parameter needs, and elaboration fails on a wait that the sequence cannot run.
 
-## Layout of the core
+## Layout
 
-The pump, buffer and comparator are drawn in Magic as one core, 247.0 um by 86.0 um (21,242 um2). `make layout` runs `layout/spurt_core.tcl`, which sources one script for each block and their shared drawing helpers (`layout/draw.tcl`), places the comparator (mirrored) under the pump on the left, routes vc, vcp, trip_h and chg_h through a channel of Metal2 trunks to the buffer on the right, and labels the ports on metal in the top cell. `layout/add_extblock.py` then adds the EXTBlock layer that Magic leaves off the rppd resistors.
+The channel is drawn in Magic on the kit's PCells, 382.4 um by 86.0 um (32,886 um2, 0.0329 mm2 with rails, shields and ports). `make layout` runs one script for each block (`layout/spurt_*.tcl`), all written with the shared drawing vocabulary of `layout/draw.tcl` (place a device by its gate centre, ask for its strips, strap, via, tie, ring, port), and `layout/add_extblock.py` then adds the EXTBlock layer that Magic leaves off the rppd resistors. Every block is 86 um high, with a vssa rail along the bottom and a vdda rail along the top on Metal2, and uses Metal1 to Metal3 only, except the reference's MIM capacitors.
 
-![Layout of spurt_core](doc/spurt_core_layout.png)
+![Layout of spurt_channel](doc/spurt_channel_layout.png)
 
-| Block | Size, um | Matched devices |
+From west to east the channel holds the reference, a 6 um gap, the mux, a 5 um gap and the core. The electrode pins lie on the south edge and the logic pins, vref, vth and csen on the north edge. The bias lines iref_p, ibias_buf and ibias_comp leave the reference on Metal4, cross the first gap on Metal5 and run over the mux and the core on Metal4 tracks with a vssa shield 0.8 um above and below. vc runs the same way from the mux to the core's vc trunk, and chg_h reaches the core on its own Metal4 track, separated from vc by vc's shield. The shields are tied to vssa through a Metal5 strap in the second gap, which also carries vth and csen up to the north edge on Metal3.
+
+| Block | Size, um | Drawing |
 |---|---|---|
+| spurt_iref | 80.0 x 86.0 | 25 vertical rppd units in one row (dummy, R0 as three units of 46.67 um, R_T as twenty units of 49.15 um in chain order, dummy); the bias core's 4u/4u NMOS as B B A B B; the op-amp pair as A B B A halves between dummies; C1 and C2 stacked beside the resistors |
+| spurt_mux | 44.4 x 86.0 | the four TG/reset slices side by side in one orientation at a 5 um pitch, each in a substrate ring and a well ring; the hold stack and DSW beside vc; the eight level shifters in two rows of four on the logic side |
+| spurt_ls | 10.0 x 13.35 | one cell, one orientation, rails across its full width |
+| spurt_core | 247.0 x 86.0 | comparator (mirrored) under the pump on the left, a channel of Metal2 trunks for vc, vcp, trip_h and chg_h, the buffer on the right |
 | spurt_pump | 39.5 x 42.4 | MP0 and MP1 as 4u/4u units in the order dummy, A, B, B, A, dummy, with their cascodes below in the same order; MN4 with its mirror references |
 | spurt_buffer | 170.0 x 86.0 | both input pairs, MN1/MN2 and MP1/MP2 as ABBA arrays with dummies; a substrate-tie ring around the input pairs |
 | spurt_comp | 70.5 x 25.0 | the input pair as 2u/1u fingers, dummy, A B B A A B B A, dummy |
 
-The kit's KLayout DRC finds no error, LVS matches the schematic, and the benches simulate the netlist extracted with capacitance. `make rules` measures two of the kit's rules on the GDS with `layout/rules.py`: every point of an N+ area lies within 15.0 um of a substrate tie (LU.b allows 20 um), and the space beside wide lines is at least 0.25 um on Metal1 and 0.45 um on Metal2 (0.22 and 0.24 um required). The picture is made by `make picture` from the GDS.
+The kit's KLayout DRC finds no error in the channel, the mux, the level shifter, the reference or the core, and each matches its schematic in LVS (`signoff/spurt_channel.toml` and `signoff/spurt_core.toml`). `make rules` measures two of the kit's rules on every drawn block with `layout/rules.py`: every point of an N+ area lies within 19.9 um of a substrate tie in the reference and the channel, 15.0 um in the core and 3.1 um in the mux (LU.b allows 20 um), and the space beside wide lines meets its rule on every metal. The layout Tcl of all blocks is 1,446 lines. The pictures are made by `make picture` from the GDS.
 
 | Port of spurt_core | Layer, edge |
 |---|---|
@@ -81,6 +87,8 @@ The kit's KLayout DRC finds no error, LVS matches the schematic, and the benches
 | iref_p | Metal3, left edge |
 | ibias_buf | Metal3, right edge |
 | vdda, vssa | Metal2 rails along the top and bottom |
+
+![Layout of spurt_core](doc/spurt_core_layout.png)
 
 ## Results
 
@@ -152,7 +160,7 @@ Other targets run outside CI:
 | `make flow` | takes spurt_ctrl through the stock OpenROAD flow in `$FLOW_HOME` (`flow/run.sh`) |
 | `make datasheet` | runs the model and buffer_ac benches at the three corners and draws the datasheet's curves (needs matplotlib) |
 | `make drawings` | exports the pump and buffer schematics as PNG (needs rsvg-convert from Debian's librsvg2-bin) |
-| `make picture` | draws the core's layout as PNG |
+| `make picture` | draws the layouts of the core and the channel as PNG |
 | `make crossings` | runs each block's shortest bench at the crossings of the ranges |
 
 ## Documents
