@@ -17,8 +17,8 @@ down to the smallest electrode.
 
 Every figure below carries a tag that says where it comes from:
 
-- **extracted**: transistors, with the pump, buffer and comparator simulated from the drawn and
-  extracted core (the reference, mux and interface cells are schematics);
+- **extracted**: transistors, with the reference, mux, level shifters and core simulated from their
+  drawn and extracted layouts (only the controller's interface cells are schematics);
 - **schematic**: transistors, from the xschem schematics;
 - **model**: the behavioural model in ``spurt/model.py``, built at each corner from tables that the
   model bench simulates on the extracted core;
@@ -152,7 +152,7 @@ Characteristics
 ---------------
 
 The table gives every row of the specification at the three corners, with the limit it is held
-to. Transistor figures come from CI (``.ci/run``) on a clean clone of commit 6c78d68, model figures
+to. Transistor figures come from CI (``.ci/run``) on a clean clone of commit d498d34, model figures
 from the model bench in the same run, and the controller's from its logic and flow benches there.
 Ranges give the least and greatest of the mismatch samples.
 
@@ -174,21 +174,27 @@ Ranges give the least and greatest of the mismatch samples.
    * - Count at 10 and 22 pF
      -
      - extracted
-     - 208, 448
-     - 227, 488
-     - 190, 408
+     - 208, 449
+     - 227, 490
+     - 190, 409
    * - Gain, counts/pF, 5 mismatch samples
      - 14 to 26
      - extracted
-     - 19.92 to 20.25
-     - 21.75 to 22.00
+     - 19.83 to 20.17
+     - 21.67 to 22.00
      - 18.08 to 18.33
+   * - Gain of the whole channel drawn, 10 and 22 pF, counts/pF
+     - 14 to 26
+     - extracted channel
+     - 20.00
+     - 21.83
+     - 18.25
    * - Count at 5 and 140 pF
      -
      - model
-     - 108, 2799
-     - 118, 3055
-     - 99, 2547
+     - 108, 2810
+     - 118, 3067
+     - 99, 2558
    * - INL over 5 to 140 pF, % of full scale
      - 0.3 (stretch 0.1)
      - model
@@ -200,23 +206,23 @@ Ranges give the least and greatest of the mismatch samples.
      - model
      - 0.113
      - 0.120
-     - 0.106
+     - 0.107
    * - Model against transistors at 22 pF, %
      - 1.0
      - model, extracted
-     - 0 (447 and 447)
-     - 0 (488 and 488)
-     - 0 (407 and 407)
+     - 0 (449 and 449)
+     - 0 (489 and 489)
+     - 0 (409 and 409)
    * - Scan of four channels at 140 pF, us
      -
      - model
-     - 224.8
-     - 245.3
-     - 204.6
+     - 225.7
+     - 246.2
+     - 205.5
    * - Supply current, logic excluded, uA
      - 130
      - extracted
-     - 84.4
+     - 83.9
      -
      -
    * - Pump current change over Vc = 0.05 to 2.0 V at 3.0 V, %
@@ -228,32 +234,32 @@ Ranges give the least and greatest of the mismatch samples.
    * - Buffer tracking at 3.0 V, 10 uA load, mean + 3 sigma of 30, mV
      - 10 (stretch 3)
      - extracted
-     - 3.75
-     - 3.69
-     - 3.95
+     - 3.44
+     - 3.41
+     - 3.53
    * - Buffer phase margin, 140 pF switched in, degrees
      - 55
      - extracted
-     - 73.6
-     - 76.1
-     - 66.4
+     - 73.5
+     - 76.0
+     - 66.6
    * - Reference loop phase margin, degrees
      - 55
-     - schematic, extracted load
-     - 79.5
-     - 80.5
-     - 78.3
+     - extracted
+     - 79.2
+     - 80.1
+     - 78.0
    * - Reference current 20 us after supply ramps of 1 and 100 us, uA
      - 3.5 to 6.5
-     - schematic, extracted load
-     - 4.99
-     - 4.57
-     - 5.48
+     - extracted
+     - 4.97
+     - 4.55
+     - 5.45
    * - Reference settling after a range step, cycles to 0.1 %
      - 80
-     - schematic, extracted load
+     - extracted
      -
-     - 50.6
+     - 51.0
      -
    * - Comparator input noise, uV rms
      -
@@ -276,9 +282,8 @@ Ranges give the least and greatest of the mismatch samples.
 
 The buffer tracking misses its stretch limit of 3 mV at every corner. Every other row meets its
 limit, the INL row also its stretch limit. The gain row is also held on the whole channel drawn
-and extracted as one block, which is not drawn yet, so that row is open. On the schematic it gives
-20.0, 21.75 and 18.17 counts/pF at tt, ss_cold and ff_hot. Every operating point converged without
-ngspice's transient fallback.
+and extracted as one block, on two electrodes of 10 and 22 pF. Every operating point converged
+without ngspice's transient fallback.
 
 Curves
 ------
@@ -320,6 +325,12 @@ Design
 .. figure:: spurt_buffer_schematic.png
 
    Class-AB buffer, with the operating point at tt beside each device (schematic).
+
+.. figure:: spurt_channel_layout.png
+
+   The drawn channel, 382.4 um by 86.0 um (0.0329 mm2): reference on the left, mux in the middle,
+   core on the right. Electrode pins are on the bottom edge, logic pins on the top edge, and the
+   bias lines and vc run on shielded Metal4 tracks.
 
 .. figure:: spurt_core_layout.png
 

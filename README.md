@@ -77,7 +77,7 @@ From west to east the channel holds the reference, a 6 um gap, the mux, a 5 um g
 | spurt_buffer | 170.0 x 86.0 | both input pairs, MN1/MN2 and MP1/MP2 as ABBA arrays with dummies; a substrate-tie ring around the input pairs |
 | spurt_comp | 70.5 x 25.0 | the input pair as 2u/1u fingers, dummy, A B B A A B B A, dummy |
 
-The kit's KLayout DRC finds no error in the channel, the mux, the level shifter, the reference or the core, and each matches its schematic in LVS (`signoff/spurt_channel.toml` and `signoff/spurt_core.toml`). `make rules` measures two of the kit's rules on every drawn block with `layout/rules.py`: every point of an N+ area lies within 19.9 um of a substrate tie in the reference and the channel, 15.0 um in the core and 3.1 um in the mux (LU.b allows 20 um), and the space beside wide lines meets its rule on every metal. The layout Tcl of all blocks is 1,446 lines. The pictures are made by `make picture` from the GDS.
+The kit's KLayout DRC finds no error in the channel, the mux, the level shifter, the reference or the core, and each matches its schematic in LVS (`signoff/spurt_channel.toml` and `signoff/spurt_core.toml`). `make rules` measures two of the kit's rules on every drawn block with `layout/rules.py`: every point of an N+ area lies within 19.9 um of a substrate tie in the reference and the channel, 15.0 um in the core and 3.1 um in the mux (LU.b allows 20 um), and the space beside wide lines meets its rule on every metal. In CI the faults check runs `make rules` on the clean copy as well as on the copy with the tie ring left out, so the measurement covers every drawn block. The layout Tcl of all blocks is 1,446 lines. The pictures are made by `make picture` from the GDS.
 
 | Port of spurt_core | Layer, edge |
 |---|---|
@@ -92,58 +92,78 @@ The kit's KLayout DRC finds no error in the channel, the mux, the level shifter,
 
 ## Results
 
-The core (pump, buffer and comparator) is simulated as drawn and extracted with capacitance. The reference, the mux and the controller's interface cells have no layout and stay schematics, so signoff's own table tags the rows of `signoff/spurt.toml` "schematic" while the core inside them is the extracted netlist. The rows of `signoff/spurt_core.toml` hold the extracted core alone and are tagged "layout". The gain row of `signoff/spurt_channel.toml` holds the whole channel drawn and extracted as one block. The channel is not drawn as one block yet, so that row runs on the schematic and stays open in `signoff/pending`.
+Every block of the channel is drawn. The rows of `signoff/spurt.toml` simulate the extracted level shifter, mux, reference and core, joined by the hand-written channel netlist with its three estimated bias-line loads (`spice/spurt_channel_wires.spice`). Only the controller's interface cells (sg13g2_buf_1 and sg13g2_buf_2) stay schematics, which is why signoff tags the conversion rows "schematic". The rows of `signoff/spurt_core.toml` hold the extracted core alone. The gain row of `signoff/spurt_channel.toml` holds the whole channel drawn and extracted as one block, on two electrodes of 10 and 22 pF.
 
-The extracted, model and flow figures come from `.ci/run` on a clean clone of commit 6c78d68 with an empty HOME, on this machine's 8 cores. The schematic figures come from `signoff sim signoff/spurt.toml convert pump buffer_dc buffer_ac iref_ac startup iref_step --schematic` with the schematics of commit 3f160b4, whose core cells have lost their estimated wire loads to the drawn core, and whose comparator has no keep-alive sinks yet. That run was not repeated after the sinks were added. The reference rows (iref_pm, startup, iref_step) simulate the reference as a schematic with the extracted core as its load. Ranges give the least and greatest of the mismatch samples.
+The figures come from `.ci/run` on a clean clone of commit d498d34 with an empty HOME, on this machine's 8 cores. The last column gives the figures of the CI run of commit 6c78d68, with the core drawn and the mux and reference as schematics. Ranges give the least and greatest of the mismatch samples.
 
-| Row | Limit | Netlist | tt | ss_cold | ff_hot |
+| Row | Limit | tt | ss_cold | ff_hot | CI of 6c78d68 (tt, ss_cold, ff_hot) |
 |---|---|---|---|---|---|
-| conversion_tt, channels (counts at 10, 22, 5, 5 pF) | 4 | extracted | 4 (208, 448, 109, 109) | | |
-| conversion, channels | 4 | extracted | 4 | 4 (227, 488, 119, 119) | 4 (190, 408, 99, 99) |
-| | | schematic | 4 | 4 | 4 |
-| gain, counts/pF, 5 mismatch samples | 14 to 26 | extracted | 19.92 to 20.25 | 21.75 to 22.00 | 18.08 to 18.33 |
-| | | schematic | 19.92 to 20.17 | 21.67 to 22.00 | 18.08 to 18.33 |
-| supply_current, uA | 130 max | extracted | 84.4 | | |
-| | | schematic | 83.9 | | |
-| pump_flatness at 3.0 V, %, core alone (`spurt_core.toml`) | 1.0 max | extracted | 0.189 | 0.174 | 0.205 |
-| pump_flatness at 3.0 V, %, fed by the reference | 1.0 max | extracted | 0.190 | 0.178 | 0.203 |
-| | | schematic | 0.186 | 0.175 | 0.200 |
-| buffer_tracking at 3.0 V, mV, mean + 3 sigma of 30 | 10 max | extracted | 3.75 | 3.69 | 3.95 |
-| | | schematic | 3.39 | 3.33 | 3.62 |
-| buffer_tracking_stretch, mV (printed, gates nothing) | 3 max | extracted | 3.75, missed | 3.69, missed | 3.95, missed |
-| buffer_pm, degrees | 55 min | extracted | 73.6 | 76.1 | 66.4 |
-| | | schematic | 74.8 | 77.2 | 67.9 |
-| iref_pm, degrees | 55 min | extracted core | 79.5 | 80.5 | 78.3 |
-| startup, uA (tramp 1 us and 100 us) | 3.5 to 6.5 | extracted core | 4.99 | 4.57 | 5.48 |
-| iref_step, cycles to 0.1 % (project row) | 80 max | extracted core | | 50.6 | |
-| | | schematic | | 50.6 | |
-| logic_bench, failures (defaults and N_RANGE = 300) | 0 | RTL | 0 | | |
-| logic_reset, unknown outputs | 0 | RTL | 0 | | |
+| conversion_tt, channels (counts at 10, 22, 5, 5 pF) | 4 | 4 (208, 449, 109, 109) | | | 4 (208, 448, 109, 109) |
+| conversion, channels | 4 | 4 | 4 (227, 490, 118, 118) | 4 (190, 409, 99, 99) | 4, 4, 4 |
+| gain, counts/pF, 5 mismatch samples | 14 to 26 | 19.83 to 20.17 | 21.67 to 22.00 | 18.08 to 18.33 | 19.92 to 20.25, 21.75 to 22.00, 18.08 to 18.33 |
+| gain of the whole channel drawn, counts/pF (`spurt_channel.toml`) | 14 to 26 | 20.00 (209, 449) | 21.83 (228, 490) | 18.25 (190, 409) | open |
+| supply_current, uA | 130 max | 83.9 | | | 84.4 |
+| pump_flatness at 3.0 V, %, core alone (`spurt_core.toml`) | 1.0 max | 0.189 | 0.174 | 0.205 | 0.189, 0.174, 0.205 |
+| pump_flatness at 3.0 V, %, fed by the reference | 1.0 max | 0.190 | 0.178 | 0.203 | 0.190, 0.178, 0.203 |
+| buffer_tracking at 3.0 V, mV, mean + 3 sigma of 30 | 10 max | 3.44 | 3.41 | 3.53 | 3.75, 3.69, 3.95 |
+| buffer_tracking_stretch, mV (printed, gates nothing) | 3 max | 3.44, missed | 3.41, missed | 3.53, missed | missed at every corner |
+| buffer_tracking_nominal at 3.0 V, mV, no mismatch (project row) | 10 max | 0.029 | 0.019 | 0.302 | |
+| buffer_pm, degrees | 55 min | 73.5 | 76.0 | 66.6 | 73.6, 76.1, 66.4 |
+| iref_pm, degrees | 55 min | 79.2 | 80.1 | 78.0 | 79.5, 80.5, 78.3 |
+| startup, uA (tramp 1 us and 100 us) | 3.5 to 6.5 | 4.97 | 4.55 | 5.45 | 4.99, 4.57, 5.48 |
+| iref_step, cycles to 0.1 % (project row) | 80 max | | 51.0 | | 50.6 at ss_cold |
+| comparator_delay at 1 V/us, ns (project row, schematic comparator) | 30 max | 7.64 | 8.18 | 7.19 | |
+| comparator_delay_spread, 0.025 to 1.5 V/us, ns (project row) | 40 max | 10.9 | 11.3 | 10.3 | |
+| comparator_edges, csen edges in one trip (project row) | 1 | 1 | 1 | 1 | |
+| comparator_noise, uV rms (project row, schematic comparator) | 300 max | 258 | 246 | 273 | |
+| logic_bench, failures (defaults and N_RANGE = 300) | 0 | 0 | | | 0 |
+| logic_reset, unknown outputs | 0 | 0 | | | 0 |
 
-The model rows come from the model bench, which at each corner simulates its tables on the extracted core (the pump noise on the leaf pump, see `doc/failures.rst`), builds the model of `spurt/model.py` from them and runs one transistor conversion of a 22 pF electrode on channel 0 for the agreement row. The count noise is an estimate from .noise, because ngspice has no periodic noise analysis and its devices are silent in transient. The flow rows come from the flow bench, which runs the stock OpenROAD flow on spurt_ctrl at 50 MHz (`flow/run.sh`) and times the routed controller at the slow (1.08 V, 125 C) and fast (1.32 V, -40 C) Liberty corners, one at a time, with a 5 % derate and the flow's extracted parasitics.
+No row moved by more than its noise. Splitting each R_T segment into four units added the resistance of three more pairs of contact heads to it (about 420 Ohm in 100 kOhm), which lowered Iref by 0.42 % at tt (startup 4.99 to 4.97 uA) and raised the count at 22 pF by one. The gain moves in steps of 1/12 count/pF, so it stays within one step of the run of 6c78d68. The buffer tracking fell by 0.3 to 0.4 mV, which is the sampling noise of a mean plus three sigma from 30 samples (sigma about 0.77 mV). The reference's phase margins fell by 0.3 to 0.4 degrees with its extracted wiring (367 fF).
+
+The model rows come from the model bench, which at each corner simulates its tables on the extracted reference, mux and core, builds the model of `spurt/model.py` from them and runs one transistor conversion of a 22 pF electrode on channel 0 for the agreement row. Its pump noise is now taken from a second drawn core with its trip latch held clear. The count noise is an estimate from .noise, because ngspice has no periodic noise analysis and its devices are silent in transient. The flow rows come from the flow bench, which runs the stock OpenROAD flow on spurt_ctrl at 50 MHz (`flow/run.sh`) and times the routed controller at the slow (1.08 V, 125 C) and fast (1.32 V, -40 C) Liberty corners, one at a time, with a 5 % derate and the flow's extracted parasitics.
 
 | Row | Limit | Source | tt | ss_cold | ff_hot |
 |---|---|---|---|---|---|
 | inl, % of full scale (line through 5 and 140 pF) | 0.3 max | model | 0.0072 | 0.0069 | 0.0073 |
 | inl_stretch (printed, gates nothing) | 0.1 max | model | 0.0072, met | 0.0069, met | 0.0073, met |
-| count_noise at 40 pF, counts rms (estimated from .noise) | 0.5 max | model | 0.113 | 0.120 | 0.106 |
-| model_agreement at 22 pF, % (model and transistor counts) | 1.0 max | model, extracted | 0 (447, 447) | 0 (488, 488) | 0 (407, 407) |
-| scan of four channels at 140 pF, us (no row) | | model | 224.8 | 245.3 | 204.6 |
+| count_noise at 40 pF, counts rms (estimated from .noise) | 0.5 max | model | 0.113 | 0.120 | 0.107 |
+| model_agreement at 22 pF, % (model and transistor counts) | 1.0 max | model, extracted | 0 (449, 449) | 0 (489, 489) | 0 (409, 409) |
+| scan of four channels at 140 pF, us (no row) | | model | 225.7 | 246.2 | 205.5 |
 | comparator input noise, uV rms (no row) | | extracted | 182 | 171 | 196 |
 | flow_violations, routing, DRC and antenna | 0 | flow | 0 | | |
 | flow_setup, ns (slow, fast) | 0 min | flow | 2.909 (2.909, 3.467) | | |
 | flow_hold, ns (slow, fast) | 0 min | flow | 0.182 (0.507, 0.182) | | |
-| gate-level logic bench, failures (no row) | | flow | 0 on the synthesised and the routed netlist | | |
 
-The faults check catches all five planted faults of `signoff/spurt.toml`: the PMOS input pair strapped off fails buffer_tracking, the cascode bias shorted to the pump output fails pump_flatness, the comparator's pair and loads with their sizes exchanged fail count_noise with 0.519 to 0.545 count, the tie ring left out fails the own LU.b figure with 32.7 um against 15.0 um, and DSW on the rising edge fails logic_bench. Both faults of `signoff/spurt_core.toml` are caught as well. `signoff/spurt_core.toml` and `signoff/spurt.toml` end SIGNOFF PASS. `signoff/spurt_channel.toml` ends SIGNOFF OPEN, because its gain row (20.0, 21.75 and 18.17 counts/pF on the schematic) waits for the drawn channel. Every operating point in the run converged without ngspice's transient fallback. The comparator's preamplifier outputs have had keep-alive sinks since commit e56234a, which mended the one run of the previous CI that needed it (see `doc/failures.rst`). `signoff run signoff/spurt.toml --release` was last run at commit 0c384a0, before the sinks, and ended SIGNOFF PASS. It was not repeated.
+The faults check catches all seven planted faults of `signoff/spurt.toml`, each a patch to a copy that changes the schematic and the layout script alike:
 
-One convert run on the extracted core at tt, run alone with `make convert`, took 5.0 CPU-minutes for 22 us of simulated time. One model run takes 4.5 to 6 minutes (its tables about 2 minutes, the rest the transistor conversion), and the flow bench about 2.5 minutes. The whole of `.ci/run` on 6c78d68 took 64.3 minutes of wall time and 247 CPU-minutes, which misses the aim of 30 minutes. The specification group of `signoff/spurt.toml` took 26.1 minutes, its faults check 31.7 minutes and the gain row of `signoff/spurt_channel.toml` 5.8 minutes, most of it in the buffer fault, which reruns the 90 mismatch runs of buffer_dc on the extracted core, and in the comparator fault, which reruns the model at three corners.
+| Fault | Caught by | Figure with the fault |
+|---|---|---|
+| buffer_single_pair (PMOS input pair strapped off) | buffer_tracking_nominal | 296.8 to 522.9 mV |
+| pump_bias_short (cascode bias shorted to the pump output) | pump_flatness | 55.2 to 93.5 % |
+| comparator_swapped_preamp (pair and loads with sizes exchanged) | comparator_noise | 1566 to 1844 uV |
+| tg_pmos_phase (MPT0 driven by sel0_h) | conversion_tt | 1 channel |
+| iref_opamp_swapped (op-amp inputs swapped) | startup | 2e-5 to 8e-5 uA |
+| layout_tie_ring (tie ring beside the buffer pairs left out) | own LU.b measurement | "LU.b violated" |
+| dsw_rising_edge (DSW on the rising edge) | logic_bench | 109 failures |
+
+Both faults of `signoff/spurt_core.toml` are caught as well (pump_flatness at 56.3 to 113.5 %, and LU.b). All three configurations end SIGNOFF PASS, and `signoff/pending` is empty. Every operating point converged without ngspice's transient fallback. An operating point of the core in 13 states (comparator low, tripped, chg_h low and high, range switches off, power-up with and without vref) at the three corners found nodes that carry under 1 nA only where they are expected: the inner nodes of the logic gates' series stacks, which share charge only with an output that another device holds, stage and logic outputs held at a rail by a conducting device, and the pump's bias with vref at ground, which follows iref_p. None needed a fix, so the core gained no keep-alive device. That search was run on scratch decks outside the repository.
+
+| Phase of `.ci/run` | Wall time |
+|---|---|
+| tools, install, build, tests | 12 s |
+| `signoff run signoff/spurt.toml` (spec 29.6 min, faults 8.2 min) | 37 min 50 s |
+| `signoff run signoff/spurt_channel.toml`, side by side | 13 min 24 s |
+| `signoff run signoff/spurt_core.toml`, side by side | 1 min 24 s |
+| whole run | 38 min 2 s (219 CPU-minutes) |
+
+The three configurations run side by side, so the whole run takes as long as `signoff/spurt.toml`, which misses the aim of 30 minutes but stays under 45. An earlier clean-clone run, at commit 6bf8630, gave the same figures for every other row but failed the model rows at ff_hot, where the noise deck's trip latch had settled in its set state (see `doc/failures.rst`). The two-channel convert of the extracted channel took 7.0, 13.3 and 6.5 minutes of wall time at tt, ss_cold and ff_hot, each one ngspice thread running beside the other configurations' runs, so its CPU time is at most that.
 
 ## Getting started
 
 You need the machine's ngspice with d_cosim and Icarus, xschem, Icarus Verilog, Magic, a Python with the klayout module (`$PYTHON_EXE`, by default /opt/eda/bin/python3), the IHP SG13G2 kit under `$PDK_ROOT` and the `signoff` command, which the project needs for its sign-off. Only a last line of `SIGNOFF PASS` from `signoff run` is signed off.
 
-Build the netlists, the controller and the core's layout, then run one conversion of the four electrodes at the typical corner:
+Build the netlists, the controller and the layouts, then run one conversion of the four electrodes at the typical corner:
 
     make convert
 
