@@ -147,7 +147,7 @@ The faults check catches all seven planted faults of `signoff/spurt.toml`, each 
 | layout_tie_ring (tie ring beside the buffer pairs left out) | own LU.b measurement | "LU.b violated" |
 | dsw_rising_edge (DSW on the rising edge) | logic_bench | 109 failures |
 
-Both faults of `signoff/spurt_core.toml` are caught as well (pump_flatness at 56.3 to 113.5 %, and LU.b). All three configurations end SIGNOFF PASS, and `signoff/pending` is empty. `signoff run --release signoff/spurt.toml`, run on the same clean clone after CI, ended SIGNOFF PASS as well (spec and faults each passed, 34 minutes). Every operating point converged without ngspice's transient fallback. An operating point of the core in 13 states (comparator low, tripped, chg_h low and high, range switches off, power-up with and without vref) at the three corners found nodes that carry under 1 nA only where they are expected: the inner nodes of the logic gates' series stacks, which share charge only with an output that another device holds, stage and logic outputs held at a rail by a conducting device, and the pump's bias with vref at ground, which follows iref_p. None needed a fix, so the core gained no keep-alive device. That search was run on scratch decks outside the repository.
+Both faults of `signoff/spurt_core.toml` are caught as well (pump_flatness at 56.3 to 113.5 %, and LU.b). All three configurations end SIGNOFF PASS, and `signoff/pending` is empty. `signoff run --release signoff/spurt.toml`, run on the same clean clone after CI, ended SIGNOFF PASS as well (spec and faults each passed, 35 minutes). Every operating point converged without ngspice's transient fallback. An operating point of the core in 13 states (comparator low, tripped, chg_h low and high, range switches off, power-up with and without vref) at the three corners found nodes that carry under 1 nA only where they are expected: the inner nodes of the logic gates' series stacks, which share charge only with an output that another device holds, stage and logic outputs held at a rail by a conducting device, and the pump's bias with vref at ground, which follows iref_p. None needed a fix, so the core gained no keep-alive device. That search was run on scratch decks outside the repository.
 
 | Phase of `.ci/run` | Wall time |
 |---|---|
