@@ -6,7 +6,7 @@
 #   draw_hwire, draw_vwire, draw_path       strap on one layer
 #   draw_run, draw_lift, draw_bridge        strap a placed device's strips and gate contacts
 #   draw_via1, draw_via2, draw_via2w, draw_stack   via between metals
-#   draw_tie, draw_ring, draw_port          substrate or well ties, pin of the cell
+#   draw_tie, draw_ring, draw_port, draw_pin   substrate or well ties, pin of a cell
 # Lengths are in um and snap to the 5 nm grid.
 
 proc draw_um {value} {
@@ -117,6 +117,7 @@ proc draw_ring {kind x0 y0 x1 y1 {width 1.0} {inset 0.2}} {
 
 # Pin of the cell, numbered when an index is given
 proc draw_port {name layer x0 y0 x1 y1 {index ""}} {
+    lappend ::draw_pins([cellname list self]/$name) [list $layer $x0 $y0 $x1 $y1]
     draw_rect $layer $x0 $y0 $x1 $y1
     label $name c $layer
     select area label
@@ -175,4 +176,10 @@ proc draw_bridge {name j {x ""}} {
     if {$x eq ""} {set x [draw_gx $name [expr {max($j - 1, 0)}]]}
     draw_rect metal1 [expr {min($strip, $x) - 0.15}] [expr {$pad - 0.42 * $out}] \
         [expr {max($strip, $x) + 0.15}] [expr {$pad + 0.08 * $out}]
+}
+
+# Layer and centre x y of the k-th pin of that name drawn in a cell
+proc draw_pin {cell name {k 0}} {
+    lassign [lindex $::draw_pins($cell/$name) $k] layer x0 y0 x1 y1
+    return [list $layer [expr {($x0 + $x1) / 2.0}] [expr {($y0 + $y1) / 2.0}]]
 }

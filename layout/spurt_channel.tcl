@@ -49,23 +49,35 @@ proc channel_draw {} {
     draw_vwire metal5 $ground 1.0 [expr {$height - 4.0}] 1.0
     channel_via $ground 1.5 2 5
 
+    # Pin centres of the blocks, in channel coordinates
+    foreach {cell x_cell} [list spurt_iref $iref_x spurt_mux $mux_x spurt_core $core_x] {
+        foreach key [array names ::draw_pins $cell/*] {
+            set net [lindex [split $key /] 1]
+            lassign [draw_pin $cell $net] layer x y
+            set pin($cell/$net) [list [expr {$x_cell + $x}] $y]
+        }
+    }
+    lassign $pin(spurt_iref/iref_p) iref_east
+
     # Range bits from the mux's shifters to the reference, on Metal2 across the bias gap
-    foreach {x y_ref y_mux} {80.8 38.6 67.6 81.6 39.2 67.0} {
-        draw_path metal3 79.85 $y_ref $x $y_ref
+    foreach {x net} {80.8 d0_hb 81.6 d1_hb} {
+        set y_ref [lindex $pin(spurt_iref/$net) 1]
+        set y_mux [lindex $pin(spurt_mux/$net) 1]
+        draw_path metal3 $iref_east $y_ref $x $y_ref
         draw_via2 $x $y_ref
         draw_vwire metal2 $x $y_ref $y_mux
         draw_via2 $x $y_mux
-        draw_path metal3 $x $y_mux [expr {$mux_x + 0.15}] $y_mux
+        draw_path metal3 $x $y_mux [lindex $pin(spurt_mux/$net) 0] $y_mux
     }
 
     # Bias lines: up to Metal4 at the reference, across on Metal5, along shielded Metal4 tracks
     set shield_x [expr {$iref_x + 85.2}]
-    foreach {x y_ref y_track x_end} [list \
-            82.6 65.0 15.6 [expr {$core_x + 0.15}] \
-            83.6 64.4 56.9 [expr {$core_x + 246.85}] \
-            84.6 49.8 70.7 [expr {$core_x + 0.5}]] {
-        channel_via 79.85 $y_ref 3 4
-        draw_path metal4 79.85 $y_ref $x $y_ref
+    foreach {x net x_end} [list 82.6 ibias_comp "" 83.6 ibias_buf "" 84.6 iref_p [expr {$core_x + 0.5}]] {
+        set y_ref [lindex $pin(spurt_iref/$net) 1]
+        lassign $pin(spurt_core/$net) x_pin y_track
+        if {$x_end eq ""} {set x_end $x_pin}
+        channel_via $iref_east $y_ref 3 4
+        draw_path metal4 $iref_east $y_ref $x $y_ref
         channel_via $x $y_ref 4 5
         draw_vwire metal5 $x $y_ref $y_track
         channel_via $x $y_track 4 5
@@ -74,40 +86,43 @@ proc channel_draw {} {
     }
 
     # vc from the mux to the core's vc trunk, shielded on Metal4
-    set vc_end [expr {$core_x + 74.2}]
-    channel_via [expr {$mux_right - 0.15}] 30.5 3 4
-    channel_track [expr {$mux_right - 0.15}] $vc_end 30.5 $mux_right [expr {$vc_end + 1.0}] $ground
-    channel_via $vc_end 30.5 2 4
+    lassign $pin(spurt_mux/vc) vc_x vc_y
+    set vc_end [lindex $pin(spurt_core/vc) 0]
+    channel_via $vc_x $vc_y 3 4
+    channel_track $vc_x $vc_end $vc_y $mux_right [expr {$vc_end + 1.0}] $ground
+    channel_via $vc_end $vc_y 2 4
 
     # chg_h down the logic gap on Metal3, then over to the core's chg_h trunk on Metal4
     set chg_x [expr {$mux_right + 0.8}]
-    set chg_end [expr {$core_x + 72.6}]
-    draw_path metal3 [expr {$mux_right - 0.15}] 69.3 $chg_x 69.3
-    draw_vwire metal3 $chg_x 35.0 69.3
+    set chg_end [lindex $pin(spurt_core/chg_h) 0]
+    lassign $pin(spurt_mux/chg_h) x_pin y_pin
+    draw_path metal3 $x_pin $y_pin $chg_x $y_pin
+    draw_vwire metal3 $chg_x 35.0 $y_pin
     channel_via $chg_x 35.0 3 4
     draw_path metal4 $chg_x 35.0 $chg_end 35.0
     channel_via $chg_end 35.0 2 4
 
     # vth and csen from the core's west edge up the logic gap to the north edge
-    foreach {net x y} [list vth [expr {$mux_right + 1.8}] 4.2 csen [expr {$mux_right + 2.8}] 13.4] {
-        draw_path metal3 $x $y [expr {$core_x + 0.15}] $y
+    foreach {net x} [list vth [expr {$mux_right + 1.8}] csen [expr {$mux_right + 2.8}]] {
+        lassign $pin(spurt_core/$net) x_pin y
+        draw_path metal3 $x $y $x_pin $y
         draw_vwire metal3 $x $y $height
         draw_port $net metal3 [expr {$x - 0.15}] [expr {$height - 0.5}] [expr {$x + 0.15}] $height
     }
 
     # vddl from the mux's east pin to the core's west pin
-    draw_rect metal2 [expr {$mux_right - 0.9}] 20.2 [expr {$core_x + 0.3}] 21.2
+    lassign [lindex $::draw_pins(spurt_mux/vddl) 1] layer x0 y0
+    lassign [lindex $::draw_pins(spurt_core/vddl) 0] layer x0_core y0_core x1 y1
+    draw_rect metal2 [expr {$mux_x + $x0}] $y0 [expr {$core_x + $x1}] $y1
 
     # Label the ports over the blocks' own pins
-    foreach {net k} {ch0 0 ch1 1 ch2 2 ch3 3} {
-        set x [expr {$mux_x + 4.0 + 5.0 * $k}]
-        draw_port $net metal3 [expr {$x - 0.15}] 0 [expr {$x + 0.15}] 3.6
+    foreach {cell x_cell nets} [list spurt_mux $mux_x {ch0 ch1 ch2 ch3 sel0 sel1 sel2 sel3 d1 d0 dsw chg vddl} \
+            spurt_iref $iref_x {vref}] {
+        foreach net $nets {
+            lassign [lindex $::draw_pins($cell/$net) 0] layer x0 y0 x1 y1
+            draw_port $net $layer [expr {$x_cell + $x0}] $y0 [expr {$x_cell + $x1}] $y1
+        }
     }
-    foreach {net x} {sel0 5.815 sel1 15.815 sel2 25.815 sel3 35.815 d1 6.415 d0 16.415 dsw 26.415 chg 36.415 vddl 43.8} {
-        set x [expr {$mux_x + $x}]
-        draw_port $net metal3 [expr {$x - 0.15}] [expr {$height - 0.5}] [expr {$x + 0.15}] $height
-    }
-    draw_port vref metal3 [expr {$iref_x + 39.85}] [expr {$height - 1.0}] [expr {$iref_x + 40.15}] $height
     draw_port vdda metal2 0 [expr {$height - 3.0}] $right $height
     draw_port vssa metal2 0 0 $right 3.0
 
