@@ -76,3 +76,16 @@ xbd0 d0   d0_l   vddlc 0 sg13g2_buf_2
 * controller status, observed only
 aobs [ddone dcstart dcadr1 dcadr0 dlv dcend dcerr dq11 dq10 dq9 dq8 dq7 dq6 dq5 dq4 dq3 dq2 dq1 dq0 dswad1 dswad0]
 + [done cstart cadr1 cadr0 lv cend cerr q11 q10 q9 q8 q7 q6 q5 q4 q3 q2 q1 q0 swad1 swad0] dac_l
+
+.control
+set wr_singlescale
+set wr_vecnames
+* stop when the controller flags the end of the bench, or at the end of the longest record
+* The threshold lies above the bridge's undefined level of vddl/2 at every corner.
+stop when v(done) > 0.8
+tran 5n 40u
+wrdata convert_analog.txt v(csen) i(vdda) i(vddl)
+linearize cstart cadr1 cadr0 lv cend cerr q11 q10 q9 q8 q7 q6 q5 q4 q3 q2 q1 q0 swad1 swad0
+wrdata convert_digital.txt cstart cadr1 cadr0 lv cend cerr q11 q10 q9 q8 q7 q6 q5 q4 q3 q2 q1 q0 swad1 swad0
+.endc
+

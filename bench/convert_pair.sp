@@ -15,16 +15,4 @@ ce3 e3 0 5p
 * controller that flags the end of the bench after the second Cend
 .model ctrl d_cosim simulation="ivlng" sim_args=["$ROOT/build/rtl/spurt_ctrl_pair.vvp"]
 
-.control
-set wr_singlescale
-set wr_vecnames
-* stop a few cycles after the second Cend, or at the end of the longest record
-* The threshold lies above the bridge's undefined level of vddl/2 at every corner.
-stop when v(done) > 0.8
-tran 5n 40u
-wrdata convert_analog.txt v(csen) i(vdda) i(vddl)
-linearize cstart cadr1 cadr0 lv cend cerr q11 q10 q9 q8 q7 q6 q5 q4 q3 q2 q1 q0 swad1 swad0
-wrdata convert_digital.txt cstart cadr1 cadr0 lv cend cerr q11 q10 q9 q8 q7 q6 q5 q4 q3 q2 q1 q0 swad1 swad0
-.endc
-
 .end
