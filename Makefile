@@ -9,7 +9,7 @@ MAGICRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
 CELLS := spurt_ls spurt_mux spurt_iref spurt_pump spurt_buffer spurt_comp
 NETLISTS := $(CELLS:%=build/xschem/%.spice)
 
-.PHONY: all netlists rtl layout rules picture drawings datasheet convert test signoff crossings flow clean
+.PHONY: all netlists rtl layout rules picture drawings datasheet convert install test signoff crossings flow clean
 
 all: netlists rtl layout
 
@@ -67,8 +67,11 @@ datasheet: all
 convert: all
 	signoff sim signoff/spurt.toml convert --corner tt --samples 0
 
-test:
+# Python packages that the tests, benches and model import
+install:
 	python3 -m pip install --quiet --disable-pip-version-check -r requirements.txt
+
+test: install
 	python3 -m pytest -q
 
 # shortest bench of each block at the crossings of the ranges, outside CI
