@@ -162,3 +162,6 @@ Reference beyond LU.b reach
 
 Op-amp fault drawn by exchanging the gates
    The first form of the reference op-amp fault took the gates of M15 and M16 to each other's tracks, and its Metal2 risers met other drops (M2.b, M3.d) and shorted nets in LVS. The fault now exchanges the drains of the matched pair instead, which is the same circuit with the two names exchanged, and the patched copy passes DRC and LVS.
+
+Transmission-gate fault built without the controller
+   The first run of the TG phase fault stopped before simulating, because its build remade the netlists and the layout but not the controller that the conversion bench loads through d_cosim. The fault's build now includes the rtl target.
