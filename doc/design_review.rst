@@ -91,7 +91,7 @@ The plan was read before design by reviewers who had only the specification and 
      - The drawn core, the model, the flow and five faults push CI to about 250 CPU-minutes, over the 30 minutes on 8 cores.
      - medium
      - buffer_dc holds each level 1 us, and convert stops a few cycles after its fourth Cend.
-     - the wall time of the CI run: 31.3 minutes on 8 cores with the drawn core, and 58.8 minutes (218 CPU-minutes) once the model, the flow and the comparator fault came in, which misses the aim; the faults check alone took 33.8 minutes. The CI run of commit 6c78d68, with the gain row of the whole channel added, took 64.3 minutes (247 CPU-minutes). With the faults aimed at short rows, the configurations run side by side and the channel's gain on two electrodes, the CI run of commit d498d34 took 38.0 minutes (219 CPU-minutes) with the whole channel drawn
+     - the wall time of the CI run: 31.3 minutes on 8 cores with the drawn core, and 58.8 minutes (218 CPU-minutes) once the model, the flow and the comparator fault came in, which misses the aim; the faults check alone took 33.8 minutes. The CI run of commit 6c78d68, with the gain row of the whole channel added, took 64.3 minutes (247 CPU-minutes). With the faults aimed at short rows, the configurations run side by side and the channel's gain on two electrodes, the CI run of commit d498d34 took 38.0 minutes (219 CPU-minutes) with the whole channel drawn, and that of b170f2d 41.8 minutes
    * - T5
      - The controller's wait counters were 8 bits wide, so an N_RANGE of 256 or more wrapped to a few cycles, and the logic bench, which passed its own copy of the waits, could not see it.
      - medium
