@@ -2,6 +2,9 @@
 
 PDK_ROOT ?= /opt/pdk
 PYTHON_EXE ?= /opt/eda/bin/python3
+VENV := .venv
+PYTHON := $(VENV)/bin/python3
+export PATH := $(CURDIR)/$(VENV)/bin:$(PATH)
 FLOW_HOME ?= /opt/orfs/flow
 export PDK_ROOT FLOW_HOME
 XSCHEMRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/xschem/xschemrc
@@ -61,18 +64,23 @@ datasheet: all
 	  --out build/datasheet | tee build/datasheet.log
 	iverilog -g2012 -o build/datasheet/sequence.vvp bench/logic/sequence.sv rtl/spurt_ctrl.sv
 	vvp -n build/datasheet/sequence.vvp > build/datasheet/sequence.txt
-	python3 doc/datasheet_plots.py build/datasheet/spec
+	$(PYTHON) doc/datasheet_plots.py build/datasheet/spec
 
 # one conversion of the four electrodes at typical
 convert: all
 	signoff sim signoff/spurt.toml convert --corner tt --samples 0
 
-# Python packages that the tests, benches and model import
-install:
-	python3 -m pip install --quiet --disable-pip-version-check -r requirements.txt
+# Python packages that the tests, benches and model import, in a virtual environment
+# A Debian python3 refuses pip outside one (PEP 668), so nothing is installed into the system.
+install: $(VENV)/installed
+
+$(VENV)/installed: requirements.txt
+	python3 -m venv $(VENV)
+	$(PYTHON) -m pip install --quiet --disable-pip-version-check -r requirements.txt
+	touch $@
 
 test: install
-	python3 -m pytest -q
+	$(PYTHON) -m pytest -q
 
 # shortest bench of each block at the crossings of the ranges, outside CI
 CROSSING_BENCHES := pump buffer_dc buffer_ac iref_ac startup comp_delay ls_delay

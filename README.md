@@ -169,11 +169,13 @@ Build the netlists, the controller and the layouts, then run one conversion of t
 
     make convert
 
-Install the Python requirements and run the test suite:
+Install the Python requirements into a virtual environment (`.venv`, made with the first python3 on PATH, so a Debian python3 that refuses pip outside one serves as well) and run the test suite:
 
     make test
 
-CI runs `.ci/run`, which builds everything from source, runs `make test`, runs `signoff run` on each configuration in `signoff/` and prints `signoff/pending`.
+Every make target puts `.venv/bin` first on PATH, so the post scripts and the model that signoff starts run in it. Run `signoff` by hand with `PATH=$PWD/.venv/bin:$PATH` for the same reason.
+
+CI runs `.ci/run`, which installs python3-venv from Debian's packages where the interpreter lacks it, builds everything from source, runs `make test`, runs `signoff run` on each configuration in `signoff/` and prints `signoff/pending`.
 
 Other targets run outside CI:
 
