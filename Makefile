@@ -38,9 +38,11 @@ build/layout/%.gds: $(wildcard layout/*.tcl) layout/add_extblock.py
 	  || { echo "magic did not draw $*, see build/layout/$*.log"; rm -f $@; exit 1; }
 	$(PYTHON_EXE) layout/add_extblock.py $@
 
-# own measurement of LU.b and the wide-metal spacing on every drawn block
+# own measurement of LU.b and the wide-metal spacing on every drawn block,
+# and the kit's antenna deck on the channel, which signoff does not run
 rules: layout
 	for block in $(DRAWN); do $(PYTHON_EXE) layout/rules.py build/layout/$$block.gds || exit 1; done
+	$(PYTHON_EXE) layout/antenna.py build/layout/spurt_channel.gds --work build/antenna
 
 # pictures of the drawn core and channel for the documents
 picture: layout

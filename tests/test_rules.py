@@ -6,7 +6,7 @@ from pathlib import Path
 
 import pytest
 
-klayout_db = pytest.importorskip("klayout.db")
+import klayout.db as klayout_db
 
 sys.path.insert(0, str(Path(__file__).resolve().parents[1] / "layout"))
 import rules  # noqa: E402

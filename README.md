@@ -77,7 +77,7 @@ From west to east the channel holds the reference, a 6 um gap, the mux, a 5 um g
 | spurt_buffer | 170.0 x 86.0 | both input pairs, MN1/MN2 and MP1/MP2 as ABBA arrays with dummies; a substrate-tie ring around the input pairs |
 | spurt_comp | 70.5 x 25.0 | the input pair as 2u/1u fingers, dummy, A B B A A B B A, dummy |
 
-The kit's KLayout DRC finds no error in the channel, the mux, the level shifter, the reference or the core, and each matches its schematic in LVS (`signoff/spurt_channel.toml` and `signoff/spurt_core.toml`). `make rules` measures two of the kit's rules on every drawn block with `layout/rules.py`: every point of an N+ area lies within 19.9 um of a substrate tie in the reference and the channel, 15.0 um in the core and 3.1 um in the mux (LU.b allows 20 um), and the space beside wide lines meets its rule on every metal. In CI the faults check runs `make rules` on the clean copy as well as on the copy with the tie ring left out, so the measurement covers every drawn block. The layout Tcl of all blocks is 1,468 lines. The channel script takes every block pin it joins from the position that the block script recorded when it drew the port.
+The kit's KLayout DRC finds no error in the channel, the mux, the level shifter, the reference or the core, and each matches its schematic in LVS (`signoff/spurt_channel.toml` and `signoff/spurt_core.toml`). `make rules` measures two of the kit's rules on every drawn block with `layout/rules.py`: every point of an N+ area lies within 19.9 um of a substrate tie in the reference and the channel, 15.0 um in the core and 3.1 um in the mux (LU.b allows 20 um), and the space beside wide lines meets its rule on every metal. In CI the faults check runs `make rules` on the clean copy as well as on the copy with the tie ring left out, so the measurement covers every drawn block. signoff runs no antenna rules, so `make rules` also runs the kit's KLayout antenna deck on spurt_channel on one thread (`layout/antenna.py`), and fails on any violation, on a report that is missing or unreadable, or on a run that stopped before its first rule. It finds no violation in the 31 rules of the deck (`make rules` on commit 98eea22 with this change). signoff does not check the voltage across devices or a gate that floats in the schematic as well, and no project check stands in for those two. The layout Tcl of all blocks is 1,468 lines. The channel script takes every block pin it joins from the position that the block script recorded when it drew the port.
 
 Note that signoff's extraction gives the body of every rppd resistor a node of its own, with its capacitance to vssa (about 5 fF for a 49.15 um unit) and to its neighbours, tied to ground through 1 POhm (Rfloat in `build/signoff/spurt_channel/netlists/spurt_channel.spice`), instead of spreading that capacitance over the resistor's ends. The 25 bodies of the reference and the Miller-zero resistors RZ1 and RZ2 of the buffer (about 18 fF each) are extracted this way. At the reference's force node 100 fF would put a pole near 16 MHz with 100 kOhm of R_T, far above its loop's crossover of 0.50 MHz at tt (iref_ac in the CI run of d498d34), so no figure here rests on that capacitance, but it is not simulated. The pictures are made by `make picture` from the GDS.
 
