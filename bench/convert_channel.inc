@@ -1,5 +1,8 @@
 * spurt_channel under spurt_ctrl, shared by the conversion benches
 
+* Solve with KLU, which gave the same counts 15 % faster on the tt conversion; the decks hold no .noise, which KLU breaks.
+.option klu
+
 * supplies: channel pins apart from the controller's interface cells
 vdda  vdda  0 {vdd}
 vddl  vddl  0 {vddl}
