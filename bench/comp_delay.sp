@@ -81,15 +81,17 @@ set num_threads=1
 save v(vinp) v(vth) v(csen) v(vddl) i(vidd) v(csen_seq) v(vc_seq) v(trip_seq)
 
 * delay at each slope
-let slopes = vector(5)
-let delays = vector(5)
-let slopes[0] = 0.025e6
-let slopes[1] = 0.1e6
-let slopes[2] = 0.3e6
-let slopes[3] = 1e6
-let slopes[4] = 1.5e6
+* Full scale (4095 counts) is 0.0244 V/us at every range code, so the table starts below it.
+let slopes = vector(6)
+let delays = vector(6)
+let slopes[0] = 0.02e6
+let slopes[1] = 0.025e6
+let slopes[2] = 0.1e6
+let slopes[3] = 0.3e6
+let slopes[4] = 1e6
+let slopes[5] = 1.5e6
 let k = 0
-while k < 5
+while k < 6
   let slope_now = slopes[k]
   alterparam slope = $&slope_now
   reset
@@ -113,13 +115,14 @@ end
 meas tran idd_avg avg i(vidd) from=100n to=190n
 let idd_ua = idd_avg*1e6
 
-let delay_s0p025_ns = delays[0]
-let delay_s0p1_ns = delays[1]
-let delay_s0p3_ns = delays[2]
-let delay_ns = delays[3]
-let delay_s1p5_ns = delays[4]
+let delay_s0p02_ns = delays[0]
+let delay_s0p025_ns = delays[1]
+let delay_s0p1_ns = delays[2]
+let delay_s0p3_ns = delays[3]
+let delay_ns = delays[4]
+let delay_s1p5_ns = delays[5]
 let dspread_ns = maximum(delays) - minimum(delays)
-print delay_ns delay_s0p025_ns delay_s0p1_ns delay_s0p3_ns delay_s1p5_ns dspread_ns idd_ua
+print delay_ns delay_s0p02_ns delay_s0p025_ns delay_s0p1_ns delay_s0p3_ns delay_s1p5_ns dspread_ns idd_ua
 
 * rising csen edges over the trip sequence
 alterparam slope = 1e6

@@ -45,12 +45,13 @@ rhalf2 half 0 1meg
 .control
 set num_threads=1
 save v(vc) v(vth) v(csen_l) v(half)
-let electrodes = vector(8)
-compose electrodes values 3.3p 6.8p 15p 33p 68p 100p 150p 200p
+* 300 pF at 5.45 uA (ff_hot) ramps at 0.018 V/us, below full scale's 0.0244 V/us at any range code
+let electrodes = vector(9)
+compose electrodes values 3.3p 6.8p 15p 33p 68p 100p 150p 200p 300p
 
 * one ramp through VTH for each electrode
 let k = 0
-while k lt 8
+while k lt 9
   let c_now = electrodes[k]
   alterparam celectrode = $&c_now
   reset
