@@ -176,6 +176,29 @@ class Channel:
         line = counts[0] + (counts[-1] - counts[0]) * (cs - low) / (high - low)
         return float(np.max(np.abs(counts - line)) / (counts[-1] - counts[0]) * 100)
 
+    def full_scale(self, count=4095, low=5e-12, growth=1.1, steps=60):
+        """Electrode whose exact count reaches count.
+
+        The bracket grows from low by 10 % a step, so no electrode far past full scale is
+        asked for: its slope would lie below the comparator table. Bisection then closes it.
+        """
+        if self.count_exact(low) >= count:
+            raise ModelError(f"full scale of {count} counts lies below {low:g} F")
+        high = low
+        for _ in range(200):
+            if self.count_exact(high) >= count:
+                break
+            low, high = high, high * growth
+        else:
+            raise ModelError(f"full scale of {count} counts lies beyond {high:g} F")
+        for _ in range(steps):
+            middle = (low + high) / 2
+            if self.count_exact(middle) < count:
+                low = middle
+            else:
+                high = middle
+        return (low + high) / 2
+
     def scan_time(self, cs, n_sense, n_dsw, channels=4):
         cycles = n_sense + self.count(cs) + SEQUENCE_OVERHEAD + n_dsw
         return channels * cycles / self.f_clk

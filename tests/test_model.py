@@ -151,3 +151,29 @@ def test_rtl_timing_reads_the_waits():
     assert rtl_timing(source) == {"N_SENSE": 6, "N_DSW": 4, "sync_stages": 3}
     with pytest.raises(ModelError):
         rtl_timing("parameter int N_DSW = 4\nlogic [1:0] csen_meta;\n")
+
+
+# full scale and range codes
+def test_full_scale_of_ideal_tables_is_known():
+    channel = ideal_channel()
+    # count_exact = (Cs VTH / I + T_INTERFACE) F_CLK + 2 reaches 4095 at this electrode
+    expected = ((4095 - 2) / F_CLK - T_INTERFACE) * CURRENT / VTH
+    assert channel.full_scale() == pytest.approx(expected, rel=1e-9)
+    assert channel.full_scale(1000) == pytest.approx(((1000 - 2) / F_CLK - T_INTERFACE) * CURRENT / VTH,
+                                                     rel=1e-9)
+
+
+def test_a_smaller_current_lowers_full_scale_in_proportion():
+    code_00 = ideal_channel()
+    code_11 = ideal_channel(pump=flat("pump", CURRENT / 2.5))
+    assert code_00.full_scale() / code_11.full_scale() == pytest.approx(2.5, rel=1e-6)
+
+
+def test_full_scale_out_of_reach_fails():
+    with pytest.raises(ModelError, match="full scale"):
+        ideal_channel(comparator=flat("comparator", 0.0, 1e-6, 1e8)).full_scale(count=10**12)
+
+
+def test_full_scale_below_the_first_electrode_fails():
+    with pytest.raises(ModelError, match="full scale"):
+        ideal_channel().full_scale(count=50)

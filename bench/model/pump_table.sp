@@ -16,10 +16,12 @@ rref2 vref 0 10k
 cvth vth 0 10p
 cvref vref 0 10p
 
-* range code 00 from 3.3 V logic, charge enabled after 1 us or held off
-vlogic logic 0 {vdd}
-rd1 logic d1_hb 1k
-rd0 logic d0_hb 1k
+* range code from 3.3 V logic (00 unless the range runs set it), charge enabled after 1 us or held off
+.param d1hb=1 d0hb=1
+vd1 d1_s 0 {d1hb * vdd}
+vd0 d0_s 0 {d0hb * vdd}
+rd1 d1_s d1_hb 1k
+rd0 d0_s d0_hb 1k
 vchg chg_s 0 pwl(0 0 1u 0 1.001u {charge * vdd})
 rchg chg_s chg_h 1k
 
@@ -63,6 +65,35 @@ foreach state 1 0
     else
       echo "table tracking_off $&v_now $&error"
     end
+    let level = level + 1
+  end
+end
+
+* charging current at range codes 01, 10 and 11
+alterparam charge = 1
+foreach code 01 10 11
+  if $code eq 01
+    alterparam d1hb = 1
+    alterparam d0hb = 0
+  end
+  if $code eq 10
+    alterparam d1hb = 0
+    alterparam d0hb = 1
+  end
+  if $code eq 11
+    alterparam d1hb = 0
+    alterparam d0hb = 0
+  end
+  reset
+  tran 5n 13u
+  let level = 0
+  while level lt 12
+    let t_end = 1.95e-6 + level * 1e-6
+    let t_begin = t_end - 0.3e-6
+    meas tran i_level avg i(vip) from=$&t_begin to=$&t_end
+    let i_pump = -i_level
+    let v_now = levels[level]
+    echo "table pump_$code $&v_now $&i_pump"
     let level = level + 1
   end
 end

@@ -1,5 +1,7 @@
 """Model bench: block tables, the model, and one transistor conversion."""
 
+import dataclasses
+import math
 import os
 import subprocess
 import sys
@@ -16,6 +18,8 @@ DECKS = ["pump_table", "vc_charge", "tg_resistance", "start", "comp_table", "noi
 AGREEMENT_ELECTRODE = 22e-12
 NOISE_ELECTRODE = 40e-12
 SCAN_ELECTRODE = 140e-12
+RANGE_CODES = ("01", "10", "11")
+RANGE_LOW = 5e-12
 FAILURES = ("error", "simulation(s) aborted", "timestep too small", "transient op")
 # a co-simulator that did not load only warns, and the controller then never moves
 FATAL_WARNINGS = ("mismatched xspice/co-simulator",)
@@ -103,6 +107,29 @@ def transistor_count(env, work):
     return found[0].count
 
 
+def range_codes(channel, tables):
+    """Gain, full scale and INL at every range code, from the pump table of that code.
+
+    INL runs from 5 pF to 140 pF or to full scale, whichever is smaller.
+    """
+    channels = {"00": channel}
+    for code in RANGE_CODES:
+        channels[code] = dataclasses.replace(channel, pump=table(tables, f"pump_{code}"))
+    for code, coded in channels.items():
+        full_scale = coded.full_scale()
+        high = min(SCAN_ELECTRODE, math.floor(full_scale * 1e12) * 1e-12)
+        gain = (coded.count_exact(high) - coded.count_exact(RANGE_LOW)) / ((high - RANGE_LOW) * 1e12)
+        print(f"model: range code {code}, gain {gain:.2f} counts/pF, full scale {full_scale * 1e12:.1f} pF, "
+              f"INL over 5 to {high * 1e12:.0f} pF", flush=True)
+        print(f"gain_cpf_{code} = {gain:.3f}")
+        print(f"fullscale_pf_{code} = {full_scale * 1e12:.2f}")
+        print(f"inl_pct_{code} = {coded.inl_pct(RANGE_LOW, high):.4f}")
+        print(f"count_22pf_{code} = {coded.count(22e-12)}")
+
+    # 80 pF at code 11 lies past full scale at +9 % gain; its ramp is the slowest the model meets
+    print(f"count_80pf_11 = {channels['11'].count_exact(80e-12):.1f}")
+
+
 def rppd_noise_ratio(tables, temperature):
     resistance = scalar(tables, "rppd_resistance")
     expected = (4 * BOLTZMANN * (temperature + 273.15) * resistance) ** 0.5
@@ -148,6 +175,7 @@ def main():
     print(f"noise_counts = {noise:.4f}")
     print(f"scan_us = {channel.scan_time(SCAN_ELECTRODE, rtl['N_SENSE'], rtl['N_DSW']) * 1e6:.2f}")
     print(f"model_count_22pf = {model_count}")
+    range_codes(channel, tables)
 
     # one transistor conversion at 22 pF on the same corner
     measured = transistor_count(env, work)
