@@ -2,6 +2,8 @@
 
 PDK_ROOT ?= /opt/pdk
 PYTHON_EXE ?= /opt/eda/bin/python3
+SHELL := /bin/bash
+.SHELLFLAGS := -o pipefail -c
 VENV := .venv
 PYTHON := $(VENV)/bin/python3
 export PATH := $(CURDIR)/$(VENV)/bin:$(PATH)
@@ -12,7 +14,7 @@ MAGICRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
 CELLS := spurt_ls spurt_mux spurt_iref spurt_pump spurt_buffer spurt_comp
 NETLISTS := $(CELLS:%=build/xschem/%.spice)
 
-.PHONY: all netlists rtl layout rules picture drawings datasheet convert install test signoff crossings flow clean
+.PHONY: all netlists rtl layout rules picture drawings datasheet drift convert install test signoff crossings flow clean
 
 all: netlists rtl layout
 
@@ -67,6 +69,18 @@ datasheet: all
 	iverilog -g2012 -o build/datasheet/sequence.vvp bench/logic/sequence.sv rtl/spurt_ctrl.sv
 	vvp -n build/datasheet/sequence.vvp > build/datasheet/sequence.txt
 	$(PYTHON) doc/datasheet_plots.py build/datasheet/spec
+
+# gain of the extracted channel against temperature and supply at tt, outside CI
+DRIFT_TEMPERATURES := -20,0,27,55,85
+DRIFT_SUPPLIES := 3.0,3.15,3.3,3.45,3.6
+drift: all install
+	@mkdir -p build/drift
+	signoff sim signoff/spurt_channel.toml convert --corner tt --samples 0 -j 4 \
+	  --at temp=$(DRIFT_TEMPERATURES) --out build/drift/temperature | tee build/drift/temperature.log
+	signoff sim signoff/spurt_channel.toml convert --corner tt --samples 0 -j 4 \
+	  --at vdd=$(DRIFT_SUPPLIES) --out build/drift/supply | tee build/drift/supply.log
+	$(PYTHON) doc/drift_plots.py build/drift/temperature.log build/drift/supply.log \
+	  $(DRIFT_TEMPERATURES) $(DRIFT_SUPPLIES) | tee build/drift/gain.txt
 
 # one conversion of the four electrodes at typical
 convert: all
