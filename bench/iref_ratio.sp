@@ -1,6 +1,9 @@
 * iref_ratio: reference current at each range code against code 00
 .include $ROOT/spice/spurt_core.spice
 
+* Solve with KLU: the default solver's gmin stepping failed at 3 of 30 mismatch samples at tt.
+.option klu
+
 * supplies
 vdda vdda 0 {vdd}
 vddl vddl 0 {vddl}
