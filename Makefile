@@ -92,14 +92,17 @@ flow:
 # controller for d_cosim
 rtl: build/rtl/spurt_ctrl.vvp build/rtl/spurt_ctrl_pair.vvp
 
+# The conversion decks start settled with vdda up and the reference running, so they keep their 160-cycle wait.
+COSIM_WAKE := -Pspurt_ctrl_cosim.N_WAKE=160
+
 build/rtl/spurt_ctrl.vvp: rtl/spurt_ctrl.sv bench/spurt_ctrl_cosim.sv
 	@mkdir -p build/rtl
-	iverilog -g2012 -Wall -o $@ bench/spurt_ctrl_cosim.sv rtl/spurt_ctrl.sv
+	iverilog -g2012 -Wall $(COSIM_WAKE) -o $@ bench/spurt_ctrl_cosim.sv rtl/spurt_ctrl.sv
 
 # controller of the two-channel bench, which ends after its second Cend
 build/rtl/spurt_ctrl_pair.vvp: rtl/spurt_ctrl.sv bench/spurt_ctrl_cosim.sv
 	@mkdir -p build/rtl
-	iverilog -g2012 -Wall -Pspurt_ctrl_cosim.SCAN_CENDS=2 -o $@ bench/spurt_ctrl_cosim.sv rtl/spurt_ctrl.sv
+	iverilog -g2012 -Wall $(COSIM_WAKE) -Pspurt_ctrl_cosim.SCAN_CENDS=2 -o $@ bench/spurt_ctrl_cosim.sv rtl/spurt_ctrl.sv
 
 clean:
 	rm -rf build

@@ -36,7 +36,7 @@ xcsen csen_l csen vddlc 0 sg13g2_buf_1
 
 ain [clk_a rst_a csen_l] [dclk drst dcsen] adc_l
 
-* range 00, C_ER 4000, all channels enabled, no restart
+* range 00, C_ER 4000, all channels enabled, no restart, continuous scanning with no power-down
 arng1 drng1 tie_lo
 arng0 drng0 tie_lo
 acer11 dcer11 tie_hi
@@ -56,10 +56,13 @@ aen2 den2 tie_hi
 aen1 den1 tie_hi
 aen0 den0 tie_hi
 arst drestart tie_lo
+amode dsleep_mode tie_lo
+areq dscan_request tie_lo
+apdn dpower_down tie_lo
 
 actrl [dclk drst dcsen drng1 drng0 dcer11 dcer10 dcer9 dcer8 dcer7 dcer6 dcer5 dcer4 dcer3 dcer2 dcer1 dcer0
-+ den3 den2 den1 den0 drestart]
-+ [ddone dsel3 dsel2 dsel1 dsel0 ddsw dchg dd1 dd0 dcstart dcadr1 dcadr0 dcnt_en dlv dcend dcerr
++ den3 den2 den1 den0 drestart dsleep_mode dscan_request dpower_down]
++ [ddone dpd dsel3 dsel2 dsel1 dsel0 ddsw dchg dd1 dd0 dcstart dcadr1 dcadr0 dcnt_en dlv dcend dcerr
 + dq11 dq10 dq9 dq8 dq7 dq6 dq5 dq4 dq3 dq2 dq1 dq0 dswad1 dswad0] ctrl
 
 * channel inputs through interface cells
@@ -72,6 +75,10 @@ xbdw dsw  dsw_l  vddlc 0 sg13g2_buf_2
 xbch chg  chg_l  vddlc 0 sg13g2_buf_2
 xbd1 d1   d1_l   vddlc 0 sg13g2_buf_2
 xbd0 d0   d0_l   vddlc 0 sg13g2_buf_2
+
+* pd through its interface cell to a node that nothing reads until the channel has a pd pin
+apd [dpd] [pd_l] dac_l
+xbpd pd   pd_l   vddlc 0 sg13g2_buf_2
 
 * controller status, observed only
 aobs [ddone dcstart dcadr1 dcadr0 dlv dcend dcerr dq11 dq10 dq9 dq8 dq7 dq6 dq5 dq4 dq3 dq2 dq1 dq0 dswad1 dswad0]

@@ -3,38 +3,45 @@
 `timescale 1ns / 1ps
 
 module spurt_ctrl_cosim #(
-    parameter int SCAN_CENDS = 4
+    parameter int SCAN_CENDS = 4,
+    parameter int N_WAKE     = 1000    // the controller's default; the Makefile sets the decks' wait
 ) (
-    input  logic [21:0] din,
-    output logic [29:0] dout
+    input  logic [24:0] din,
+    output logic [30:0] dout
 );
 
     logic [3:0]  sel;
-    logic        dsw, chg, d1, d0, cstart, cnt_en, latch_valid, cend, cerr;
+    logic        dsw, chg, d1, d0, pd, cstart, cnt_en, latch_valid, cend, cerr;
     logic [1:0]  cadr, swad;
     logic [11:0] count;
 
-    spurt_ctrl controller (
-        .clk        (din[21]),
-        .rst_n      (din[20]),
-        .csen       (din[19]),
-        .rng        (din[18:17]),
-        .c_er       (din[16:5]),
-        .chan_en    (din[4:1]),
-        .restart    (din[0]),
-        .sel        (sel),
-        .dsw        (dsw),
-        .chg        (chg),
-        .d1         (d1),
-        .d0         (d0),
-        .cstart     (cstart),
-        .cadr       (cadr),
-        .cnt_en     (cnt_en),
-        .latch_valid(latch_valid),
-        .cend       (cend),
-        .cerr       (cerr),
-        .count      (count),
-        .swad       (swad)
+    spurt_ctrl #(
+        .N_WAKE(N_WAKE)
+    ) controller (
+        .clk         (din[24]),
+        .rst_n       (din[23]),
+        .csen        (din[22]),
+        .rng         (din[21:20]),
+        .c_er        (din[19:8]),
+        .chan_en     (din[7:4]),
+        .restart     (din[3]),
+        .sleep_mode  (din[2]),
+        .scan_request(din[1]),
+        .power_down  (din[0]),
+        .sel         (sel),
+        .dsw         (dsw),
+        .chg         (chg),
+        .d1          (d1),
+        .d0          (d0),
+        .pd          (pd),
+        .cstart      (cstart),
+        .cadr        (cadr),
+        .cnt_en      (cnt_en),
+        .latch_valid (latch_valid),
+        .cend        (cend),
+        .cerr        (cerr),
+        .count       (count),
+        .swad        (swad)
     );
 
     // flag the end of the bench, a few cycles after its last Cend
@@ -42,8 +49,8 @@ module spurt_ctrl_cosim #(
     logic [3:0] tail;
     logic       done;
 
-    always_ff @(posedge din[21] or negedge din[20]) begin
-        if (!din[20]) begin
+    always_ff @(posedge din[24] or negedge din[23]) begin
+        if (!din[23]) begin
             cends <= '0;
             tail  <= '0;
         end else if (cends < 3'(SCAN_CENDS)) begin
@@ -55,6 +62,6 @@ module spurt_ctrl_cosim #(
 
     assign done = (tail == 4'hf);
 
-    assign dout = {done, sel, dsw, chg, d1, d0, cstart, cadr, cnt_en, latch_valid, cend, cerr, count, swad};
+    assign dout = {done, pd, sel, dsw, chg, d1, d0, cstart, cadr, cnt_en, latch_valid, cend, cerr, count, swad};
 
 endmodule

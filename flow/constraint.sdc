@@ -14,7 +14,7 @@ set input_min_fraction 0.05
 set output_max_fraction 0.3
 set output_min_fraction 0.0
 
-set register_inputs [get_ports {rst_n rng[*] c_er[*] chan_en[*] restart}]
+set register_inputs [get_ports {rst_n rng[*] c_er[*] chan_en[*] restart sleep_mode scan_request power_down}]
 set sense_input [get_ports csen]
 set outputs [all_outputs]
 

@@ -92,7 +92,8 @@ electrical_fast="$(figure electrical_violations_fast "$work/timing_fast.log")"
 
 # Run the logic bench on the synthesised and the final netlists
 # The netlists carry the controller's default waits, which the testbench cannot read from them.
-waits=(-DGATE_N_DSW="$(wait_of N_DSW)" -DGATE_N_GAP="$(wait_of N_GAP)" -DGATE_N_RANGE="$(wait_of N_RANGE)")
+waits=(-DGATE_N_DSW="$(wait_of N_DSW)" -DGATE_N_GAP="$(wait_of N_GAP)" -DGATE_N_RANGE="$(wait_of N_RANGE)"
+       -DGATE_N_WAKE="$(wait_of N_WAKE)")
 for netlist in 1_2_yosys 6_final; do
   echo "flow: logic bench on $netlist.v"
   iverilog -g2012 -DGATE_LEVEL "${waits[@]}" -o "$work/gate_$netlist.vvp" \

@@ -13,9 +13,10 @@ module spurt_ctrl_sequence;
     logic        dsw, chg, cstart, cnt_en, latch_valid, cend;
     logic [11:0] count;
 
-    // channel 0 alone at range 00
+    // channel 0 alone at range 00, scanning continuously
     spurt_ctrl dut (.clk, .rst_n, .csen, .rng(2'b00), .c_er(12'd4000), .chan_en(4'b0001), .restart(1'b0),
-                    .sel, .dsw, .chg, .d1(), .d0(), .cstart, .cadr(), .cnt_en, .latch_valid, .cend,
+                    .sleep_mode(1'b0), .scan_request(1'b0), .power_down(1'b0),
+                    .sel, .dsw, .chg, .d1(), .d0(), .pd(), .cstart, .cadr(), .cnt_en, .latch_valid, .cend,
                     .cerr(), .count, .swad());
 
     always #10 clk = ~clk;
@@ -29,7 +30,7 @@ module spurt_ctrl_sequence;
     logic [11:0] latched;
     initial begin
         #95 rst_n = 1'b1;
-        wait (dut.state == dut.S_WAIT && dut.settle == 0 && dut.gap[0] >= dut.N_GAP - 1);
+        wait (dut.state == dut.S_WAIT && dut.settle == 0 && dut.wake == 0 && dut.gap[0] >= dut.N_GAP - 1);
         forever begin
             @(clk);
             #1;
