@@ -63,7 +63,7 @@ While a channel is not charging, the pump current is steered into the dump node 
 
 Reset counts as a wake: every sel stays low and DSW high for the largest of N_GAP, N_RANGE and N_WAKE, so no count is reported within N_WAKE = 1000 cycles (20 us, the wake-time budget at ss_cold) of reset. Each conversion starts with Cstart, waits N_SENSE = 4 cycles for the synchronised csen to show the selected electrode (at least 3, behind the two-stage synchroniser), then raises chg and CNT_EN together. A channel whose csen is already high then raises cerr for that conversion and is tried again at the next scan. A channel whose count passes c_er or reaches 4095 raises cerr and is skipped until a restart or a new range code. A new range code is taken between scans, clears the skipped channels, starts the next scan from the first enabled channel and is followed by N_RANGE = 160 cycles before the next Cstart, three times the 51 cycles that Iref needs at ss_cold to settle within 0.1 % (the iref_step row).
 
-While pd is high, DSW is high and every sel, chg and CNT_EN low: pd moves only on a falling edge, and when it cuts a conversion it rises with DSW, half a cycle after sel and chg fall. Whenever pd falls, the controller waits N_WAKE cycles before the next Cstart; a range code taken under power-down or during the wake runs its N_RANGE wait alongside, and the first Cstart comes after the later of the two. With sleep_mode low, pd is low and the channels are scanned continuously. With sleep_mode high, pd stays high until a rising edge of scan_request; then pd falls, the controller waits N_WAKE, converts each enabled channel once from the first, and raises pd with the last Cend (a request with no channel left to convert is dropped). Requests that come before the first Cstart of a scan (during the wake, say) are served by that scan; one that comes later gets a second scan straight after, without sleeping. While power_down is high, pd is high from the next falling edge; a conversion in progress is abandoned at the next rising edge with sel, chg, CNT_EN and cerr low and no LatchValid or Cend. When power_down falls, the controller wakes and starts a whole new scan from the first enabled channel in continuous scanning, and in scan with sleep if a scan was owed (requested, or cut by the power-down); otherwise it stays asleep. In reset pd equals power_down or sleep_mode, so a reset neither powers down a continuously scanning channel nor wakes one under power-down. Each wait counter is as wide as its parameter needs, and elaboration fails on a wait that the sequence cannot run.
+While pd is high, DSW is high and every sel, chg and CNT_EN low: pd moves only on a falling edge, and when it cuts a conversion it rises with DSW, half a cycle after sel and chg fall. Whenever pd falls, the controller waits N_WAKE cycles before the next Cstart; a range code taken under power-down or during the wake runs its N_RANGE wait alongside, and the first Cstart comes after the later of the two. With sleep_mode low, pd is low and the channels are scanned continuously. With sleep_mode high, pd stays high until a rising edge of scan_request; then pd falls, the controller waits N_WAKE, converts each enabled channel once from the first, and raises pd with the last Cend (a request with no channel left to convert is dropped). Requests that come before the first Cstart of a scan (during the wake, say) are served by that scan; one that comes later gets a second scan straight after, without sleeping. While power_down is high, pd is high from the falling edge after the first rising edge that sees it; a conversion in progress is abandoned at that rising edge with sel, chg, CNT_EN and cerr low and no LatchValid or Cend. When power_down falls, the controller wakes and starts a whole new scan from the first enabled channel in continuous scanning, and in scan with sleep if a scan was owed (requested, or cut by the power-down); otherwise it stays asleep. In reset pd equals power_down or sleep_mode, so a reset neither powers down a continuously scanning channel nor wakes one under power-down. Each wait counter is as wide as its parameter needs, and elaboration fails on a wait that the sequence cannot run.
 
 The conversion decks build the controller with N_WAKE = 160 (a `-P` override in the Makefile), because they start from a settled operating point with vdda up and the reference running; they tie sleep_mode, scan_request and power_down low, and pd drives a node that nothing reads until the channel has a pd pin.
 
