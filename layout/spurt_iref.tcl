@@ -42,7 +42,7 @@ proc iref_draw {} {
     array set t {
         d0_hb 38.6 d1_hb 39.2 iref_p 49.8 gate0 50.4 tap4 51.0 tap2 51.6 force 52.2 deg 54.4
         vn 62.6 vp 63.2 start 63.8 ibias_buf 64.4 ibias_comp 65.0
-        tail 76.3 mirror 76.9 gate 77.5 vref 78.7 vssa 55.3 vdda 83.0
+        pd_h 65.6 pd_hb 66.2 tail 76.3 mirror 76.9 gate 77.5 vref 78.7 vssa 55.3 vdda 83.0
     }
 
     # Place the resistor row (dummy, R0, R_T in chain order, dummy) and widen the heads' Metal2 to its minimum area
@@ -124,7 +124,7 @@ proc iref_draw {} {
         XM20 0 tap2 XM20 1 tap4 XM21 0 tap4 XM21 1 vssa XM19 0 force XM19 1 iref_p
         XM10 1 ibias_buf XM11 0 ibias_buf XM2 0 deg XM2 1 vp XM3 0 vp XM3 1 deg XM1 0 vn
         XM4 0 deg XM4 1 vp XM5 0 vp XM5 1 deg XM12 1 ibias_comp XM13 0 ibias_comp
-        XM9 0 vdda XM9 1 vn XM8 0 start XM8 1 vdda XM6 0 vdda XM6 1 vn XM7 0 vp XM7 1 vdda
+        XM9 1 vn XM8 0 start XM8 1 vdda XM6 0 vdda XM6 1 vn XM7 0 vp XM7 1 vdda
         XM14 0 vdda XM14 1 tail XM17 0 vssa XM17 1 mirror XM18 0 vssa XM18 1 gate
         XMD3 0 vdda XMD3 1 vdda XM15_a 0 mirror XM15_a 1 tail XM16_a 0 tail XM16_a 1 gate
         XM16_b 0 gate XM16_b 1 tail XM15_b 0 tail XM15_b 1 mirror XMD4 0 vdda XMD4 1 vdda
@@ -132,10 +132,38 @@ proc iref_draw {} {
         iref_sd $name $j $net
     }
 
+    # Place the power-down switches: vn, start and gate clamps east of the NMOS row, on the
+    # start and gate columns, the kicker's source switch under M9 and the vp pull-up under M8
+    foreach {name xm} {XM24 66.0 XM25 71.085 XM26 73.585} {
+        draw_mos $name nmos 1 0.45 1 $xm 58.0 top
+        draw_vwire metal1 [draw_sd $name 0] 55.3 58.0
+    }
+    draw_hwire metal1 66.0 73.585 [draw_pad XM24] 0.16
+    draw_lift XM24 68.5 $t(pd_h)
+    iref_sd XM24 1 vn
+    draw_mos XM22 pmos 2 0.45 1 2.3 72.6 bottom
+    draw_mos XM23 pmos 1 0.45 1 8.415 72.6 bottom
+    draw_lift XM22 2.3 $t(pd_h)
+    draw_lift XM23 8.415 $t(pd_hb)
+
+    # Join the kicker switch's drain to the M9 source, and its source to the well tie on the west edge
+    draw_vwire metal1 2.715 73.3 74.25
+    draw_hwire metal1 2.0 2.865 74.1
+    draw_vwire metal1 2.15 73.95 74.7
+    draw_hwire metal1 1.1 1.885 72.6
+    draw_rect metal1 1.1 72.45 1.4 83.9
+    draw_rect metal1 1.1 83.3 1.8 83.9
+
+    # Take the pull-up's drain to the vp track and its source along to the M6 vdda strip
+    draw_hwire metal1 7.05 8.0 72.6
+    draw_via1 7.2 72.6
+    draw_drop 7.2 72.6 $t(vp)
+    draw_hwire metal1 8.83 14.55 72.6
+
     # Draw the Metal3 tracks between their outermost drops, and vref up to the north edge
     foreach {net x0 x1} [list deg $x(1) 42.09 force $x(4) 49.8 tap2 $x(11) 40.085 tap4 $x(19) 42.085 \
             gate0 45.0 74.0 iref_p 45.69 $east d1_hb 40.5 $east d0_hb 42.5 $east \
-            vn 4.53 29.5 vp 21.29 37.71 start 3.34 71.5 ibias_buf 10.89 $east ibias_comp 47.29 $east \
+            pd_h 2.3 $east pd_hb 8.415 $east vn 4.53 66.415 vp 7.2 37.71 start 3.34 71.5 ibias_buf 10.89 $east ibias_comp 47.29 $east \
             tail 21.73 56.95 mirror 5.35 73.33 gate 38.93 78.23 vref 9.0 66.0] {
         draw_hwire metal3 [expr {$x0 - 0.15}] [expr {$x1 + 0.15}] $t($net)
     }
@@ -156,7 +184,7 @@ proc iref_draw {} {
 
     # Draw the rails and label the ports
     draw_port vref metal3 39.85 85.0 40.15 $height
-    foreach net {iref_p ibias_buf ibias_comp d1_hb d0_hb} {
+    foreach net {iref_p ibias_buf ibias_comp d1_hb d0_hb pd_h pd_hb} {
         draw_port $net metal3 [expr {$width - 0.3}] [expr {$t($net) - 0.15}] $width [expr {$t($net) + 0.15}]
     }
     draw_port vdda metal2 0 [expr {$height - 3.0}] $width $height

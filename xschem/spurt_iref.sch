@@ -10,22 +10,26 @@ C {iopin.sym} 1940 760 0 0 {name=p_ibias_buf lab=ibias_buf}
 C {iopin.sym} 2400 760 0 0 {name=p_ibias_comp lab=ibias_comp}
 C {ipin.sym} 1440 1230 0 1 {name=p_d1_hb lab=d1_hb}
 C {ipin.sym} 1440 1390 0 1 {name=p_d0_hb lab=d0_hb}
-C {iopin.sym} 0 -460 0 1 {name=p_vdda lab=vdda}
+C {ipin.sym} -200 -420 0 0 {name=p_pd_h lab=pd_h}
+C {ipin.sym} -200 -380 0 0 {name=p_pd_hb lab=pd_hb}
+C {iopin.sym} 0 -540 0 1 {name=p_vdda lab=vdda}
 C {iopin.sym} 0 300 0 1 {name=p_vssa lab=vssa}
 N 160 -380 160 -410 {}
-N 160 -410 160 -460 {}
+N 160 -410 160 -540 {}
 N 120 -380 100 -380 {}
 N 160 -350 160 10 {}
 N 160 70 160 300 {}
-N 400 -380 400 -410 {}
-N 400 -410 400 -460 {}
+N 400 -410 400 -440 {}
+N 400 -470 400 -500 {}
+N 400 -500 400 -540 {}
+N 400 -380 420 -380 {}
 N 160 -300 340 -300 {}
 N 340 -300 340 -380 {}
 N 340 -380 360 -380 {}
 N 800 -380 800 -410 {}
-N 800 -410 800 -460 {}
+N 800 -410 800 -540 {}
 N 1000 -380 1000 -410 {}
-N 1000 -410 1000 -460 {}
+N 1000 -410 1000 -540 {}
 N 800 40 800 70 {}
 N 800 70 800 300 {}
 N 1000 40 1020 40 {}
@@ -113,7 +117,7 @@ N 2200 1270 2200 1230 {}
 N 2200 1230 2400 1230 {}
 N 2400 1230 2400 1270 {}
 N 2400 1230 2400 760 {}
-N 0 -460 1000 -460 {}
+N 0 -540 1120 -540 {}
 N 0 300 1860 300 {}
 N 0 520 700 520 {}
 N 0 1460 2400 1460 {}
@@ -176,11 +180,12 @@ tt: start 3.3 V, no current} 172 -290 0 0 0.2 0.2 {}
 T {C1 20u/20u
 about 0.6 pF, holds start
 low during the ramp
-tt: start 3.3 V} 172 12 0 0 0.2 0.2 {}
+and on wake
+tt: start 3.3 V} 172 160 0 0 0.2 0.2 {}
 T {M9 1u/2u
 kicks vn while start is
 low, off once started
-tt: off} 412 -408 0 0 0.2 0.2 {}
+tt: off} 432 -372 0 0 0.2 0.2 {}
 T {M6 4u/8u
 long L holds the 1:1
 mirror against vdda
@@ -247,8 +252,8 @@ tt: 1.22 uA} 2212 1272 0 0 0.2 0.2 {}
 T {M13 4u/4u
 tt: 1.22 uA,
 ibias_comp 2.06 V} 2412 1272 0 0 0.2 0.2 {}
-T {Bias core} -80 -590 0 0 0.5 0.5 {}
-T {Notes give the operating point at tt, 3.3 V, 27 C, with range code 00 and the pump charging vc at 1.0 V.} -80 -535 0 0 0.2 0.2 {}
+T {Bias core} -80 -720 0 0 0.5 0.5 {}
+T {Notes give the operating point at tt, 3.3 V, 27 C, with range code 00 and the pump charging vc at 1.0 V.} -80 -665 0 0 0.2 0.2 {}
 T {Forcing loop, R_T and bias outputs} -80 410 0 0 0.4 0.4 {}
 C {sg13g2_pr/rppd.sym} 1090 980 1 0 {name=R1A_1 w=0.5u l=49.15u model=rppd body=vssa spiceprefix=X b=0 m=1 hide_texts=true}
 C {sg13g2_pr/rppd.sym} 1150 980 1 0 {name=R1A_2 w=0.5u l=49.15u model=rppd body=vssa spiceprefix=X b=0 m=1 hide_texts=true}
@@ -343,3 +348,60 @@ C {lab_pin.sym} 660 600 0 1 {name=l640 lab=vdda}
 T {MD3, MD4 2u/2u
 dummies at the ends of
 the M15, M16 row} 600 650 0 0 0.2 0.2 {}
+N -200 -420 -140 -420 {}
+C {lab_pin.sym} -140 -420 0 1 {name=l41 lab=pd_h}
+N -200 -380 -140 -380 {}
+C {lab_pin.sym} -140 -380 0 1 {name=l42 lab=pd_hb}
+C {lab_pin.sym} 420 -380 0 1 {name=l43 lab=vdda}
+C {sg13g2_pr/sg13_hv_pmos.sym} 380 -470 0 0 {name=M22 l=0.45u w=2u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X hide_texts=true}
+C {lab_pin.sym} 360 -470 0 0 {name=l44 lab=pd_h}
+C {lab_wire.sym} 400 -425 0 1 {name=l45 lab=kick}
+T {M22 2u/0.45u
+opens the kicker's source
+in power-down, so that
+M9 draws nothing while
+start is held low
+tt: on, 0.2 V} 432 -520 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 1100 -440 0 0 {name=M23 l=0.45u w=1u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X hide_texts=true}
+C {lab_pin.sym} 1080 -440 0 0 {name=l46 lab=pd_hb}
+N 1120 -470 1120 -540 {}
+N 1120 -440 1140 -440 {}
+C {lab_pin.sym} 1140 -440 0 1 {name=l47 lab=vdda}
+N 1120 -410 1120 -330 {}
+N 1120 -330 1000 -330 {}
+T {M23 1u/0.45u
+vp to vdda in power-down
+tt: off} 1152 -400 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 580 40 0 0 {name=M24 l=0.45u w=1u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X hide_texts=true}
+C {lab_pin.sym} 560 40 0 0 {name=l48 lab=pd_h}
+N 600 10 600 -150 {}
+N 600 -150 800 -150 {}
+N 600 70 600 300 {}
+N 600 40 620 40 {}
+C {lab_pin.sym} 620 40 0 1 {name=l49 lab=vssa}
+T {M24 1u/0.45u
+vn to vssa in power-down
+tt: off} 612 100 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 300 120 0 0 {name=M25 l=0.45u w=1u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X hide_texts=true}
+C {lab_pin.sym} 280 120 0 0 {name=l50 lab=pd_h}
+N 320 90 320 -200 {}
+N 320 -200 160 -200 {}
+N 320 150 320 300 {}
+N 320 120 340 120 {}
+C {lab_pin.sym} 340 120 0 1 {name=l51 lab=vssa}
+T {M25 1u/0.45u
+empties C1 in power-down,
+so start-up fires on wake
+tt: off} 352 150 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 800 1160 0 0 {name=M26 l=0.45u w=1u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X hide_texts=true}
+C {lab_pin.sym} 780 1160 0 0 {name=l52 lab=pd_h}
+N 820 1130 820 960 {}
+N 820 960 720 960 {}
+N 820 1190 820 1460 {}
+N 820 1160 840 1160 {}
+C {lab_pin.sym} 840 1160 0 1 {name=l53 lab=vssa}
+T {M26 1u/0.45u
+gate and C2 to vssa in
+power-down, pass device off
+tt: off} 740 1210 0 0 0.2 0.2 {}
+T {Power-down: pd_h high holds vn and gate at vssa and vp at vdda, opens the kicker and empties C1.} -80 -640 0 0 0.2 0.2 {}
