@@ -11,8 +11,10 @@ proc mux_draw {} {
     # Floorplan: TG/reset slices on the south edge with the hold stack and DSW east of them, Metal3 tracks,
     # then two rows of level shifters on the north edge and the supply columns on the east edge.
     # The upper row sits 0.6 um east of the lower, so the lower row's inputs pass beside the upper row's.
+    # The power-down shifter stands alone in a third row above vc, between the hold stack's riser and DSW.
     foreach {name value} {width 44.4 height 86.0 low_x 0.4 low_y 53.0 high_x 1.0 high_y 69.0 y_bus 10.82
-            y_hold 6.0 y_vc 30.5 x_dsw 41.0 x_vssa 41.8 x_vdda 42.8 x_vddl 43.8} {set $name $value}
+            y_hold 6.0 y_vc 30.5 x_dsw 41.0 x_vssa 41.8 x_vdda 42.8 x_vddl 43.8
+            pd_x 30.4 pd_y 31.5 x_pd 37.2 y_pd_h 31.75 y_pd_hb 32.5} {set $name $value}
     foreach k {0 1 2 3} {
         set track(sel${k}_h) [expr {45.0 + 1.2 * $k}]
         set track(sel${k}_hb) [expr {45.6 + 1.2 * $k}]
@@ -20,7 +22,7 @@ proc mux_draw {} {
 
     # Place the level shifters
     foreach {name row k} {xsel0 low 0 xsel1 low 1 xsel2 low 2 xsel3 low 3
-            xd1 high 0 xd0 high 1 xdsw high 2 xchg high 3} {
+            xd1 high 0 xd0 high 1 xdsw high 2 xchg high 3 xpd pd 0} {
         set x [expr {[set ${row}_x] + 10.0 * $k}]
         set y [set ${row}_y]
         box values 0 0 0 0
@@ -135,6 +137,35 @@ proc mux_draw {} {
             draw_via1 $x $y
         }
     }
+
+    # Strap the power-down shifter's rails to the same columns
+    foreach {x rail} [list $x_vssa 0.25 $x_vdda 7.3 $x_vddl 12.4] {
+        set y [expr {$pd_y + $rail}]
+        draw_rect metal1 [expr {$pd_x + 10.0}] [expr {$y - 0.25}] [expr {$x + 0.3}] [expr {$y + 0.25}]
+        draw_via1 $x $y
+    }
+
+    # Bring pd down beside the rows, under the select tracks on Metal2, and onto its shifter's input
+    set x [expr {$pd_x + 5.415}]
+    set y [expr {$pd_y + 9.1}]
+    draw_via2 $x $y
+    draw_hwire metal3 [expr {$x - 0.15}] [expr {$x_pd + 0.15}] $y
+    draw_vwire metal3 $x_pd $y 44.4
+    draw_via2 $x_pd 44.4
+    draw_vwire metal2 $x_pd 44.4 51.5
+    draw_via2 $x_pd 51.5
+    draw_vwire metal3 $x_pd 51.5 $height
+    draw_port pd metal3 [expr {$x_pd - 0.15}] [expr {$height - 0.5}] [expr {$x_pd + 0.15}] $height
+
+    # Take pd_h and pd_hb to the west edge on Metal3, above vc
+    set x [expr {$pd_x + 9.415}]
+    draw_via2 $x $y_pd_h
+    draw_hwire metal3 0 [expr {$x + 0.15}] $y_pd_h
+    set x [expr {$pd_x + 0.585}]
+    draw_via2 $x $y_pd_hb
+    draw_hwire metal3 0 [expr {$x + 0.15}] $y_pd_hb
+    draw_port pd_h metal3 0 [expr {$y_pd_h - 0.15}] 0.3 [expr {$y_pd_h + 0.15}]
+    draw_port pd_hb metal3 0 [expr {$y_pd_hb - 0.15}] 0.3 [expr {$y_pd_hb + 0.15}]
 
     # Drop the logic inputs from the north edge onto the level-shifter inputs
     foreach {name cell} {sel0 xsel0 sel1 xsel1 sel2 xsel2 sel3 xsel3 d1 xd1 d0 xd0 dsw xdsw chg xchg} {

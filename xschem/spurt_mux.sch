@@ -17,9 +17,12 @@ C {ipin.sym} 200 460 0 0 {name=p_dsw lab=dsw}
 C {ipin.sym} 620 460 0 0 {name=p_chg lab=chg}
 C {ipin.sym} 1040 460 0 0 {name=p_d1 lab=d1}
 C {ipin.sym} 1460 460 0 0 {name=p_d0 lab=d0}
+C {ipin.sym} 1880 460 0 0 {name=p_pd lab=pd}
 C {opin.sym} 810 520 0 0 {name=p_chg_h lab=chg_h}
 C {opin.sym} 1230 540 0 0 {name=p_d1_hb lab=d1_hb}
 C {opin.sym} 1650 540 0 0 {name=p_d0_hb lab=d0_hb}
+C {opin.sym} 2070 520 0 0 {name=p_pd_h lab=pd_h}
+C {opin.sym} 2070 540 0 0 {name=p_pd_hb lab=pd_hb}
 C {iopin.sym} 0 -520 0 1 {name=p_vddl lab=vddl}
 C {iopin.sym} 0 -480 0 1 {name=p_vdda lab=vdda}
 C {iopin.sym} 0 270 0 1 {name=p_vssa lab=vssa}
@@ -321,3 +324,17 @@ tt: on} 2752 192 0 0 0.2 0.2 {}
 T {Input mux} -80 -660 0 0 0.5 0.5 {}
 T {Notes give the operating point at tt, 3.3 V, 27 C, with channel 0 selected and vc held at 1.0 V through its pad.} -80 -605 0 0 0.2 0.2 {}
 T {Control level shifters} -80 340 0 0 0.4 0.4 {}
+N 2040 500 2050 500 {}
+N 2050 500 2050 460 {}
+N 2050 460 1880 460 {}
+N 2040 520 2070 520 {}
+N 2040 540 2070 540 {}
+N 2040 560 2070 560 {}
+N 2040 580 2070 580 {}
+N 2040 600 2070 600 {}
+C {spurt_ls.sym} 1980 560 0 0 {name=xpd}
+C {lab_pin.sym} 2070 560 0 1 {name=l69 lab=vddl}
+C {lab_pin.sym} 2070 580 0 1 {name=l70 lab=vdda}
+C {lab_pin.sym} 2070 600 0 1 {name=l71 lab=vssa}
+T {xpd takes power-down
+to the reference} 1940 640 0 0 0.2 0.2 {}
