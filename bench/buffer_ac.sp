@@ -27,6 +27,7 @@ rdsw dsw 0 1k
 rchg chg 0 1k
 rd1 d1 0 1k
 rd0 d0 0 1k
+rpd pd 0 1k
 
 * 140 pF electrode held at vin through its trace, other electrodes empty
 vsrc src 0 {vin} ac 1
@@ -40,7 +41,7 @@ ce1 e1 0 5p
 ce2 e2 0 5p
 ce3 e3 0 5p
 
-xdut ch0 ch1 ch2 ch3 vref vth sel0 sel1 sel2 sel3 dsw chg d1 d0 csen vddl vdda 0 spurt_channel
+xdut ch0 ch1 ch2 ch3 vref vth sel0 sel1 sel2 sel3 dsw chg d1 d0 pd csen vddl vdda 0 spurt_channel
 ccsen csen 0 5f
 
 .control

@@ -20,10 +20,12 @@ cvref vref 0 10p
 vlogic logic 0 {vdd}
 rd1 logic d1_hb 1k
 rd0 logic d0_hb 1k
+rpdh pd_h 0 1k
+rpdhb logic pd_hb 1k
 vchg chg_s 0 pwl(0 0 1u 0 1.001u {charge * vdd})
 rchg chg_s chg_h 1k
 
-xiref vref iref_p ibias_buf ibias_comp d1_hb d0_hb vdda 0 spurt_iref
+xiref vref iref_p ibias_buf ibias_comp d1_hb d0_hb pd_h pd_hb vdda 0 spurt_iref
 xcore vc vcp vth iref_p ibias_buf ibias_comp chg_h csen vddl vdda 0 spurt_core
 ccsen csen 0 5f
 

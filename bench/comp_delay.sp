@@ -18,11 +18,12 @@ rref2 vref 0 10k
 cvth vth 0 10p
 cvref vref 0 10p
 
-* comparator bias from spurt_iref at range code 00, outside the idd ammeter
+* comparator bias from spurt_iref at range code 00, powered up, outside the idd ammeter
 * Kit-device diodes stand in for the pump master and the buffer bias that spurt_core would put on its other outputs.
 vbhi bhi_src 0 {vdd}
 rbhi bhi_src bhi 1k
-xiref vref iref ibuf ibias bhi bhi vdda_src 0 spurt_iref
+rblo blo 0 1k
+xiref vref iref ibuf ibias bhi bhi blo bhi vdda_src 0 spurt_iref
 xpm iref iref vdda_src vdda_src sg13_hv_pmos w=8u l=4u ng=1 m=1
 xbm ibuf ibuf vdda_src vdda_src sg13_hv_pmos w=2u l=4u ng=1 m=1
 
@@ -48,7 +49,7 @@ cloadout loadout 0 2f
 * trip sequence
 * A 5 uA pump charges 22 pF behind 3 kOhm and stops when trip_h rises, so vc falls back by 15 mV.
 vdda_seq vdda_seq 0 {vdd}
-xiref_seq vref iref_seq ibuf_seq ibias_seq bhi bhi vdda_seq 0 spurt_iref
+xiref_seq vref iref_seq ibuf_seq ibias_seq bhi bhi blo bhi vdda_seq 0 spurt_iref
 xpm_seq iref_seq iref_seq vdda_seq vdda_seq sg13_hv_pmos w=8u l=4u ng=1 m=1
 xbm_seq ibuf_seq ibuf_seq vdda_seq vdda_seq sg13_hv_pmos w=2u l=4u ng=1 m=1
 vchg_seq chg_seq_src 0 pulse(0 {vdd} 100n 1n 1n 2.4u 10u)
@@ -68,7 +69,7 @@ rstart_seq start_seq el_seq 1g
 
 * noise at the trip point
 vdda_noise vdda_noise 0 {vdd}
-xiref_noise vref iref_noise ibuf_noise ibias_noise bhi bhi vdda_noise 0 spurt_iref
+xiref_noise vref iref_noise ibuf_noise ibias_noise bhi bhi blo bhi vdda_noise 0 spurt_iref
 xpm_noise iref_noise iref_noise vdda_noise vdda_noise sg13_hv_pmos w=8u l=4u ng=1 m=1
 xbm_noise ibuf_noise ibuf_noise vdda_noise vdda_noise sg13_hv_pmos w=2u l=4u ng=1 m=1
 vnoise vinp_noise 0 dc 2.0 ac 1

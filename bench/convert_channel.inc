@@ -13,7 +13,7 @@ rref2   vref 0 10k
 cvth    vth 0 10p
 cvref   vref 0 10p
 
-xdut ch0 ch1 ch2 ch3 vref vth sel0 sel1 sel2 sel3 dsw chg d1 d0 csen vddl vdda 0 spurt_channel
+xdut ch0 ch1 ch2 ch3 vref vth sel0 sel1 sel2 sel3 dsw chg d1 d0 pd csen vddl vdda 0 spurt_channel
 
 * count clock and reset
 vclk  clk_src 0 pulse(0 {vddl} 10n 0.3n 0.3n 9.7n 20n)
@@ -57,6 +57,9 @@ aen1 den1 tie_hi
 aen0 den0 tie_hi
 arst drestart tie_lo
 
+* powered up throughout
+apd dpd tie_lo
+
 actrl [dclk drst dcsen drng1 drng0 dcer11 dcer10 dcer9 dcer8 dcer7 dcer6 dcer5 dcer4 dcer3 dcer2 dcer1 dcer0
 + den3 den2 den1 den0 drestart]
 + [ddone dsel3 dsel2 dsel1 dsel0 ddsw dchg dd1 dd0 dcstart dcadr1 dcadr0 dcnt_en dlv dcend dcerr
@@ -72,6 +75,8 @@ xbdw dsw  dsw_l  vddlc 0 sg13g2_buf_2
 xbch chg  chg_l  vddlc 0 sg13g2_buf_2
 xbd1 d1   d1_l   vddlc 0 sg13g2_buf_2
 xbd0 d0   d0_l   vddlc 0 sg13g2_buf_2
+aoutpd [dpd] [pd_l] dac_l
+xbpd pd   pd_l   vddlc 0 sg13g2_buf_2
 
 * controller status, observed only
 aobs [ddone dcstart dcadr1 dcadr0 dlv dcend dcerr dq11 dq10 dq9 dq8 dq7 dq6 dq5 dq4 dq3 dq2 dq1 dq0 dswad1 dswad0]

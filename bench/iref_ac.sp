@@ -9,11 +9,13 @@ rref2 vref 0 10k
 cvref vref 0 10p
 cvth vth 0 10p
 
-* range code 00
+* range code 00, powered up
 vd1 d1s 0 {vdd}
 rd1 d1s d1_hb 1k
 vd0 d0s 0 {vdd}
 rd0 d0s d0_hb 1k
+rpdh pd_h 0 1k
+rpdhb d0s pd_hb 1k
 
 * core as the load, pump parked on vcp
 .include $ROOT/spice/spurt_core.spice
@@ -24,7 +26,7 @@ rchg chg_h 0 1k
 xcore vc vcp vth iref_p ibias_buf ibias_comp chg_h csen vddl vdda 0 spurt_core
 ccsen csen 0 5f
 
-xdut vref iref_p ibias_buf ibias_comp d1_hb d0_hb vdda 0 spurt_iref
+xdut vref iref_p ibias_buf ibias_comp d1_hb d0_hb pd_h pd_hb vdda 0 spurt_iref
 
 .control
 ac dec 40 10 1g

@@ -28,14 +28,15 @@ rsel2 off_src sel2 1k
 rsel3 off_src sel3 1k
 rdsw  off_src dsw 1k
 rchg  off_src chg 1k
+rpd   off_src pd 1k
 rt0 ch0 0 1k
 rt1 ch1 0 1k
 rt2 ch2 0 1k
 rt3 ch3 0 1k
-xmux ch0 ch1 ch2 ch3 vc sel0 sel1 sel2 sel3 dsw chg d1 d0 chg_h d1_hb d0_hb vddl vdda 0 spurt_mux
+xmux ch0 ch1 ch2 ch3 vc sel0 sel1 sel2 sel3 dsw chg d1 d0 pd chg_h d1_hb d0_hb pd_h pd_hb vddl vdda 0 spurt_mux
 
 * reference and its core load, pump parked on vcp
-xiref vref iref_src ibias_buf ibias_comp d1_hb d0_hb vdda 0 spurt_iref
+xiref vref iref_src ibias_buf ibias_comp d1_hb d0_hb pd_h pd_hb vdda 0 spurt_iref
 vip iref_src iref_p 0
 xcore vc vcp vth iref_p ibias_buf ibias_comp chg_h csen vddl vdda 0 spurt_core
 ccsen csen 0 5f

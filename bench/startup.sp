@@ -12,9 +12,11 @@ rref2 vref 0 10k
 cvref vref 0 10p
 cvth vth 0 10p
 
-* range code 00 from level shifters on vdda
+* range code 00 and power-down off from level shifters on vdda
 rd1 vdda d1_hb 1k
 rd0 vdda d0_hb 1k
+rpdh pd_h 0 1k
+rpdhb vdda pd_hb 1k
 
 * core as the load, pump parked on vcp
 .include $ROOT/spice/spurt_core.spice
@@ -29,7 +31,7 @@ vip ipn iref_p 0
 vib ibn ibias_buf 0
 vic icn ibias_comp 0
 
-xdut vref iref_p ibias_buf ibias_comp d1_hb d0_hb vdut 0 spurt_iref
+xdut vref iref_p ibias_buf ibias_comp d1_hb d0_hb pd_h pd_hb vdut 0 spurt_iref
 
 .tran 10n {tramp+22u}
 

@@ -21,6 +21,8 @@ cvref vref 0 10p
 vlogic logic 0 {vdd}
 rd1 logic d1_hb 1k
 rd0 logic d0_hb 1k
+rpdh pd_h 0 1k
+rpdhb logic pd_hb 1k
 vchg chg_s 0 pwl(0 0 100n 0 101n {vdd})
 rchg chg_s chg_h 1k
 
@@ -30,7 +32,7 @@ rpark park el 1g
 rtrace vc el 1.85k
 cel el 0 {celectrode}
 
-xiref vref iref_p ibias_buf ibias_comp d1_hb d0_hb vdda 0 spurt_iref
+xiref vref iref_p ibias_buf ibias_comp d1_hb d0_hb pd_h pd_hb vdda 0 spurt_iref
 xcore vc vcp vth iref_p ibias_buf ibias_comp chg_h csen vddl vdda 0 spurt_core
 xcsen csen_l csen vddlc 0 sg13g2_buf_1
 ccsen csen_l 0 2f

@@ -31,6 +31,7 @@ rsel2 low_s sel2 1k
 rsel3 low_s sel3 1k
 rd1 low_s d1 1k
 rd0 low_s d0 1k
+rpd low_s pd 1k
 
 * 10 pF electrode behind 1 kOhm of trace, the others idle
 rt0 ch0 e0 1k
@@ -42,8 +43,8 @@ ce1 e1 0 5p
 ce2 e2 0 5p
 ce3 e3 0 5p
 
-xmux ch0 ch1 ch2 ch3 vc sel0 sel1 sel2 sel3 dsw chg d1 d0 chg_h d1_hb d0_hb vddl vdda 0 spurt_mux
-xiref vref iref_p ibias_buf ibias_comp d1_hb d0_hb vdda 0 spurt_iref
+xmux ch0 ch1 ch2 ch3 vc sel0 sel1 sel2 sel3 dsw chg d1 d0 pd chg_h d1_hb d0_hb pd_h pd_hb vddl vdda 0 spurt_mux
+xiref vref iref_p ibias_buf ibias_comp d1_hb d0_hb pd_h pd_hb vdda 0 spurt_iref
 xcore vc vcp vth iref_p ibias_buf ibias_comp chg_h csen vddl vdda 0 spurt_core
 xcsen csen_l csen vddlc 0 sg13g2_buf_1
 cw_iref iref_p 0 20f

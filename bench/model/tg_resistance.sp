@@ -17,10 +17,11 @@ rdsw low_s dsw 1k
 rchg low_s chg 1k
 rd1 low_s d1 1k
 rd0 low_s d0 1k
+rpd low_s pd 1k
 rt1 ch1 0 1k
 rt2 ch2 0 1k
 rt3 ch3 0 1k
-xmux ch0 ch1 ch2 ch3 vc sel0 sel1 sel2 sel3 dsw chg d1 d0 chg_h d1_hb d0_hb vddl vdda 0 spurt_mux
+xmux ch0 ch1 ch2 ch3 vc sel0 sel1 sel2 sel3 dsw chg d1 d0 pd chg_h d1_hb d0_hb pd_h pd_hb vddl vdda 0 spurt_mux
 
 * 10 mV across the gate at VTH
 vvc vc 0 2.0
