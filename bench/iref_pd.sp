@@ -56,7 +56,8 @@ meas tran iref_sleep avg i(vip) from=45u to=50u
 meas tran ibuf_sleep avg i(vib) from=45u to=50u
 meas tran icomp_sleep avg i(vic) from=45u to=50u
 let idd_pd_na = idd_ref * 1e9
-let mux_pd_na = idd_mux * 1e9
+* the mux can return a few pA to vdda from its vddl side, so its figure is a magnitude
+let mux_pd_na = abs(idd_mux) * 1e9
 let bias_pd_na = max(abs(iref_sleep), max(abs(ibuf_sleep), abs(icomp_sleep))) * 1e9
 print idd_pd_na mux_pd_na bias_pd_na
 
