@@ -15,9 +15,10 @@ rref2 vref 0 10k
 cvth vth 0 10p
 cvref vref 0 10p
 
-* power-down from a controller output cell: awake, asleep from 20 us to 50 us, awake again
-vpd pd_l 0 pwl(0 0 20u 0 20.0005u {vddl} 50u {vddl} 50.0005u 0)
-xbpd pd pd_l vddl 0 sg13g2_buf_2
+* power-down from 1.2 V logic: awake, asleep from 20 us to 50 us, awake again
+vpd pd_src 0 pwl(0 0 20u 0 20.0005u {vddl} 50u {vddl} 50.0005u 0)
+rpd pd_src pd 1k
+cpd pd 0 5f
 
 * DSW high holds vc at ground, every other control input low
 vdsw dsw_s 0 {vddl}
