@@ -16,7 +16,7 @@ rref2   vref 0 10k
 cvth    vth 0 10p
 cvref   vref 0 10p
 
-xdut ch0 ch1 ch2 ch3 vref vth sel0 sel1 sel2 sel3 dsw chg d1 d0 csen vddl vdda 0 spurt_channel
+xdut ch0 ch1 ch2 ch3 vref vth sel0 sel1 sel2 sel3 dsw chg d1 d0 pd csen vddl vdda 0 spurt_channel
 
 * count clock and reset
 vclk  clk_src 0 pulse(0 {vddl} 10n 0.3n 0.3n 9.7n 20n)
@@ -69,7 +69,7 @@ actrl [dclk drst dcsen drng1 drng0 dcer11 dcer10 dcer9 dcer8 dcer7 dcer6 dcer5 d
 + dq11 dq10 dq9 dq8 dq7 dq6 dq5 dq4 dq3 dq2 dq1 dq0 dswad1 dswad0] ctrl
 
 * channel inputs through interface cells
-aout [dsel3 dsel2 dsel1 dsel0 ddsw dchg dd1 dd0] [sel3_l sel2_l sel1_l sel0_l dsw_l chg_l d1_l d0_l] dac_l
+aout [dsel3 dsel2 dsel1 dsel0 ddsw dchg dd1 dd0 dpd] [sel3_l sel2_l sel1_l sel0_l dsw_l chg_l d1_l d0_l pd_l] dac_l
 xbs3 sel3 sel3_l vddlc 0 sg13g2_buf_2
 xbs2 sel2 sel2_l vddlc 0 sg13g2_buf_2
 xbs1 sel1 sel1_l vddlc 0 sg13g2_buf_2
@@ -78,9 +78,6 @@ xbdw dsw  dsw_l  vddlc 0 sg13g2_buf_2
 xbch chg  chg_l  vddlc 0 sg13g2_buf_2
 xbd1 d1   d1_l   vddlc 0 sg13g2_buf_2
 xbd0 d0   d0_l   vddlc 0 sg13g2_buf_2
-
-* pd through its interface cell to a node that nothing reads until the channel has a pd pin
-apd [dpd] [pd_l] dac_l
 xbpd pd   pd_l   vddlc 0 sg13g2_buf_2
 
 * controller status, observed only
