@@ -70,6 +70,17 @@ proc channel_draw {} {
         draw_path metal3 $x $y_mux [lindex $pin(spurt_mux/$net) 0] $y_mux
     }
 
+    # Power-down from the mux's shifter to the reference, on Metal2 across the bias gap
+    foreach {x net} {82.3 pd_h 83.0 pd_hb} {
+        set y_ref [lindex $pin(spurt_iref/$net) 1]
+        set y_mux [lindex $pin(spurt_mux/$net) 1]
+        draw_path metal3 $iref_east $y_ref $x $y_ref
+        draw_via2 $x $y_ref
+        draw_vwire metal2 $x $y_mux $y_ref
+        draw_via2 $x $y_mux
+        draw_path metal3 $x $y_mux [lindex $pin(spurt_mux/$net) 0] $y_mux
+    }
+
     # Bias lines: up to Metal4 at the reference, across on Metal5, along shielded Metal4 tracks
     set shield_x [expr {$iref_x + 85.2}]
     foreach {x net x_end} [list 82.6 ibias_comp "" 83.6 ibias_buf "" 84.6 iref_p [expr {$core_x + 0.5}]] {
@@ -116,7 +127,7 @@ proc channel_draw {} {
     draw_rect metal2 [expr {$mux_x + $x0}] $y0 [expr {$core_x + $x1}] $y1
 
     # Label the ports over the blocks' own pins
-    foreach {cell x_cell nets} [list spurt_mux $mux_x {ch0 ch1 ch2 ch3 sel0 sel1 sel2 sel3 d1 d0 dsw chg vddl} \
+    foreach {cell x_cell nets} [list spurt_mux $mux_x {ch0 ch1 ch2 ch3 sel0 sel1 sel2 sel3 d1 d0 dsw chg pd vddl} \
             spurt_iref $iref_x {vref}] {
         foreach net $nets {
             lassign [lindex $::draw_pins($cell/$net) 0] layer x0 y0 x1 y1
