@@ -114,7 +114,7 @@ flow:
 	bash flow/run.sh
 
 # controller for d_cosim
-rtl: build/rtl/spurt_ctrl.vvp build/rtl/spurt_ctrl_pair.vvp
+rtl: build/rtl/spurt_ctrl.vvp build/rtl/spurt_ctrl_pair.vvp build/rtl/spurt_ctrl_faults.vvp build/rtl/spurt_ctrl_wake.vvp
 
 # The conversion decks start settled with vdda up and the reference running, so they keep their 160-cycle wait.
 COSIM_WAKE := -Pspurt_ctrl_cosim.N_WAKE=160
@@ -127,6 +127,19 @@ build/rtl/spurt_ctrl.vvp: rtl/spurt_ctrl.sv bench/spurt_ctrl_cosim.sv
 build/rtl/spurt_ctrl_pair.vvp: rtl/spurt_ctrl.sv bench/spurt_ctrl_cosim.sv
 	@mkdir -p build/rtl
 	iverilog -g2012 -Wall $(COSIM_WAKE) -Pspurt_ctrl_cosim.SCAN_CENDS=2 -o $@ bench/spurt_ctrl_cosim.sv rtl/spurt_ctrl.sv
+
+# controller of the electrode-fault bench, which ends after three scans of four
+build/rtl/spurt_ctrl_faults.vvp: rtl/spurt_ctrl.sv bench/spurt_ctrl_cosim.sv
+	@mkdir -p build/rtl
+	iverilog -g2012 -Wall $(COSIM_WAKE) -Pspurt_ctrl_cosim.SCAN_CENDS=12 -o $@ bench/spurt_ctrl_cosim.sv rtl/spurt_ctrl.sv
+
+# controller of the wake bench, with the product's own wake read from the RTL and two Cends
+PRODUCT_WAKE = $(shell sed -n 's/^ *parameter int N_WAKE *= *\([0-9]*\).*/\1/p' rtl/spurt_ctrl.sv)
+build/rtl/spurt_ctrl_wake.vvp: rtl/spurt_ctrl.sv bench/spurt_ctrl_cosim.sv
+	@mkdir -p build/rtl
+	@[ -n "$(PRODUCT_WAKE)" ] || { echo "no N_WAKE default in rtl/spurt_ctrl.sv"; exit 1; }
+	iverilog -g2012 -Wall -Pspurt_ctrl_cosim.N_WAKE=$(PRODUCT_WAKE) -Pspurt_ctrl_cosim.SCAN_CENDS=2 \
+	  -o $@ bench/spurt_ctrl_cosim.sv rtl/spurt_ctrl.sv
 
 clean:
 	rm -rf build

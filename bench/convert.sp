@@ -4,6 +4,9 @@
 .include $ROOT/spice/spurt_channel_wires.spice
 .include $ROOT/bench/convert_channel.inc
 
+* range code 00, C_ER 4000, every channel enabled
+.param rng=0 c_er=4000 chan_en=15 host_pd=0
+
 * electrodes behind 1 kOhm of trace
 rt0 ch0 e0 1k
 rt1 ch1 e1 1k

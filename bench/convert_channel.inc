@@ -39,29 +39,35 @@ xcsen csen_l csen vddlc 0 sg13g2_buf_1
 
 ain [clk_a rst_a csen_l] [dclk drst dcsen] adc_l
 
-* range 00, C_ER 4000, all channels enabled, no restart, continuous scanning with no power-down
-arng1 drng1 tie_lo
-arng0 drng0 tie_lo
-acer11 dcer11 tie_hi
-acer10 dcer10 tie_hi
-acer9  dcer9  tie_hi
-acer8  dcer8  tie_hi
-acer7  dcer7  tie_hi
-acer6  dcer6  tie_lo
-acer5  dcer5  tie_hi
-acer4  dcer4  tie_lo
-acer3  dcer3  tie_lo
-acer2  dcer2  tie_lo
-acer1  dcer1  tie_lo
-acer0  dcer0  tie_lo
-aen3 den3 tie_hi
-aen2 den2 tie_hi
-aen1 den1 tie_hi
-aen0 den0 tie_hi
+* range code, C_ER and channel enables from the deck's parameters rng, c_er and chan_en
+* The host's power-down is held for the first microsecond where host_pd is 1.
+* No restart, and continuous scanning.
+vrng1 rng1_a 0 {vddl * (floor(rng / 2) - 2 * floor(rng / 4))}
+vrng0 rng0_a 0 {vddl * (floor(rng / 1) - 2 * floor(rng / 2))}
+vcer11 cer11_a 0 {vddl * (floor(c_er / 2048) - 2 * floor(c_er / 4096))}
+vcer10 cer10_a 0 {vddl * (floor(c_er / 1024) - 2 * floor(c_er / 2048))}
+vcer9 cer9_a 0 {vddl * (floor(c_er / 512) - 2 * floor(c_er / 1024))}
+vcer8 cer8_a 0 {vddl * (floor(c_er / 256) - 2 * floor(c_er / 512))}
+vcer7 cer7_a 0 {vddl * (floor(c_er / 128) - 2 * floor(c_er / 256))}
+vcer6 cer6_a 0 {vddl * (floor(c_er / 64) - 2 * floor(c_er / 128))}
+vcer5 cer5_a 0 {vddl * (floor(c_er / 32) - 2 * floor(c_er / 64))}
+vcer4 cer4_a 0 {vddl * (floor(c_er / 16) - 2 * floor(c_er / 32))}
+vcer3 cer3_a 0 {vddl * (floor(c_er / 8) - 2 * floor(c_er / 16))}
+vcer2 cer2_a 0 {vddl * (floor(c_er / 4) - 2 * floor(c_er / 8))}
+vcer1 cer1_a 0 {vddl * (floor(c_er / 2) - 2 * floor(c_er / 4))}
+vcer0 cer0_a 0 {vddl * (floor(c_er / 1) - 2 * floor(c_er / 2))}
+ven3 en3_a 0 {vddl * (floor(chan_en / 8) - 2 * floor(chan_en / 16))}
+ven2 en2_a 0 {vddl * (floor(chan_en / 4) - 2 * floor(chan_en / 8))}
+ven1 en1_a 0 {vddl * (floor(chan_en / 2) - 2 * floor(chan_en / 4))}
+ven0 en0_a 0 {vddl * (floor(chan_en / 1) - 2 * floor(chan_en / 2))}
+vhost_pd host_pd_a 0 pwl(0 {host_pd * vddl} 1u {host_pd * vddl} 1.0005u 0)
+aset [rng1_a rng0_a cer11_a cer10_a cer9_a cer8_a cer7_a cer6_a cer5_a
++ cer4_a cer3_a cer2_a cer1_a cer0_a en3_a en2_a en1_a en0_a host_pd_a]
++ [drng1 drng0 dcer11 dcer10 dcer9 dcer8 dcer7 dcer6 dcer5
++ dcer4 dcer3 dcer2 dcer1 dcer0 den3 den2 den1 den0 dpower_down] adc_l
 arst drestart tie_lo
 amode dsleep_mode tie_lo
 areq dscan_request tie_lo
-apdn dpower_down tie_lo
 
 actrl [dclk drst dcsen drng1 drng0 dcer11 dcer10 dcer9 dcer8 dcer7 dcer6 dcer5 dcer4 dcer3 dcer2 dcer1 dcer0
 + den3 den2 den1 den0 drestart dsleep_mode dscan_request dpower_down]

@@ -6,15 +6,26 @@ from pathlib import Path
 
 sys.path.insert(0, str(Path(__file__).resolve().parents[1]))
 
-from spurt.measure import MeasureError, conversions, judge_scan, mean_between, read_wrdata
+from spurt.measure import GAIN_CPF, MeasureError, conversions, judge_scan, mean_between, read_wrdata
 
 ELECTRODES_PF = [10.0, 22.0, 5.0, 5.0]
+
+# R_T of 200, 300, 400 and 500 kOhm at range codes 00 to 11
+CODE_RESISTANCE = [200e3, 300e3, 400e3, 500e3]
 
 
 def main():
     # the bench's electrodes in pF, channel 0 first, when they are not the four above
     electrodes = [float(value) for value in sys.argv[1:]] or ELECTRODES_PF
     folder = Path(os.environ.get("SIGNOFF_DIR", "."))
+    try:
+        code = int(float(os.environ.get("SIGNOFF_RNG", "0")))
+        if not 0 <= code < len(CODE_RESISTANCE):
+            raise ValueError(code)
+        gain = GAIN_CPF * CODE_RESISTANCE[code] / CODE_RESISTANCE[0]
+    except ValueError:
+        print(f"convert_post: range code {os.environ.get('SIGNOFF_RNG')!r} is not 0 to 3", file=sys.stderr)
+        return 2
     try:
         vddl = float(os.environ["SIGNOFF_VDDL"])
     except (KeyError, ValueError):
@@ -30,7 +41,7 @@ def main():
             print(f"count{channel} = {conversion.count}")
             print(f"address{channel} = {conversion.address}")
             print(f"csen_edges{channel} = {conversion.csen_edges}")
-        print(f"channels_ok = {judge_scan(found, electrodes)}")
+        print(f"channels_ok = {judge_scan(found, electrodes, gain)}")
         if len(found) >= 2:
             gain = (found[1].count - found[0].count) / (electrodes[1] - electrodes[0])
             print(f"gain_cpf = {gain:.4f}")

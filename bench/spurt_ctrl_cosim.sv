@@ -45,7 +45,8 @@ module spurt_ctrl_cosim #(
     );
 
     // flag the end of the bench, a few cycles after its last Cend
-    logic [2:0] cends;
+    localparam int CEND_BITS = $clog2(SCAN_CENDS + 1);
+    logic [CEND_BITS-1:0] cends;
     logic [3:0] tail;
     logic       done;
 
@@ -53,8 +54,8 @@ module spurt_ctrl_cosim #(
         if (!din[23]) begin
             cends <= '0;
             tail  <= '0;
-        end else if (cends < 3'(SCAN_CENDS)) begin
-            if (cend) cends <= cends + 3'd1;
+        end else if (cends < CEND_BITS'(SCAN_CENDS)) begin
+            if (cend) cends <= cends + 1'b1;
         end else if (tail != 4'hf) begin
             tail <= tail + 4'd1;
         end

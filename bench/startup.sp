@@ -47,5 +47,16 @@ xdut vref iref_p ibias_buf ibias_comp d1_hb d0_hb pd_h pd_hb vdut 0 spurt_iref
 
 .control
 run
+
+* time from the end of the ramp to the last exit of Iref from 0.1 % of its final value
+let last = length(time) - 1
+let iref_final = i(vip)[last]
+let vdda_final = v(vdda)[last]
+let iref_error = abs(i(vip) / iref_final - 1)
+let vdda_fraction = v(vdda) / vdda_final
+meas tran t_ramp when vdda_fraction=0.999 rise=1
+meas tran t_last when iref_error=1e-3 cross=LAST
+let settle_us = (t_last - t_ramp) * 1e6
+print settle_us
 .endc
 .end

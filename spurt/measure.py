@@ -90,8 +90,8 @@ class Conversion:
     start: float
     latch_time: float
 
-    def ok(self, expected_address, capacitance_pf):
-        nominal = GAIN_CPF * capacitance_pf
+    def ok(self, expected_address, capacitance_pf, gain_cpf=GAIN_CPF):
+        nominal = gain_cpf * capacitance_pf
         return (self.address == expected_address and self.swad == expected_address
                 and self.csen_edges == 1
                 and self.latch_valid == 1 and self.cend == 1 and self.cerr == 0
@@ -130,10 +130,10 @@ def conversions(digital, csen_time, csen, vddl, settle=5e-9):
     return result
 
 
-def judge_scan(found, capacitances_pf):
+def judge_scan(found, capacitances_pf, gain_cpf=GAIN_CPF):
     """Channels of the first scan that converted correctly, in order from channel 0."""
     passed = 0
     for channel, capacitance in enumerate(capacitances_pf):
-        if channel < len(found) and found[channel].ok(channel, capacitance):
+        if channel < len(found) and found[channel].ok(channel, capacitance, gain_cpf):
             passed += 1
     return passed

@@ -100,7 +100,7 @@ def integrate(x, y):
 def rtl_timing(source):
     """Waits and synchroniser depth of the controller, read from its RTL."""
     found = {}
-    for name in ("N_SENSE", "N_DSW"):
+    for name in ("N_SENSE", "N_DSW", "N_WAKE"):
         match = re.search(rf"parameter\s+int\s+{name}\s*=\s*(\d+)", source)
         if not match:
             raise ModelError(f"the RTL has no parameter {name}")
@@ -216,6 +216,14 @@ class Channel:
         kelvin = temperature + 273.15
         t_reset = math.sqrt(BOLTZMANN * kelvin * (cs + self.charge_off.held(0.0))) / current
         return math.sqrt(t_comparator**2 + t_pump**2 + t_reset**2) * self.f_clk
+
+
+def average_current(awake, asleep, busy, rate):
+    """Mean supply current of scans at rate (Hz), each busy for busy seconds and asleep otherwise."""
+    period = 1.0 / rate
+    if not 0 < busy <= period:
+        raise ModelError(f"a scan of {busy * 1e6:.1f} us does not fit a period of {period * 1e6:.1f} us")
+    return (awake * busy + asleep * (period - busy)) / period
 
 
 def node_charge(charge, low, high, steps=200):

@@ -139,6 +139,16 @@ def test_count_outside_thirty_percent_fails():
     assert judge_scan(found, [10, 22, 5, 5]) == 2
 
 
+def test_range_code_gain_moves_the_window():
+    # 50 counts/pF at code 11: 250 and 500 pass, and the code-00 judgement fails both
+    found = scan([(0, 250, 1, 0), (1, 500, 1, 0)])
+    assert judge_scan(found, [5, 10], gain_cpf=50.0) == 2
+    assert judge_scan(found, [5, 10]) == 0
+    # 30 counts/pF at code 01: 340 lies beyond 30 % of 225 at 7.5 pF
+    found = scan([(0, 150, 1, 0), (1, 340, 1, 0)])
+    assert judge_scan(found, [5, 7.5], gain_cpf=30.0) == 1
+
+
 def test_swapped_address_and_error_flag_fail():
     plan = [(1, 200, 1, 0), (0, 440, 1, 0), (2, 100, 1, 1), (3, 100, 1, 0)]
     found = scan(plan)

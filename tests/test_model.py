@@ -5,8 +5,8 @@ import math
 import numpy as np
 import pytest
 
-from spurt.model import (F_CLK, T_INTERFACE, VTH, Channel, ModelError, Table, read_tables,
-                         rtl_timing, start_charges, windowed_charge_noise)
+from spurt.model import (F_CLK, T_INTERFACE, VTH, Channel, ModelError, Table, average_current,
+                         read_tables, rtl_timing, start_charges, windowed_charge_noise)
 
 CURRENT = 5e-6
 
@@ -147,8 +147,9 @@ def test_a_pump_table_short_of_the_ramp_fails(low, high):
 
 
 def test_rtl_timing_reads_the_waits():
-    source = "parameter int N_DSW   = 4,\nparameter int N_SENSE = 6\nlogic [2:0] csen_meta;\n"
-    assert rtl_timing(source) == {"N_SENSE": 6, "N_DSW": 4, "sync_stages": 3}
+    source = ("parameter int N_DSW   = 4,\nparameter int N_SENSE = 6,\nparameter int N_WAKE  = 250\n"
+              "logic [2:0] csen_meta;\n")
+    assert rtl_timing(source) == {"N_SENSE": 6, "N_DSW": 4, "N_WAKE": 250, "sync_stages": 3}
     with pytest.raises(ModelError):
         rtl_timing("parameter int N_DSW = 4\nlogic [1:0] csen_meta;\n")
 
@@ -177,3 +178,16 @@ def test_full_scale_out_of_reach_fails():
 def test_full_scale_below_the_first_electrode_fails():
     with pytest.raises(ModelError, match="full scale"):
         ideal_channel().full_scale(count=50)
+
+
+# scan with sleep
+def test_average_current_weights_awake_and_asleep():
+    # 100 us busy at 80 uA in an 8333 us period, 0.5 uA asleep the rest
+    expected = (80e-6 * 100e-6 + 0.5e-6 * (1 / 120 - 100e-6)) * 120
+    assert average_current(80e-6, 0.5e-6, 100e-6, 120) == pytest.approx(expected, rel=1e-12)
+    assert average_current(0.5e-6, 80e-6, 100e-6, 120) != pytest.approx(expected, rel=1e-3)
+
+
+def test_scan_longer_than_its_period_fails():
+    with pytest.raises(ModelError, match="does not fit"):
+        average_current(80e-6, 0.5e-6, 10e-3, 120)

@@ -11,13 +11,15 @@ ROOT = Path(__file__).resolve().parents[2]
 sys.path.insert(0, str(ROOT))
 
 from spurt.measure import MeasureError, conversions, read_wrdata
-from spurt.model import (BOLTZMANN, ModelError, channel_from_tables, read_tables, rms_noise,
-                         rtl_timing, scalar, table)
+from spurt.model import (BOLTZMANN, ModelError, average_current, channel_from_tables, read_tables,
+                         rms_noise, rtl_timing, scalar, table)
 
-DECKS = ["pump_table", "vc_charge", "tg_resistance", "start", "comp_table", "noise"]
+DECKS = ["pump_table", "vc_charge", "tg_resistance", "start", "comp_table", "noise", "supply"]
 AGREEMENT_ELECTRODE = 22e-12
 NOISE_ELECTRODE = 40e-12
 SCAN_ELECTRODE = 140e-12
+SLEEP_ELECTRODE = 40e-12
+SCAN_RATE = 120.0
 RANGE_CODES = ("01", "10", "11")
 RANGE_LOW = 5e-12
 FAILURES = ("error", "simulation(s) aborted", "timestep too small", "transient op")
@@ -80,8 +82,7 @@ def agreement_deck(env):
         (".include $ROOT/bench/convert_channel.inc", shared),
         ("$ROOT/build/rtl/spurt_ctrl.vvp", "@ROOT@/build/rtl/spurt_ctrl.vvp"),
         ("ce0 e0 0 10p\nce1 e1 0 22p", "ce0 e0 0 22p\nce1 e1 0 10p"),
-        ("aen3 den3 tie_hi\naen2 den2 tie_hi\naen1 den1 tie_hi",
-         "aen3 den3 tie_lo\naen2 den2 tie_lo\naen1 den1 tie_lo"),
+        (".param rng=0 c_er=4000 chan_en=15 host_pd=0", ".param rng=0 c_er=4000 chan_en=1 host_pd=0"),
         ("stop when v(done) > 0.8\ntran 5n 40u", "stop when v(cend) > 0.8\ntran 5n 20u"),
         ("wrdata convert_analog.txt v(csen) i(vdda) i(vddl)", "wrdata convert_analog.txt v(csen)"),
     ]
@@ -130,6 +131,25 @@ def range_codes(channel, tables):
     print(f"count_80pf_11 = {channels['11'].count_exact(80e-12):.1f}")
 
 
+def sleep_current(channel, tables, rtl):
+    """Mean supply current of a scan of four 40 pF electrodes at 120 Hz, asleep in between.
+
+    Each scan is awake for the controller's wake and the four conversions; the channel draws
+    its awake current for that time whether the pump charges an electrode or the dump node.
+    """
+    awake, asleep = scalar(tables, "supply_awake"), scalar(tables, "supply_sleep")
+    if asleep <= 0 or awake <= asleep:
+        raise ModelError(f"supply: awake {awake:g} A and asleep {asleep:g} A are not a power-down")
+    busy = rtl["N_WAKE"] / channel.f_clk + channel.scan_time(SLEEP_ELECTRODE, rtl["N_SENSE"], rtl["N_DSW"])
+    mean = average_current(awake, asleep, busy, SCAN_RATE)
+    print(f"model: a 120 Hz scan of four 40 pF electrodes is awake {busy * 1e6:.1f} us of each "
+          f"{1e6 / SCAN_RATE:.0f} us", flush=True)
+    print(f"idd_awake_ua = {awake * 1e6:.3f}")
+    print(f"idd_sleep_ua = {asleep * 1e6:.5f}")
+    print(f"scan_busy_us = {busy * 1e6:.2f}")
+    print(f"idd_120hz_ua = {mean * 1e6:.4f}")
+
+
 def rppd_noise_ratio(tables, temperature):
     resistance = scalar(tables, "rppd_resistance")
     expected = (4 * BOLTZMANN * (temperature + 273.15) * resistance) ** 0.5
@@ -176,6 +196,7 @@ def main():
     print(f"scan_us = {channel.scan_time(SCAN_ELECTRODE, rtl['N_SENSE'], rtl['N_DSW']) * 1e6:.2f}")
     print(f"model_count_22pf = {model_count}")
     range_codes(channel, tables)
+    sleep_current(channel, tables, rtl)
 
     # one transistor conversion at 22 pF on the same corner
     measured = transistor_count(env, work)
