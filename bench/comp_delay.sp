@@ -28,8 +28,11 @@ xpm iref iref vdda_src vdda_src sg13_hv_pmos w=8u l=4u ng=1 m=1
 xbm ibuf ibuf vdda_src vdda_src sg13_hv_pmos w=2u l=4u ng=1 m=1
 
 * vinp ramp
-* The source steps by slope*tau as the ramp starts, so the 140 pF node ramps from 1.9 V with no lag.
-vramp src 0 pwl(0 1.9 {tstart} 1.9 {tstart+1n} {1.9+slope*(tau+1n)} {tstart+1n+2/slope} {1.9+slope*(tau+1n+2/slope)})
+* The source steps by slope*tau as the ramp starts, so the 140 pF node ramps with no lag.
+* It starts 0.1 V below the threshold, or 1 us of ramp below it on slopes under 0.1 V/us,
+* where the preamplifier is already saturated low either way.
+.param vstart={2.0 - min(0.1, slope*1u)}
+vramp src 0 pwl(0 {vstart} {tstart} {vstart} {tstart+1n} {vstart+slope*(tau+1n)} {tstart+1n+2/slope} {vstart+slope*(tau+1n+2/slope)})
 rin src vinp {rin}
 cin vinp 0 {cin}
 
@@ -96,7 +99,11 @@ while k < 6
   let slope_now = slopes[k]
   alterparam slope = $&slope_now
   reset
-  let t_stop = 200n + 0.1/slope_now + 400n
+  let lead = 0.1
+  if slope_now lt 0.1e6
+    let lead = slope_now*1e-6
+  end
+  let t_stop = 200n + lead/slope_now + 400n
   tran 0.2n $&t_stop 0 0.5n
   let t_cross = -1
   let t_csen = -1
