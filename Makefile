@@ -14,7 +14,7 @@ MAGICRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
 CELLS := spurt_ls spurt_mux spurt_iref spurt_pump spurt_buffer spurt_comp
 NETLISTS := $(CELLS:%=build/xschem/%.spice)
 
-.PHONY: all netlists rtl layout rules picture drawings datasheet drift convert install test signoff crossings flow clean
+.PHONY: all netlists rtl layout rules picture drawings datasheet drift codes convert install test signoff crossings flow clean
 
 all: netlists rtl layout
 
@@ -81,6 +81,12 @@ drift: all install
 	  --at vdd=$(DRIFT_SUPPLIES) --out build/drift/supply | tee build/drift/supply.log
 	$(PYTHON) doc/drift_plots.py build/drift/temperature.log build/drift/supply.log \
 	  $(DRIFT_TEMPERATURES) $(DRIFT_SUPPLIES) | tee build/drift/gain.txt
+
+# one conversion of 5 and 10 pF at each of range codes 01, 10 and 11 on the drawn channel, outside CI
+codes: all install
+	@mkdir -p build/codes
+	signoff sim bench/codes.toml convert_code --corner tt --samples 0 -j 3 --at rng=1,2,3 \
+	  --out build/codes | tee build/codes/codes.log
 
 # one conversion of the four electrodes at typical
 convert: all
