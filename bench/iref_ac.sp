@@ -21,7 +21,7 @@ vlog vddl 0 {vddl}
 vcs vcs 0 1.0
 rcs vcs vc 1k
 rchg chg_h 0 1k
-xcore vc vcp vth iref_p ibias_buf ibias_comp chg_h csen vddl vdda 0 spurt_core
+xcore vc vcp vth iref_p ibias_buf ibias_comp chg_h 0 vdda csen vddl vdda 0 spurt_core
 ccsen csen 0 5f
 
 xdut vref iref_p ibias_buf ibias_comp d1_hb d0_hb vdda 0 spurt_iref

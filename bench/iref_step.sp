@@ -37,7 +37,7 @@ xmux ch0 ch1 ch2 ch3 vc sel0 sel1 sel2 sel3 dsw chg d1 d0 chg_h d1_hb d0_hb vddl
 * reference and its core load, pump parked on vcp
 xiref vref iref_src ibias_buf ibias_comp d1_hb d0_hb vdda 0 spurt_iref
 vip iref_src iref_p 0
-xcore vc vcp vth iref_p ibias_buf ibias_comp chg_h csen vddl vdda 0 spurt_core
+xcore vc vcp vth iref_p ibias_buf ibias_comp chg_h 0 vdda csen vddl vdda 0 spurt_core
 ccsen csen 0 5f
 
 .control

@@ -22,7 +22,7 @@ rcomp ibias_comp 0 20Meg
 vchg chg_s 0 pwl(0 0 2u 0 2.001u {vdd})
 rchg chg_s chg_h 1k
 
-xcore vc vcp vth iref_p ibias_buf ibias_comp chg_h csen vddl vdda 0 spurt_core
+xcore vc vcp vth iref_p ibias_buf ibias_comp chg_h 0 vdda csen vddl vdda 0 spurt_core
 ccsen csen 0 5f
 
 .include $ROOT/bench/pump_sweep.inc

@@ -23,7 +23,7 @@ vcs vcs 0 1.0
 rcs vcs vc 1k
 cchg chg_h 0 5f
 rchg chg_h 0 1k
-xcore vc vcp vth ipn ibn icn chg_h csen vddl vdda 0 spurt_core
+xcore vc vcp vth ipn ibn icn chg_h 0 vdda csen vddl vdda 0 spurt_core
 ccsen csen 0 5f
 vip ipn iref_p 0
 vib ibn ibias_buf 0

@@ -24,6 +24,7 @@ proc buffer_draw {} {
         n,d1 38.6  n,c1 39.3  n,d2 40.0  n,c2 40.7  n,vout 41.4
         p,fa1 50.6  p,fa2 51.3  p,vdda 52.0  p,vabn 52.7  p,vsw 53.4  p,vbn 54.1
         p,vbnc 54.8  p,vbpc 55.5  p,vabp 56.2  ibias 56.9
+        pd_h 32.6  pd_hb 46.6
     }
 
     # Draw the supply rails and their ties
@@ -97,12 +98,18 @@ proc buffer_draw {} {
         xn4 nmos 6 1 1 top  xf2 nmos 2 1 1 top  xb nmos 2 1 1 top  xno nmos 4 1 2 top
     }
 
+    # and after it, past the tie column, the power-down pulls of vabn and d2 to vssa
+    draw_row 122.4 27.6 1.0 {xmd5 nmos 1 1 1 top  xmd3 nmos 1 1 1 top}
+
     # Place the second PMOS row in its well: cascodes, floating control, output
     draw_row 119.5 44.0 1.2 {
         xp3 pmos 6 1 2 bottom  xp4 pmos 6 1 2 bottom  xf1 pmos 6 1 2 bottom
         xa pmos 4 1 1 bottom  xpo pmos 5 1 4 bottom
     }
-    draw_rect nwell [expr {[draw_sd xp3 0] - 0.77}] 43.38 [expr {[draw_sd xpo 4] + 0.77}] 57.58
+
+    # Place the power-down pulls of vabp, ibias and c2 to vdda after the output device, closer together
+    draw_row 142.1 44.0 0.9 {xmd4 pmos 1 1 1 bottom  xmd1 pmos 1 1 1 bottom  xmd2 pmos 1 1 1 bottom}
+    draw_rect nwell [expr {[draw_sd xp3 0] - 0.77}] 43.38 [expr {[draw_sd xmd2 1] + 0.77}] 57.58
 
     # Place the PMOS current sources (dummy, MP1 MP2 MP2 MP1, dummy), then the bias mirrors, in one well
     set end [draw_row 52.0 58.2 1.0 {
@@ -119,7 +126,7 @@ proc buffer_draw {} {
     draw_tie n 52.0 56.0 [expr {[draw_sd xab2 1] - 0.5}] 57.0 0.2
 
     # Tie the second NMOS row, fed from the vssa rail between the first row's arrays
-    draw_tie p 51.5 26.0 [expr {$x_tie + 0.5}] 27.0 0.2
+    draw_tie p 51.5 26.0 [expr {[draw_sd xmd3 1] + 0.5}] 27.0 0.2
     draw_drop $x_tie 3.0 $t(tie) draw_via1
 
     # Feed vdda to the output stage on a wide column beside the current sources
@@ -156,9 +163,11 @@ proc buffer_draw {} {
     # track, and each track on Metal3 across its strips, gates, columns and ends
     foreach {net list} [subst {
         vssa   {xmn0 0 xmn0 1 xmn1 0 xmn2 0 xmn3 0 xmn4 0 xmn5 0 xmn5 1 xnt1 0 xnt1 2 xnt2 0 xnt2 2}
-        tie    {xbsw 0 xbnc 0 xnbn 0 xnpc 0 xnap 0 xnb1 0 xno 0 xno 2}
+        tie    {xbsw 0 xbnc 0 xnbn 0 xnpc 0 xnap 0 xnb1 0 xno 0 xno 2 xmd5 1 xmd3 1}
         vdda   {xmt 0 xmt 2 xmt 4 xka 0 xmp0 0 xmp0 1 xmp1 0 xmp2 0 xmp3 0 xmp4 0 xmp5 0 xmp5 1
                 xb0 0 xb0 2 xpan 0 xpan 2 xpsw 0 xpbn 0 xpnc 0 xbpc 0 xab1 0}
+        pd_h   {to 0.15 gate xmd5 gate xmd3}
+        pd_hb  {to 0.15 gate xmd4 gate xmd1 gate xmd2}
         vout   {to 0.15}
         vinn   {to 0.15}
         vinp   {to 0.15}
@@ -173,24 +182,24 @@ proc buffer_draw {} {
         n,vsw  {xbsw 1}
         n,vbn  {xnbn 1 gate xnpc gate xnap}
         n,vbnc {xbnc 1 gate xn3 gate xn4}
-        n,vabn {xnb2 1 gate xf2 gate xb}
+        n,vabn {xnb2 1 gate xf2 gate xb xmd5 0}
         n,vbpc {xnpc 1 gate xp3}
-        n,vabp {xnap 1 gate xf1}
+        n,vabp {xnap 1 gate xf1 xmd4 0}
         n,d1   {to $x_d1 xn3 1 xf2 0 xf1 1}
         n,c1   {xf2 1 xp3 1 xf1 0 xf1 2}
-        n,d2   {xn4 1 xb 0 gate xno xa 1 to 144.0}
-        n,c2   {xb 1 gate xpo xp4 1 xa 0 to 146.4}
+        n,d2   {xn4 1 xb 0 gate xno xa 1 xmd3 0 to 144.0}
+        n,c2   {xb 1 gate xpo xp4 1 xa 0 xmd2 0 to 146.4}
         n,vout {xno 1 xpo 1 xpo 3}
         p,fa1  {xmp1 1 xmp4 1 xp3 0 xp3 2}
         p,fa2  {xmp2 1 xmp3 1 xp4 0 xp4 2}
-        p,vdda {to $x_feed xpo 0 xpo 2 xpo 4}
+        p,vdda {to $x_feed xpo 0 xpo 2 xpo 4 xmd4 1 xmd1 1 xmd2 1}
         p,vabn {xpan 1}
         p,vbn  {xpbn 1}
         p,vbnc {xpnc 1}
         p,vbpc {xbpc 1}
         p,vabp {xab2 1}
         p,vsw  {xpsw 1}
-        ibias  {gate xmt gate xka gate xb0 xb0 1 to [expr {$width - 0.15}]}
+        ibias  {gate xmt gate xka gate xb0 xb0 1 xmd1 0 to [expr {$width - 0.15}]}
     }] {lappend pins($net) {*}$list}
     foreach net [array names pins] {
         set y $t($net)
@@ -211,7 +220,7 @@ proc buffer_draw {} {
         }
         if {$via eq "draw_via2w"} {draw_path metal3 [tcl::mathfunc::min {*}$xs] $y [tcl::mathfunc::max {*}$xs] $y}
     }
-    foreach net {vinn vinp vout} {
+    foreach net {vinn vinp vout pd_h pd_hb} {
         draw_port $net metal3 0 [expr {$t($net) - 0.15}] 1.0 [expr {$t($net) + 0.15}]
     }
     draw_port ibias metal3 [expr {$width - 1.0}] [expr {$t(ibias) - 0.15}] $width [expr {$t(ibias) + 0.15}]

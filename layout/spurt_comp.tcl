@@ -22,27 +22,40 @@ proc comp_inverter {name x wp wn input output {supply ""}} {
     draw_via2 [expr {$x - 0.4}] $output
 }
 
-# NOR-type latch half: series PMOS pair and parallel NMOS pair, gates on Metal1 from the west and east
-proc comp_latch {name x west east output} {
+# NOR-type latch half: series PMOS pair and parallel NMOS pair, gates on Metal1 from the west and east;
+# the csen driver is one too, on the vddl rail
+proc comp_latch {name x west east output {wp 2.4} {wn 0.6} {supply ""}} {
     global comp_row
-    draw_mos ${name}P pmos 2.4 0.4 2 $x $comp_row(p) bottom
-    draw_mos ${name}N nmos 0.6 0.45 2 $x $comp_row(n) top
+    if {$supply eq ""} {set supply $comp_row(vdda)}
+    draw_mos ${name}P pmos $wp 0.4 2 $x $comp_row(p) bottom
+    draw_mos ${name}N nmos $wn 0.45 2 $x $comp_row(n) top
     foreach side {-1 1} input [list $west $east] {
         set gate [expr {$x + $side * 0.4}]
         draw_vwire metal1 $gate [draw_pad ${name}N] [draw_pad ${name}P]
         draw_hwire metal1 $gate [expr {$x + $side * 1.65}] $input
         draw_stack [expr {$x + $side * 1.5}] $input
     }
-    draw_vwire metal2 [expr {$x - 0.78}] $comp_row(p) $comp_row(vdda)
+    draw_vwire metal2 [expr {$x - 0.78}] $comp_row(p) $supply
     draw_vwire metal2 $x $comp_row(vssa) $comp_row(n)
     draw_vwire metal2 [expr {$x + 0.8}] $comp_row(n) $comp_row(p)
     draw_drop [expr {$x - 0.83}] $comp_row(n) $output
     draw_via2 [expr {$x + 0.8}] $output
 }
 
+# Device of the second row, above the vdda rail, with its gate on Metal1 to a via stack on a Metal3 track
+# one um beside the gate (side -1 or 1)
+proc comp_upper {name type w l x y pads track {side 1}} {
+    draw_mos $name $type $w $l 1 $x $y $pads
+    set pad [draw_pad $name]
+    draw_vwire metal1 $x $pad $track
+    draw_hwire metal1 $x [expr {$x + $side * 1.15}] $track
+    draw_stack [expr {$x + $side * 1.0}] $track
+}
+
 proc comp_draw {} {
     set width 70.5
     set height 25.0
+    set top 39.5
     set vssa_top 3.0
     set vdda_bottom 22.0
     set vddl_bottom 20.2
@@ -55,7 +68,7 @@ proc comp_draw {} {
     array set t {
         vinn 4.2  shield 4.8  chg 5.4  trip 6.6  tail1 8.6  tail2 9.2  y 9.8  outp_low 10.15
         outn 13.8  outp 14.4  x2 15.0  ibias 15.6
-        yb 8.6  set 9.2  reset 10.4  q 11.0  qb 11.6  trip_local 12.2  tripb 12.8  csen 13.4
+        yb 8.6  set 9.2  reset 10.4  q 11.0  qb 11.6  trip_local 12.2  tripb 12.8  csen 13.4  noa 14.0
     }
 
     # Draw the supply rails, substrate ties and the vdda well
@@ -207,8 +220,7 @@ proc comp_draw {} {
     set pad [draw_pad XMB01 bottom]
     draw_hwire metal1 [expr {[draw_gx XMB01 0] - 1.98}] [expr {[draw_sd XMB01 2] + 0.15}] [expr {$pad - 0.15}] 0.46
     draw_via1 [draw_sd XMB01 2] [expr {$pad - 0.23}]
-    draw_run XMB01 2 $t(ibias) draw_via2 0.3
-    draw_hwire metal3 [expr {[draw_sd XMB01 2] - 0.15}] $width $t(ibias)
+    draw_drop [draw_sd XMB01 2] [expr {$pad - 0.23}] 19.6 draw_via2 0.3
 
     # Place the keep-alive sinks MK1 MK2 over MB2 on its source strip, their Metal1 strips lengthened to minimum area
     draw_mos XMK nmos 0.3 5 2 $x_bias $y_pair bottom
@@ -233,7 +245,7 @@ proc comp_draw {} {
     comp_latch XG2 55.0 $t(set) $t(q) $t(qb)
     comp_inverter XI4 59.0 2.4 1.2 $t(qb) $t(trip_local)
     comp_inverter XI5 62.0 1.2 0.6 $t(trip_local) $t(tripb)
-    comp_inverter XI6 67.0 3.0 1.0 $t(tripb) $t(csen) $vddl_bottom
+    comp_latch XI6 67.0 $t(noa) $t(tripb) $t(csen) 4.0 1.0 $vddl_bottom
 
     # Bring chg_h up to the XI3 gate and take trip_h off the XI4 output
     draw_hwire metal1 47.0 48.15 7.6
@@ -243,17 +255,96 @@ proc comp_draw {} {
 
     # Join the logic nets
     foreach {net x0 x1} {yb 40.6 45.0 set 43.6 53.5 reset 46.6 49.5 q 50.17 56.5 qb 52.5 60.0 trip_local 58.6 63.0
-                         tripb 61.6 68.0 csen 66.6 70.35 trip 0.15 58.6 chg 0.15 48.0} {
+                         tripb 61.6 68.5 noa 65.5 68.5 csen 66.17 70.35 trip 0.15 58.6 chg 0.15 48.0} {
         draw_path metal3 $x0 $t($net) $x1 $t($net)
     }
 
     # Give the csen driver its own vddl well and rail
-    draw_rect nwell 65.3 15.3 69.2 21.9
+    draw_rect nwell 65.3 14.6 69.2 21.9
     draw_rect hvnsd 66.0 $vddl_bottom 68.5 21.2
     draw_rect hvnsc 66.2 20.4 68.3 21.0
     draw_rect metal1 66.0 20.25 68.5 21.15
     draw_rect metal2 64.5 $vddl_bottom $width 21.2
     draw_rect via1 66.3 20.5 68.2 20.9
+
+
+    # Second row, above the vdda rail: the power-down pulls and the vddl-side sense of vdda, PMOS next to the
+    # rail, NMOS under a vssa rail along the top, Metal3 tracks between them
+    set p2 27.5
+    set n2 34.5
+    set riser 26.2
+    array set u {noa 29.0  aok 29.6  vdda 30.2  pd_hb 30.8  pd_h 31.4  ibias 32.0}
+    draw_rect metal1 0 36.5 $width $top
+    draw_tie p 1.0 37.5 [expr {$width - 1.0}] 38.5 0.2
+    draw_rect via1 1.0 38.7 66.5 39.1
+    draw_rect metal2 0 36.5 67.0 $top
+
+    # Raise x2, nbias, ibias, y and q from the first row on Metal3 over the vdda rail, each to the drain of its
+    # power-down pull: x2 and ibias to vdda (MD4, MD1), nbias, y and q to vssa (MD2, MD3, MD5)
+    foreach {x from} [list 25.0 $t(x2) 29.62 19.6 38.38 19.6 42.0 $t(y) 50.5 $t(q)] {
+        draw_path metal3 $x $from $x $riser
+        draw_via2 $x $riser
+    }
+    draw_vwire metal2 [draw_sd XMB2 0] $y_p 19.6
+    draw_via2 [draw_sd XMB2 0] 19.6
+    draw_rect nwell 24.0 24.0 40.5 28.5
+    foreach {name type w x net track} {
+        XMD4 pmos 0.5 25.39  x2    pd_hb
+        XMD1 pmos 0.5 38.77  ibias pd_hb
+        XMD2 nmos 0.5 30.035 nbias pd_h
+        XMD3 nmos 0.5 42.415 y     pd_h
+        XMD5 nmos 1.0 50.915 q     pd_h
+    } {
+        if {$type eq "pmos"} {
+            comp_upper $name pmos $w 0.4 $x $p2 top $u($track)
+            draw_run $name 1 24.0 none
+            draw_vwire metal2 [draw_sd $name 0] $riser $p2
+        } else {
+            comp_upper $name nmos $w 0.45 $x $n2 bottom $u($track)
+            draw_run $name 1 37.0 none
+            draw_vwire metal2 [draw_sd $name 0] $riser $n2
+        }
+    }
+    draw_run XMD1 0 $u(ibias) draw_via2
+    draw_path metal3 38.38 $u(ibias) 70.0 $u(ibias)
+    draw_path metal3 70.0 $u(ibias) 70.0 $t(ibias)
+    draw_hwire metal3 69.85 $width $t(ibias)
+
+    # The vddl sense in its own well, joined to the csen driver's: MU3 (gate vdda) and the keeper MU2 (gate aok)
+    # share their noa drain, MU1 pulls noa down from vdda, MU4 inverts noa to aok
+    draw_rect nwell 56.0 26.3 67.5 29.0
+    draw_rect nwell 65.3 21.9 67.5 26.3
+    draw_mos XMU23 pmos 1 0.5 2 58.0 $p2 top
+    foreach k {0 1} track {vdda aok} side {-1 1} {
+        set gate [draw_gx XMU23 $k]
+        draw_vwire metal1 $gate [draw_pad XMU23] $u($track)
+        draw_hwire metal1 $gate [expr {$gate + $side * 1.15}] $u($track)
+        draw_stack [expr {$gate + $side * 1.0}] $u($track)
+    }
+    draw_mos XMU1 nmos 1 4 1 [draw_gx XMU23 0] $n2 bottom
+    draw_vwire metal1 [draw_gx XMU23 0] [draw_pad XMU23] [draw_pad XMU1]
+    comp_upper XMU4P pmos 0.6 0.4 61.0 $p2 top $u(noa)
+    draw_mos XMU4N nmos 0.3 0.45 1 61.0 $n2 bottom
+    draw_vwire metal1 61.0 [draw_pad XMU4P] [draw_pad XMU4N]
+    foreach j {0 1} {draw_vwire metal1 [draw_sd XMU4N $j] [expr {$n2 - 0.1}] [expr {$n2 + 0.45}] 0.2}
+
+    # vddl from the first row's rail on Metal3 to a Metal2 strap under the PMOS, vdda on Metal2 to the gates of MU1 and MU3
+    draw_via2 65.0 20.7
+    draw_path metal3 65.0 20.7 65.0 25.65
+    draw_via2 65.0 25.65
+    draw_hwire metal2 [expr {[draw_sd XMU23 0] - 0.15}] 65.15 25.65 0.4
+    foreach {name j} {XMU23 0 XMU23 2 XMU4P 1} {draw_run $name $j 25.65 none}
+    draw_vwire metal2 54.5 24.0 $u(vdda)
+    draw_via2 54.5 $u(vdda)
+    foreach {name j} {XMU1 1 XMU4N 1} {draw_run $name $j 37.0 none}
+    foreach {name j net} {XMU23 1 noa XMU1 0 noa XMU4P 0 aok XMU4N 0 aok} {draw_run $name $j $u($net) draw_via2}
+
+    # noa down to the csen driver, and the second row's tracks
+    draw_path metal3 68.5 $t(noa) 68.5 $u(noa)
+    foreach {net x0 x1} [list noa [draw_sd XMU1 0] 68.5 aok [expr {[draw_gx XMU23 1] + 1.0}] [draw_sd XMU4N 0] \
+            vdda 54.5 [expr {[draw_gx XMU23 0] - 1.0}] pd_hb 0.15 39.77 pd_h 0.15 51.915] {
+        draw_path metal3 $x0 $u($net) $x1 $u($net)
+    }
 
     # Label the ports
     draw_port vinp metal3 0 [expr {$vinp_bus - 0.15}] 0.3 [expr {$vinp_bus + 0.15}] 1
@@ -262,6 +353,8 @@ proc comp_draw {} {
     draw_port trip_h metal3 0 [expr {$t(trip) - 0.15}] 0.3 [expr {$t(trip) + 0.15}] 4
     draw_port csen metal3 [expr {$width - 0.3}] [expr {$t(csen) - 0.15}] $width [expr {$t(csen) + 0.15}] 5
     draw_port ibias metal3 [expr {$width - 0.3}] [expr {$t(ibias) - 0.15}] $width [expr {$t(ibias) + 0.15}] 6
+    draw_port pd_h metal3 0 [expr {$u(pd_h) - 0.15}] 0.3 [expr {$u(pd_h) + 0.15}] 10
+    draw_port pd_hb metal3 0 [expr {$u(pd_hb) - 0.15}] 0.3 [expr {$u(pd_hb) + 0.15}] 11
     draw_port vddl metal2 [expr {$width - 0.3}] $vddl_bottom $width 21.2 7
     draw_port vdda metal2 0 $vdda_bottom $width $height 8
     draw_port vssa metal2 0 0 $width $vssa_top 9

@@ -34,7 +34,9 @@ proc core_draw {} {
         vc 74.2 [list $column 13.1 $buffer_x 22.7 $column [expr {$pump_y + 16.7}]] \
         vcp 75.0 [list $buffer_x 4.2 $buffer_x 22.0 $column [expr {$pump_y + 16.1}]] \
         trip_h 73.4 [list $column 6.6 $column [expr {$pump_y + 17.3}]] \
-        chg_h 72.6 [list $column 5.4 $column [expr {$pump_y + 17.9}]]]
+        chg_h 72.6 [list $column 5.4 $column [expr {$pump_y + 17.9}]] \
+        pd_hb 75.8 [list $column 30.8 $buffer_x 46.6 $column [expr {$pump_y + 31.6}]] \
+        pd_h 76.6 [list $column 31.4 $buffer_x 32.6]]
     foreach {net x pins} $trunks {
         set heights {}
         foreach {x_pin y} $pins {
@@ -46,8 +48,9 @@ proc core_draw {} {
         set trunk($net) $x
     }
 
-    # Join vssa across the channel and up to the pump's rail
+    # Join vssa across the channel and up to the pump's rail, and to the comparator's upper rail
     draw_rect metal2 $column 0 $buffer_x 3.0
+    draw_rect metal2 $column 36.5 72.0 39.5
     draw_rect metal2 71.0 0 72.0 [expr {$pump_y + 3.0}]
     draw_rect metal2 $column $pump_y 72.0 [expr {$pump_y + 3.0}]
 
@@ -58,6 +61,10 @@ proc core_draw {} {
     # Label the ports
     foreach net {vc vcp chg_h} {
         draw_port $net metal2 [expr {$trunk($net) - 0.15}] 30.0 [expr {$trunk($net) + 0.15}] 31.0
+    }
+    draw_vwire metal2 $trunk(pd_h) 32.6 34.0
+    foreach net {pd_h pd_hb} {
+        draw_port $net metal2 [expr {$trunk($net) - 0.15}] 33.0 [expr {$trunk($net) + 0.15}] 34.0
     }
     draw_port vth metal3 0 4.05 0.3 4.35
     draw_port ibias_comp metal3 0 15.45 0.3 15.75

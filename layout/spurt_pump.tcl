@@ -22,6 +22,7 @@ proc pump_draw {} {
         c2,steer 25.3  c2,steer_b 25.9  c2,x 26.5  c2,iref_p 27.1  c2,vdda 27.7
         c3,vcp 16.1    c3,vc 16.7  c3,nb 17.3  c3,ncas 17.9  c3,pcas 18.5  c3,vdda 19.1
         c4,pcas 8.15   c4,d0 8.75  c4,vssa 9.35  c4,steer 9.95
+        pd_hb 31.6
     }
     foreach {net same} {c2,trip_hb c2,iref_p c3,trip_h c3,nb c3,x c3,ncas c3,chg_h c3,ncas
                         c4,trip_hb c4,pcas c4,nand_mid c4,d0 c4,steer_b c4,steer} {set t($net) $t($same)}
@@ -55,6 +56,11 @@ proc pump_draw {} {
             set x [expr {$x + $pitch}]
         }
     }
+
+    # Place the power-down pull MD1 beside the cascode row, iref_p to vdda while pd_hb is low, its gate on the pd_hb track
+    draw_mos XMD1 pmos 1 1 1 8.5 30.0 top
+    draw_lift XMD1 [draw_gx XMD1 0] $t(pd_hb)
+    draw_path metal3 [draw_gx XMD1 0] $t(pd_hb) $edge $t(pd_hb)
 
     # Tie each dummy's gate to both its strips, and each diode's gate to its left strip
     foreach name $dummies {draw_bridge $name 0 [draw_sd $name 1]}
@@ -105,9 +111,9 @@ proc pump_draw {} {
         c2,steer    {to [draw_gx XMPSD 0] XMPI2 0 via 37.5}
         c2,steer_b  {to [draw_gx XMPSC 0] XMPN1 0 XMPN2 1 via 35.5}
         c2,x        {XMP1C_a 0 XMP1C_b 0 via 19.8}
-        c2,iref_p   {to 0.15 via $trunk(iref_p) XMP0C_a 0 XMP0C_b 0}
+        c2,iref_p   {to 0.15 via $trunk(iref_p) XMP0C_a 0 XMP0C_b 0 XMD1 0}
         c2,trip_hb  {XMPI1 1 via 31.5}
-        c2,vdda     {via $column dummy_p2_left 0 dummy_p2_left 1 dummy_p2_right 0 dummy_p2_right 1
+        c2,vdda     {via $column XMD1 1 dummy_p2_left 0 dummy_p2_left 1 dummy_p2_right 0 dummy_p2_right 1
                      XMPI1 0 XMPN1 1 XMPN2 0 XMPI2 1}
         c3,vdda     {via $column XMP2 0 XMP4 1 dummy_p3_left 0 dummy_p3_left 1 dummy_p3_right 0 dummy_p3_right 1}
         c3,pcas     {via $trunk(pcas) XMP4 0}
@@ -154,6 +160,8 @@ proc pump_draw {} {
     # Label the ports
     set y $t(c2,iref_p)
     draw_port iref_p metal3 0 [expr {$y - 0.15}] 0.3 [expr {$y + 0.15}]
+    set y $t(pd_hb)
+    draw_port pd_hb metal3 [expr {$width - 0.3}] [expr {$y - 0.15}] $width [expr {$y + 0.15}]
     foreach net {vc vcp chg_h trip_h} {
         set y $t(c3,$net)
         draw_port $net metal3 [expr {$width - 0.3}] [expr {$y - 0.15}] $width [expr {$y + 0.15}]

@@ -8,6 +8,8 @@ C {ipin.sym} -20 420 0 0 {name=p1 lab=vinp}
 C {ipin.sym} -20 380 0 0 {name=p2 lab=vinn}
 C {opin.sym} 3440 390 0 0 {name=p3 lab=vout}
 C {iopin.sym} 60 1060 0 1 {name=p4 lab=ibias}
+C {ipin.sym} 2600 1130 0 0 {name=p7 lab=pd_h}
+C {ipin.sym} 2600 1170 0 0 {name=p8 lab=pd_hb}
 C {iopin.sym} -120 0 0 1 {name=p5 lab=vdda}
 C {iopin.sym} 60 1400 0 1 {name=p6 lab=vssa}
 N -120 0 3150 0 {lab=vdda}
@@ -394,3 +396,48 @@ C {lab_wire.sym} 2820 470 0 0 {name=l44 sig_type=std_logic lab=cz2 text_size_0=0
 C {lab_wire.sym} 2000 1090 0 0 {name=l45 sig_type=std_logic lab=pab text_size_0=0.22}
 C {lab_wire.sym} 1100 1240 0 1 {name=l46 sig_type=std_logic lab=nab text_size_0=0.22}
 C {lab_wire.sym} 1550 1360 0 1 {name=l47 sig_type=std_logic lab=vbn text_size_0=0.22}
+T {Power-down: pd_h high, pd_hb low} 2560 840 0 0 0.3 0.3 {}
+T {MD1 takes ibias to vdda, which turns off every PMOS source.
+MD2 and MD3 take the output gates c2 to vdda and d2 to vssa,
+and MD4 and MD5 take vabp to vdda and vabn to vssa, so that
+MA and MB between c2 and d2 are off too.} 2560 890 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 2600 1300 0 0 {name=MD1 l=1u w=1u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X text_size_6=0.001 text_size_7=0.001}
+N 2620 1270 2660 1270 {lab=vdda}
+C {lab_pin.sym} 2660 1270 0 1 {name=lMD1_t sig_type=std_logic lab=vdda text_size_0=0.2}
+N 2620 1330 2660 1330 {lab=ibias}
+C {lab_pin.sym} 2660 1330 0 1 {name=lMD1_b sig_type=std_logic lab=ibias text_size_0=0.2}
+N 2620 1300 2660 1300 {lab=vdda}
+C {lab_pin.sym} 2660 1300 0 1 {name=lMD1_k sig_type=std_logic lab=vdda text_size_0=0.2}
+C {lab_pin.sym} 2580 1300 0 0 {name=lMD1_g sig_type=std_logic lab=pd_hb text_size_0=0.2}
+C {sg13g2_pr/sg13_hv_pmos.sym} 2800 1300 0 0 {name=MD2 l=1u w=1u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X text_size_6=0.001 text_size_7=0.001}
+N 2820 1270 2860 1270 {lab=vdda}
+C {lab_pin.sym} 2860 1270 0 1 {name=lMD2_t sig_type=std_logic lab=vdda text_size_0=0.2}
+N 2820 1330 2860 1330 {lab=c2}
+C {lab_pin.sym} 2860 1330 0 1 {name=lMD2_b sig_type=std_logic lab=c2 text_size_0=0.2}
+N 2820 1300 2860 1300 {lab=vdda}
+C {lab_pin.sym} 2860 1300 0 1 {name=lMD2_k sig_type=std_logic lab=vdda text_size_0=0.2}
+C {lab_pin.sym} 2780 1300 0 0 {name=lMD2_g sig_type=std_logic lab=pd_hb text_size_0=0.2}
+C {sg13g2_pr/sg13_hv_pmos.sym} 3000 1300 0 0 {name=MD4 l=1u w=1u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X text_size_6=0.001 text_size_7=0.001}
+N 3020 1270 3060 1270 {lab=vdda}
+C {lab_pin.sym} 3060 1270 0 1 {name=lMD4_t sig_type=std_logic lab=vdda text_size_0=0.2}
+N 3020 1330 3060 1330 {lab=vabp}
+C {lab_pin.sym} 3060 1330 0 1 {name=lMD4_b sig_type=std_logic lab=vabp text_size_0=0.2}
+N 3020 1300 3060 1300 {lab=vdda}
+C {lab_pin.sym} 3060 1300 0 1 {name=lMD4_k sig_type=std_logic lab=vdda text_size_0=0.2}
+C {lab_pin.sym} 2980 1300 0 0 {name=lMD4_g sig_type=std_logic lab=pd_hb text_size_0=0.2}
+C {sg13g2_pr/sg13_hv_nmos.sym} 2800 1450 0 0 {name=MD3 l=1u w=1u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X text_size_6=0.001 text_size_7=0.001}
+N 2820 1420 2860 1420 {lab=d2}
+C {lab_pin.sym} 2860 1420 0 1 {name=lMD3_t sig_type=std_logic lab=d2 text_size_0=0.2}
+N 2820 1480 2860 1480 {lab=vssa}
+C {lab_pin.sym} 2860 1480 0 1 {name=lMD3_b sig_type=std_logic lab=vssa text_size_0=0.2}
+N 2820 1450 2860 1450 {lab=vssa}
+C {lab_pin.sym} 2860 1450 0 1 {name=lMD3_k sig_type=std_logic lab=vssa text_size_0=0.2}
+C {lab_pin.sym} 2780 1450 0 0 {name=lMD3_g sig_type=std_logic lab=pd_h text_size_0=0.2}
+C {sg13g2_pr/sg13_hv_nmos.sym} 3000 1450 0 0 {name=MD5 l=1u w=1u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X text_size_6=0.001 text_size_7=0.001}
+N 3020 1420 3060 1420 {lab=vabn}
+C {lab_pin.sym} 3060 1420 0 1 {name=lMD5_t sig_type=std_logic lab=vabn text_size_0=0.2}
+N 3020 1480 3060 1480 {lab=vssa}
+C {lab_pin.sym} 3060 1480 0 1 {name=lMD5_b sig_type=std_logic lab=vssa text_size_0=0.2}
+N 3020 1450 3060 1450 {lab=vssa}
+C {lab_pin.sym} 3060 1450 0 1 {name=lMD5_k sig_type=std_logic lab=vssa text_size_0=0.2}
+C {lab_pin.sym} 2980 1450 0 0 {name=lMD5_g sig_type=std_logic lab=pd_h text_size_0=0.2}

@@ -10,6 +10,8 @@ C {ipin.sym} 2000 930 0 1 {name=p3 lab=chg_h}
 C {opin.sym} 2400 990 0 0 {name=p4 lab=trip_h}
 C {opin.sym} 3200 930 0 0 {name=p5 lab=csen}
 C {iopin.sym} 60 160 0 1 {name=p6 lab=ibias}
+C {ipin.sym} 2000 1330 0 0 {name=p10 lab=pd_h}
+C {ipin.sym} 2000 1370 0 0 {name=p11 lab=pd_hb}
 C {iopin.sym} 2920 730 0 0 {name=p7 lab=vddl}
 C {iopin.sym} -60 0 0 1 {name=p8 lab=vdda}
 C {iopin.sym} 40 1140 0 1 {name=p9 lab=vssa}
@@ -287,15 +289,12 @@ N 2580 1060 2580 1090 {lab=vssa}
 N 2540 800 2540 1060 {lab=trip_h}
 N 2580 830 2580 1030 {lab=tripb}
 N 2580 930 2820 930 {lab=tripb}
-C {sg13g2_pr/sg13_hv_pmos.sym} 2840 800 0 0 {name=I6P l=0.4u w=3u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X text_size_6=0.001 text_size_7=0.001}
+C {sg13g2_pr/sg13_hv_pmos.sym} 2840 800 0 0 {name=I6P l=0.4u w=4u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X text_size_6=0.001 text_size_7=0.001}
 C {sg13g2_pr/sg13_hv_nmos.sym} 2840 1060 0 0 {name=I6N l=0.45u w=1u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X text_size_6=0.001 text_size_7=0.001}
 N 2860 1090 2860 1140 {lab=vssa}
 N 2860 1060 2860 1090 {lab=vssa}
 N 2820 800 2820 1060 {lab=tripb}
 N 2860 830 2860 1030 {lab=csen}
-N 2860 800 2860 770 {lab=vddl}
-N 2860 770 2860 730 {lab=vddl}
-N 2860 730 2920 730 {lab=vddl}
 N 2860 930 3200 930 {lab=csen}
 T {runs on vddl, wide because
 Vsg is only vddl
@@ -318,3 +317,116 @@ C {lab_wire.sym} 1200 990 0 1 {name=l21 sig_type=std_logic lab=q text_size_0=0.2
 C {lab_wire.sym} 1200 1030 0 1 {name=l22 sig_type=std_logic lab=qb text_size_0=0.22}
 C {lab_wire.sym} 1780 930 0 1 {name=l23 sig_type=std_logic lab=reset text_size_0=0.22}
 C {lab_wire.sym} 2640 930 0 1 {name=l24 sig_type=std_logic lab=tripb text_size_0=0.22}
+N 2860 770 2900 770 {lab=i6mid}
+C {lab_pin.sym} 2900 770 0 1 {name=l25 sig_type=std_logic lab=i6mid text_size_0=0.2}
+N 2860 800 2900 800 {lab=vddl}
+C {lab_pin.sym} 2900 800 0 1 {name=l26 sig_type=std_logic lab=vddl text_size_0=0.2}
+T {Supply gate of csen on vddl: noa is high while vdda is absent, and then holds csen low} 160 1230 0 0 0.3 0.3 {}
+T {With vdda at 0 V, MU1 is off and MU3 pulls noa to vddl. Rising vdda turns MU1 on against the keeper MU2,
+and noa falls at vdda of 1.31, 1.58 and 1.90 V at ss_cold, tt and ff_hot; then MU2 is off and no current flows.
+When vdda falls again, MU3 resets noa once vdda is a PMOS threshold below vddl.} 160 1280 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 220 1480 0 0 {name=MU1 l=4u w=1u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X text_size_6=0.001 text_size_7=0.001}
+N 240 1450 280 1450 {lab=noa}
+C {lab_pin.sym} 280 1450 0 1 {name=lMU1_t sig_type=std_logic lab=noa text_size_0=0.2}
+N 240 1510 280 1510 {lab=vssa}
+C {lab_pin.sym} 280 1510 0 1 {name=lMU1_b sig_type=std_logic lab=vssa text_size_0=0.2}
+N 240 1480 280 1480 {lab=vssa}
+C {lab_pin.sym} 280 1480 0 1 {name=lMU1_k sig_type=std_logic lab=vssa text_size_0=0.2}
+C {lab_pin.sym} 200 1480 0 0 {name=lMU1_g sig_type=std_logic lab=vdda text_size_0=0.2}
+C {sg13g2_pr/sg13_hv_pmos.sym} 480 1480 0 0 {name=MU2 l=0.5u w=1u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X text_size_6=0.001 text_size_7=0.001}
+N 500 1450 540 1450 {lab=vddl}
+C {lab_pin.sym} 540 1450 0 1 {name=lMU2_t sig_type=std_logic lab=vddl text_size_0=0.2}
+N 500 1510 540 1510 {lab=noa}
+C {lab_pin.sym} 540 1510 0 1 {name=lMU2_b sig_type=std_logic lab=noa text_size_0=0.2}
+N 500 1480 540 1480 {lab=vddl}
+C {lab_pin.sym} 540 1480 0 1 {name=lMU2_k sig_type=std_logic lab=vddl text_size_0=0.2}
+C {lab_pin.sym} 460 1480 0 0 {name=lMU2_g sig_type=std_logic lab=aok text_size_0=0.2}
+C {sg13g2_pr/sg13_hv_pmos.sym} 740 1480 0 0 {name=MU3 l=0.5u w=1u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X text_size_6=0.001 text_size_7=0.001}
+N 760 1450 800 1450 {lab=vddl}
+C {lab_pin.sym} 800 1450 0 1 {name=lMU3_t sig_type=std_logic lab=vddl text_size_0=0.2}
+N 760 1510 800 1510 {lab=noa}
+C {lab_pin.sym} 800 1510 0 1 {name=lMU3_b sig_type=std_logic lab=noa text_size_0=0.2}
+N 760 1480 800 1480 {lab=vddl}
+C {lab_pin.sym} 800 1480 0 1 {name=lMU3_k sig_type=std_logic lab=vddl text_size_0=0.2}
+C {lab_pin.sym} 720 1480 0 0 {name=lMU3_g sig_type=std_logic lab=vdda text_size_0=0.2}
+C {sg13g2_pr/sg13_hv_pmos.sym} 1000 1420 0 0 {name=MU4P l=0.4u w=0.6u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X text_size_6=0.001 text_size_7=0.001}
+N 1020 1390 1060 1390 {lab=vddl}
+C {lab_pin.sym} 1060 1390 0 1 {name=lMU4P_t sig_type=std_logic lab=vddl text_size_0=0.2}
+N 1020 1450 1060 1450 {lab=aok}
+C {lab_pin.sym} 1060 1450 0 1 {name=lMU4P_b sig_type=std_logic lab=aok text_size_0=0.2}
+N 1020 1420 1060 1420 {lab=vddl}
+C {lab_pin.sym} 1060 1420 0 1 {name=lMU4P_k sig_type=std_logic lab=vddl text_size_0=0.2}
+C {lab_pin.sym} 980 1420 0 0 {name=lMU4P_g sig_type=std_logic lab=noa text_size_0=0.2}
+C {sg13g2_pr/sg13_hv_nmos.sym} 1000 1560 0 0 {name=MU4N l=0.45u w=0.3u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X text_size_6=0.001 text_size_7=0.001}
+N 1020 1530 1060 1530 {lab=aok}
+C {lab_pin.sym} 1060 1530 0 1 {name=lMU4N_t sig_type=std_logic lab=aok text_size_0=0.2}
+N 1020 1590 1060 1590 {lab=vssa}
+C {lab_pin.sym} 1060 1590 0 1 {name=lMU4N_b sig_type=std_logic lab=vssa text_size_0=0.2}
+N 1020 1560 1060 1560 {lab=vssa}
+C {lab_pin.sym} 1060 1560 0 1 {name=lMU4N_k sig_type=std_logic lab=vssa text_size_0=0.2}
+C {lab_pin.sym} 980 1560 0 0 {name=lMU4N_g sig_type=std_logic lab=noa text_size_0=0.2}
+C {sg13g2_pr/sg13_hv_pmos.sym} 1300 1420 0 0 {name=I6PA l=0.4u w=4u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X text_size_6=0.001 text_size_7=0.001}
+N 1320 1390 1360 1390 {lab=vddl}
+C {lab_pin.sym} 1360 1390 0 1 {name=lI6PA_t sig_type=std_logic lab=vddl text_size_0=0.2}
+N 1320 1450 1360 1450 {lab=i6mid}
+C {lab_pin.sym} 1360 1450 0 1 {name=lI6PA_b sig_type=std_logic lab=i6mid text_size_0=0.2}
+N 1320 1420 1360 1420 {lab=vddl}
+C {lab_pin.sym} 1360 1420 0 1 {name=lI6PA_k sig_type=std_logic lab=vddl text_size_0=0.2}
+C {lab_pin.sym} 1280 1420 0 0 {name=lI6PA_g sig_type=std_logic lab=noa text_size_0=0.2}
+C {sg13g2_pr/sg13_hv_nmos.sym} 1300 1560 0 0 {name=I6NA l=0.45u w=1u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X text_size_6=0.001 text_size_7=0.001}
+N 1320 1530 1360 1530 {lab=csen}
+C {lab_pin.sym} 1360 1530 0 1 {name=lI6NA_t sig_type=std_logic lab=csen text_size_0=0.2}
+N 1320 1590 1360 1590 {lab=vssa}
+C {lab_pin.sym} 1360 1590 0 1 {name=lI6NA_b sig_type=std_logic lab=vssa text_size_0=0.2}
+N 1320 1560 1360 1560 {lab=vssa}
+C {lab_pin.sym} 1360 1560 0 1 {name=lI6NA_k sig_type=std_logic lab=vssa text_size_0=0.2}
+C {lab_pin.sym} 1280 1560 0 0 {name=lI6NA_g sig_type=std_logic lab=noa text_size_0=0.2}
+T {MU1 1u/4u, weak against MU2
+MU2 1u/0.5u keeper
+MU3 1u/0.5u reset while vdda < vddl - Vtp
+MU4 inverter to aok
+I6PA 4u/0.4u header of I6P, which is 4u/0.4u too, I6NA pulls csen low;
+with I6P and I6N they make csen = NOR(tripb, noa)} 160 1640 0 0 0.2 0.2 {}
+T {Power-down: pd_h high, pd_hb low} 2000 1230 0 0 0.3 0.3 {}
+T {MD1 takes ibias to vdda and MD2 nbias to vssa, so every tail is off. MD3 takes y to vssa and MD4 x2 to vdda,
+so the slicer and M9 rest at the rails and set stays low; MD5 clears the latch through q, which holds trip_h and csen low.} 2000 1280 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 2060 1480 0 0 {name=MD1 l=0.4u w=0.5u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X text_size_6=0.001 text_size_7=0.001}
+N 2080 1450 2120 1450 {lab=vdda}
+C {lab_pin.sym} 2120 1450 0 1 {name=lMD1_t sig_type=std_logic lab=vdda text_size_0=0.2}
+N 2080 1510 2120 1510 {lab=ibias}
+C {lab_pin.sym} 2120 1510 0 1 {name=lMD1_b sig_type=std_logic lab=ibias text_size_0=0.2}
+N 2080 1480 2120 1480 {lab=vdda}
+C {lab_pin.sym} 2120 1480 0 1 {name=lMD1_k sig_type=std_logic lab=vdda text_size_0=0.2}
+C {lab_pin.sym} 2040 1480 0 0 {name=lMD1_g sig_type=std_logic lab=pd_hb text_size_0=0.2}
+C {sg13g2_pr/sg13_hv_nmos.sym} 2320 1480 0 0 {name=MD2 l=0.45u w=0.5u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X text_size_6=0.001 text_size_7=0.001}
+N 2340 1450 2380 1450 {lab=nbias}
+C {lab_pin.sym} 2380 1450 0 1 {name=lMD2_t sig_type=std_logic lab=nbias text_size_0=0.2}
+N 2340 1510 2380 1510 {lab=vssa}
+C {lab_pin.sym} 2380 1510 0 1 {name=lMD2_b sig_type=std_logic lab=vssa text_size_0=0.2}
+N 2340 1480 2380 1480 {lab=vssa}
+C {lab_pin.sym} 2380 1480 0 1 {name=lMD2_k sig_type=std_logic lab=vssa text_size_0=0.2}
+C {lab_pin.sym} 2300 1480 0 0 {name=lMD2_g sig_type=std_logic lab=pd_h text_size_0=0.2}
+C {sg13g2_pr/sg13_hv_nmos.sym} 2580 1480 0 0 {name=MD3 l=0.45u w=0.5u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X text_size_6=0.001 text_size_7=0.001}
+N 2600 1450 2640 1450 {lab=y}
+C {lab_pin.sym} 2640 1450 0 1 {name=lMD3_t sig_type=std_logic lab=y text_size_0=0.2}
+N 2600 1510 2640 1510 {lab=vssa}
+C {lab_pin.sym} 2640 1510 0 1 {name=lMD3_b sig_type=std_logic lab=vssa text_size_0=0.2}
+N 2600 1480 2640 1480 {lab=vssa}
+C {lab_pin.sym} 2640 1480 0 1 {name=lMD3_k sig_type=std_logic lab=vssa text_size_0=0.2}
+C {lab_pin.sym} 2560 1480 0 0 {name=lMD3_g sig_type=std_logic lab=pd_h text_size_0=0.2}
+C {sg13g2_pr/sg13_hv_pmos.sym} 2840 1480 0 0 {name=MD4 l=0.4u w=0.5u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X text_size_6=0.001 text_size_7=0.001}
+N 2860 1450 2900 1450 {lab=vdda}
+C {lab_pin.sym} 2900 1450 0 1 {name=lMD4_t sig_type=std_logic lab=vdda text_size_0=0.2}
+N 2860 1510 2900 1510 {lab=x2}
+C {lab_pin.sym} 2900 1510 0 1 {name=lMD4_b sig_type=std_logic lab=x2 text_size_0=0.2}
+N 2860 1480 2900 1480 {lab=vdda}
+C {lab_pin.sym} 2900 1480 0 1 {name=lMD4_k sig_type=std_logic lab=vdda text_size_0=0.2}
+C {lab_pin.sym} 2820 1480 0 0 {name=lMD4_g sig_type=std_logic lab=pd_hb text_size_0=0.2}
+C {sg13g2_pr/sg13_hv_nmos.sym} 3100 1480 0 0 {name=MD5 l=0.45u w=1u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X text_size_6=0.001 text_size_7=0.001}
+N 3120 1450 3160 1450 {lab=q}
+C {lab_pin.sym} 3160 1450 0 1 {name=lMD5_t sig_type=std_logic lab=q text_size_0=0.2}
+N 3120 1510 3160 1510 {lab=vssa}
+C {lab_pin.sym} 3160 1510 0 1 {name=lMD5_b sig_type=std_logic lab=vssa text_size_0=0.2}
+N 3120 1480 3160 1480 {lab=vssa}
+C {lab_pin.sym} 3160 1480 0 1 {name=lMD5_k sig_type=std_logic lab=vssa text_size_0=0.2}
+C {lab_pin.sym} 3080 1480 0 0 {name=lMD5_g sig_type=std_logic lab=pd_h text_size_0=0.2}

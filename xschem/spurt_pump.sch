@@ -9,6 +9,7 @@ C {iopin.sym} 1840 -30 0 0 {name=p_vc lab=vc}
 C {iopin.sym} 1840 30 0 0 {name=p_vcp lab=vcp}
 C {ipin.sym} 450 660 0 0 {name=p_chg_h lab=chg_h}
 C {ipin.sym} 40 710 0 0 {name=p_trip_h lab=trip_h}
+C {ipin.sym} 1600 560 0 0 {name=p_pd_hb lab=pd_hb}
 C {iopin.sym} 0 -460 0 1 {name=p_vdda lab=vdda}
 C {iopin.sym} 0 330 0 1 {name=p_vssa lab=vssa}
 N 160 -380 160 -410 {}
@@ -246,3 +247,16 @@ tt: off} 1212 782 0 0 0.2 0.2 {}
 T {Charge pump} -80 -590 0 0 0.5 0.5 {}
 T {Notes give the operating point at tt, 3.3 V, 27 C, with the pump charging vc at 1.0 V and range code 00.} -80 -545 0 0 0.2 0.2 {}
 T {Steering logic} -80 400 0 0 0.4 0.4 {}
+T {Power-down} 1560 420 0 0 0.4 0.4 {}
+T {MD1 1u/1u
+takes iref_p to vdda while
+pd_hb is low, so that every
+PMOS mirror is off} 1700 600 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 1600 640 0 0 {name=MD1 l=1u w=1u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X text_size_6=0.001 text_size_7=0.001}
+N 1620 610 1660 610 {lab=vdda}
+C {lab_pin.sym} 1660 610 0 1 {name=lMD1_t sig_type=std_logic lab=vdda text_size_0=0.2}
+N 1620 670 1660 670 {lab=iref_p}
+C {lab_pin.sym} 1660 670 0 1 {name=lMD1_b sig_type=std_logic lab=iref_p text_size_0=0.2}
+N 1620 640 1660 640 {lab=vdda}
+C {lab_pin.sym} 1660 640 0 1 {name=lMD1_k sig_type=std_logic lab=vdda text_size_0=0.2}
+C {lab_pin.sym} 1580 640 0 0 {name=lMD1_g sig_type=std_logic lab=pd_hb text_size_0=0.2}

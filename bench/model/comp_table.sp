@@ -31,7 +31,7 @@ rtrace vc el 1.85k
 cel el 0 {celectrode}
 
 xiref vref iref_p ibias_buf ibias_comp d1_hb d0_hb vdda 0 spurt_iref
-xcore vc vcp vth iref_p ibias_buf ibias_comp chg_h csen vddl vdda 0 spurt_core
+xcore vc vcp vth iref_p ibias_buf ibias_comp chg_h 0 vdda csen vddl vdda 0 spurt_core
 xcsen csen_l csen vddlc 0 sg13g2_buf_1
 ccsen csen_l 0 2f
 cw_iref iref_p 0 20f

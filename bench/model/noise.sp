@@ -22,7 +22,7 @@ rchg logic chg_h 1k
 
 * comparator at its threshold, driven from the bench
 xiref_c vref iref_c ibias_buf_c ibias_comp_c d1_hb d0_hb vdda 0 spurt_iref
-xcomp_side vc_c vcp_c vth iref_c ibias_buf_c ibias_comp_c chg_h csen_c vddl vdda 0 spurt_core
+xcomp_side vc_c vcp_c vth iref_c ibias_buf_c ibias_comp_c chg_h 0 vdda csen_c vddl vdda 0 spurt_core
 vin_c vc_c 0 dc 2.0 ac 1
 ccsen_c csen_c 0 5f
 
@@ -33,7 +33,7 @@ ccsen_c csen_c 0 5f
 * core names the node xcomp_q and the schematic xcomp.q; on the absent name the
 * resistor ties a spare node to ground.
 xiref_p vref iref_p ibias_buf_p ibias_comp_p d1_hb d0_hb vdda 0 spurt_iref
-xpump_side vc_p vcp_p vth_p iref_p ibias_buf_p ibias_comp_p chg_h csen_p vddl vdda 0 spurt_core
+xpump_side vc_p vcp_p vth_p iref_p ibias_buf_p ibias_comp_p chg_h 0 vdda csen_p vddl vdda 0 spurt_core
 vth_p vth_p 0 2.0
 vin_p vcs_p 0 dc 1.0 ac 1
 vsense vcs_p vc_p 0

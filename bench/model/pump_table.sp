@@ -24,7 +24,7 @@ vchg chg_s 0 pwl(0 0 1u 0 1.001u {charge * vdd})
 rchg chg_s chg_h 1k
 
 xiref vref iref_p ibias_buf ibias_comp d1_hb d0_hb vdda 0 spurt_iref
-xcore vc vcp vth iref_p ibias_buf ibias_comp chg_h csen vddl vdda 0 spurt_core
+xcore vc vcp vth iref_p ibias_buf ibias_comp chg_h 0 vdda csen vddl vdda 0 spurt_core
 ccsen csen 0 5f
 cw_iref iref_p 0 20f
 cw_ibb ibias_buf 0 10f

@@ -44,7 +44,7 @@ ce3 e3 0 5p
 
 xmux ch0 ch1 ch2 ch3 vc sel0 sel1 sel2 sel3 dsw chg d1 d0 chg_h d1_hb d0_hb vddl vdda 0 spurt_mux
 xiref vref iref_p ibias_buf ibias_comp d1_hb d0_hb vdda 0 spurt_iref
-xcore vc vcp vth iref_p ibias_buf ibias_comp chg_h csen vddl vdda 0 spurt_core
+xcore vc vcp vth iref_p ibias_buf ibias_comp chg_h 0 vdda csen vddl vdda 0 spurt_core
 xcsen csen_l csen vddlc 0 sg13g2_buf_1
 cw_iref iref_p 0 20f
 cw_ibb ibias_buf 0 10f

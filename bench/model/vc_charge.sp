@@ -32,7 +32,7 @@ rt2 ch2 0 1k
 rt3 ch3 0 1k
 xmux ch0 ch1 ch2 ch3 vc sel0 sel1 sel2 sel3 dsw chg d1 d0 chg_h d1_hb d0_hb vddl vdda 0 spurt_mux
 xiref vref iref_p ibias_buf ibias_comp d1_hb d0_hb vdda 0 spurt_iref
-xcore vc vcp vth iref_p ibias_buf ibias_comp chg_h csen vddl vdda 0 spurt_core
+xcore vc vcp vth iref_p ibias_buf ibias_comp chg_h 0 vdda csen vddl vdda 0 spurt_core
 ccsen csen 0 5f
 cw_iref iref_p 0 20f
 cw_ibb ibias_buf 0 10f
