@@ -37,7 +37,7 @@ vchg chg_src 0 pulse(0 {vdd} 50n 1n 1n 1 2)
 rchg chg_src chg_h 1k
 
 * device under test
-xdut vinp vth chg_h trip_h csen ibias vddl vdda 0 spurt_comp
+xdut vinp vth chg_h trip_h csen ibias 0 vdda vddl vdda 0 spurt_comp
 
 * steering gate and logic load
 xsteer steer trip_h 0 0 sg13_hv_nmos w=1u l=0.45u ng=1 m=1
@@ -57,7 +57,7 @@ bpump 0 vc_seq i=5u*max(0, min(1, v(chg_seq)/{vdd}))*max(0, min(1, 1 - v(trip_se
 cvc_seq vc_seq 0 0.3p
 rtrace_seq vc_seq el_seq 3k
 cel_seq el_seq 0 22p
-xseq vc_seq vth chg_seq trip_seq csen_seq ibias_seq vddl vdda_seq 0 spurt_comp
+xseq vc_seq vth chg_seq trip_seq csen_seq ibias_seq 0 vdda_seq vddl vdda_seq 0 spurt_comp
 xsteer_seq steer_seq trip_seq 0 0 sg13_hv_nmos w=1u l=0.45u ng=1 m=1
 csteer_seq steer_seq 0 1f
 xload_seq loadout_seq csen_seq vddl 0 sg13g2_buf_1
@@ -73,7 +73,7 @@ xpm_noise iref_noise iref_noise vdda_noise vdda_noise sg13_hv_pmos w=8u l=4u ng=
 xbm_noise ibuf_noise ibuf_noise vdda_noise vdda_noise sg13_hv_pmos w=2u l=4u ng=1 m=1
 vnoise vinp_noise 0 dc 2.0 ac 1
 vinn_noise vinn_noise 0 dc 2.0
-xnoise vinp_noise vinn_noise 0 trip_noise csen_noise ibias_noise vddl vdda_noise 0 spurt_comp
+xnoise vinp_noise vinn_noise 0 trip_noise csen_noise ibias_noise 0 vdda_noise vddl vdda_noise 0 spurt_comp
 
 
 .control
