@@ -273,7 +273,7 @@ proc comp_draw {} {
     set p2 27.5
     set n2 34.5
     set riser 26.2
-    array set u {noa 29.0  aok 29.6  vdda 30.2  pd_hb 30.8  pd_h 31.4  ibias 32.0}
+    array set u {noa 29.0  aok 29.6  vdda 30.2  ibias 30.8  pd_hb 31.4  pd_h 32.0}
     draw_rect metal1 0 36.5 $width $top
     draw_tie p 1.0 37.5 [expr {$width - 1.0}] 38.5 0.2
     draw_rect via1 1.0 38.7 66.5 39.1

@@ -6,6 +6,9 @@ source [file join $core_dir spurt_pump.tcl]
 source [file join $core_dir spurt_buffer.tcl]
 source [file join $core_dir spurt_comp.tcl]
 
+# Height of a block's pin in the block
+proc pin_y {cell net} {return [lindex [draw_pin $cell $net] 2]}
+
 proc core_draw {} {
     load spurt_core
     box values -1000um -1000um 1000um 1000um
@@ -35,8 +38,9 @@ proc core_draw {} {
         vcp 75.0 [list $buffer_x 4.2 $buffer_x 22.0 $column [expr {$pump_y + 16.1}]] \
         trip_h 73.4 [list $column 6.6 $column [expr {$pump_y + 17.3}]] \
         chg_h 72.6 [list $column 5.4 $column [expr {$pump_y + 17.9}]] \
-        pd_hb 75.8 [list $column 30.8 $buffer_x 46.6 $column [expr {$pump_y + 31.6}]] \
-        pd_h 76.6 [list $column 31.4 $buffer_x 32.6]]
+        pd_hb 75.8 [list $column [pin_y spurt_comp pd_hb] $buffer_x [pin_y spurt_buffer pd_hb] \
+                         $column [expr {$pump_y + [pin_y spurt_pump pd_hb]}]] \
+        pd_h 76.6 [list $column [pin_y spurt_comp pd_h] $buffer_x [pin_y spurt_buffer pd_h]]]
     foreach {net x pins} $trunks {
         set heights {}
         foreach {x_pin y} $pins {
@@ -62,7 +66,7 @@ proc core_draw {} {
     foreach net {vc vcp chg_h} {
         draw_port $net metal2 [expr {$trunk($net) - 0.15}] 30.0 [expr {$trunk($net) + 0.15}] 31.0
     }
-    draw_vwire metal2 $trunk(pd_h) 32.6 34.0
+    draw_vwire metal2 $trunk(pd_h) [pin_y spurt_buffer pd_h] 34.0
     foreach net {pd_h pd_hb} {
         draw_port $net metal2 [expr {$trunk($net) - 0.15}] 33.0 [expr {$trunk($net) + 0.15}] 34.0
     }
