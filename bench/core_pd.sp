@@ -137,7 +137,11 @@ meas tran csen_pd max v(csen) from=31u to=79u
 let csen_pd_mv = csen_pd*1e3
 print ip_before_ua ip_after_ua ip_change_pct track_before_mv track_after_mv csen_pd_mv
 
-* every core net that rests between the rails at 79 us: 0.3 V from vssa and from its own supply
+* every core net that rests between the rails at 79 us: 0.3 V from vssa and from its own supply.
+* Expected here, none of them the input of a logic gate and none on a path from a supply: vc, vcp, vth and
+* the nets at their level (xbuf cz1 cz2, xpump x); the diodes of bias chains whose sources are off (xbuf vbn
+* vbnc vsw nab vbpc pab, xpump nb ncas pcas, xcomp mid); and the nodes inside stacks that the power-down
+* pulls turn off (xbuf d1 swd tailn tailp, xcomp outn outp tail1 tail2, xpump s0).
 meas tran vsup find v(vdda) at=79u
 meas tran vlow find v(vddl) at=79u
 let hi_a = vsup - 0.3
