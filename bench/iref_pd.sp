@@ -1,4 +1,4 @@
-* iref_pd: reference power-down and wake through the mux
+* iref_pd: power-down and wake of the reference, the mux and the core through the mux
 .include $ROOT/spice/spurt_core.spice
 
 * supplies, with the reference and the mux on their own ammeters
@@ -42,11 +42,11 @@ xiref vref iref_p ibias_buf ibias_comp d1_hb d0_hb pd_h pd_hb vdda_ref 0 spurt_i
 vip ipn iref_p 0
 vib ibn ibias_buf 0
 vic icn ibias_comp 0
-xcore vc vcp vth ipn ibn icn chg_h csen vddl vdda 0 spurt_core
+xcore vc vcp vth ipn ibn icn chg_h pd_h pd_hb csen vddl vdda 0 spurt_core
 ccsen csen 0 5f
 
 .control
-save i(vdut) i(vmux) i(vip) i(vib) i(vic) v(pd) v(pd_h)
+save i(vdut) i(vmux) i(vip) i(vib) i(vic) i(vdda) i(vddl) v(pd) v(pd_h)
 tran 5n 70u 0 10n
 let iref = i(vip)
 
@@ -61,6 +61,12 @@ let idd_pd_na = idd_ref * 1e9
 let mux_pd_na = abs(idd_mux) * 1e9
 let bias_pd_na = max(abs(iref_sleep), max(abs(ibuf_sleep), abs(icomp_sleep))) * 1e9
 print idd_pd_na mux_pd_na bias_pd_na
+
+* the whole channel: reference, mux and core on vdda and vddl
+let supply = -(i(vdda) + i(vddl))
+meas tran idd_channel avg supply from=45u to=50u
+let channel_pd_ua = idd_channel * 1e6
+print channel_pd_ua
 
 * settled current before the sleep and at the end
 meas tran i_awake avg iref from=18u to=20u
