@@ -81,6 +81,14 @@ proc channel_draw {} {
         draw_path metal3 $x $y_mux [lindex $pin(spurt_mux/$net) 0] $y_mux
     }
 
+    # Power-down on to the core's trunks, on Metal4 between vc's upper shield and chg_h
+    foreach {x net y} {82.3 pd_h 33.8 83.0 pd_hb 33.2} {
+        set x_end [lindex $pin(spurt_core/$net) 0]
+        channel_via $x $y 2 4
+        draw_path metal4 $x $y $x_end $y
+        channel_via $x_end $y 2 4
+    }
+
     # Bias lines: up to Metal4 at the reference, across on Metal5, along shielded Metal4 tracks
     set shield_x [expr {$iref_x + 85.2}]
     foreach {x net x_end} [list 82.6 ibias_comp "" 83.6 ibias_buf "" 84.6 iref_p [expr {$core_x + 0.5}]] {
