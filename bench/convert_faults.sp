@@ -16,10 +16,10 @@ ce1 e1 0 7.5p
 ce2 e2 0 5p
 ce3 e3 0 7.5p
 
-* electrode 3 tied to vdda from 14 us to 23.5 us, through an ammeter
+* electrode 3 tied to vdda from 15.3 us to 23.5 us, through an ammeter
 * It closes while channel 0 converts in the second scan, so that conversion also sees the tie's edge,
 * and opens while channel 0 overruns in the third.
-vtie_gate tie_g 0 pwl(0 {vdd} 14u {vdd} 14.001u 0 23.5u 0 23.501u {vdd})
+vtie_gate tie_g 0 pwl(0 {vdd} 15.3u {vdd} 15.301u 0 23.5u 0 23.501u {vdd})
 rtie_gate tie_g tie_gr 1k
 vtie vdda tie_src 0
 xtie e3 tie_gr tie_src vdda sg13_hv_pmos w=40u l=0.45u ng=4 m=1

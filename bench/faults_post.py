@@ -14,7 +14,7 @@ ELECTRODES_PF = [5.0, 7.5, 5.0, 7.5]
 C_ER = 200
 
 # fault switching times of bench/convert_faults.sp
-TIE_ON, SHORT_ON, TIE_OFF = 14e-6, 18e-6, 23.5e-6
+TIE_ON, SHORT_ON, TIE_OFF = 15.3e-6, 18e-6, 23.5e-6
 
 
 def during(conversion, time):
@@ -75,7 +75,7 @@ def main():
         print(f"shift_counts = {max(shifts)}")
 
         # tie current, which the reset switch of channel 3 sinks while it is not selected
-        time, current = tie["time"], -tie["i(vtie)"]
+        time, current = tie["time"], tie["i(vtie)"]
         idle = (time > TIE_ON + 0.5e-6) & (time < second[3].start)
         if not idle.any():
             raise MeasureError("no record of the tie between its closing and channel 3's next Cstart")

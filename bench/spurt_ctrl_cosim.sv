@@ -4,7 +4,7 @@
 
 module spurt_ctrl_cosim #(
     parameter int SCAN_CENDS = 4,
-    parameter int N_WAKE     = 1000    // the controller's default; the Makefile sets the decks' wait
+    parameter int N_WAKE     = 250     // the controller's default; the Makefile sets the decks' wait
 ) (
     input  logic [24:0] din,
     output logic [30:0] dout

@@ -5,7 +5,7 @@ module spurt_ctrl #(
     parameter int N_GAP   = 160,
     parameter int N_RANGE = 160,
     parameter int N_SENSE = 4,
-    parameter int N_WAKE  = 1000
+    parameter int N_WAKE  = 250
 ) (
     input  logic        clk,
     input  logic        rst_n,
