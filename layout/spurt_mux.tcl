@@ -39,7 +39,10 @@ proc mux_draw {} {
         draw_mos MPT$k pmos 4 0.45 2 $x 14.94 top
         draw_ring p [expr {$x - 3.0}] 2.0 [expr {$x + 3.0}] 10.2
         draw_ring n [expr {$x - 3.0}] 11.44 [expr {$x + 3.0}] 18.74
-        draw_vwire metal1 $x 2.5 4.6
+
+        # Strap MNR's source to the ring on Metal1 and to the vssa rail on Metal2
+        draw_rect metal1 [expr {$x - 0.15}] 2.5 [expr {$x + 2.0}] 5.5
+        draw_rect metal2 [expr {$x - 0.44}] 2.5 [expr {$x + 0.44}] 5.57
 
         # Take MNR and MPT gates to the sel_hb riser east of the devices, MNT gates to the sel_h riser west
         draw_rect metal1 [expr {$x - 0.62}] 5.74 [expr {$x + 1.5}] 5.90
@@ -57,6 +60,17 @@ proc mux_draw {} {
             draw_via2 [expr {$x + $side}] 3.45
         }
         draw_hwire metal3 [expr {$x - 0.98}] [expr {$x + 0.98}] 3.45
+
+        # Widen MNR's drain and lift it to a Metal3 plate over the pin
+        # An electrode tied to vdda drives up to 1.6 mA through MNR, and every strap and cut on
+        # the reset path is sized for that by the kit's current-density limits.
+        draw_rect metal1 [expr {$x - 1.75}] 3.67 [expr {$x - 0.68}] 5.45
+        draw_rect metal2 [expr {$x - 1.75}] 3.3 [expr {$x - 0.68}] 5.57
+        foreach y {4.0 4.5 5.0} {
+            draw_via1 [expr {$x - 1.5}] $y
+            foreach dx {-1.5 -1.0} {draw_via2 [expr {$x + $dx}] $y}
+        }
+        draw_rect metal3 [expr {$x - 1.75}] 0 [expr {$x + 0.15}] 5.3
         draw_port ch$k metal3 [expr {$x - 0.15}] 0 [expr {$x + 0.15}] 3.6
 
         # Join the vc strips and drop them to the vc bus
@@ -65,7 +79,7 @@ proc mux_draw {} {
     }
 
     # Tie the substrate rings to the vssa rail, and the well rings to vdda
-    for {set x 1.5} {$x < 32.0} {set x [expr {$x + 1.0}]} {draw_via1 $x 2.5}
+    for {set x 1.5} {$x < 32.0} {set x [expr {$x + 0.5}]} {draw_via1 $x 2.5}
     draw_rect nwell 0.38 10.82 22.62 19.36
     draw_rect metal1 22.0 17.94 [expr {$x_vdda + 0.3}] 18.54
     draw_via1 $x_vdda 18.24
