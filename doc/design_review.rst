@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan was read before design by reviewers who had only the specification and the plan. Each finding below was worked as a concrete case against the plan's own numbers, and the plan was fixed before the circuits were drawn. A second reading of the plan added the cases S1 and S2, and a reading of the steps that draw the core and build the model added T1 to T5. A reading of the steps that draw the whole channel and add its modes added U1 to U8; the cases that belong to the modes (U1, U4, U5 and part of U7) are still open, because those modes are not built yet. No limit was eased.
+The plan was read before design by reviewers who had only the specification and the plan. Each finding below was worked as a concrete case against the plan's own numbers, and the plan was fixed before the circuits were drawn. A second reading of the plan added the cases S1 and S2, and a reading of the steps that draw the core and build the model added T1 to T5. A reading of the steps that draw the whole channel and add its modes added U1 to U8, and a reading of the drawn channel added V1 to V5. No limit was eased.
 
 .. list-table::
    :header-rows: 1
@@ -100,13 +100,13 @@ The plan was read before design by reviewers who had only the specification and 
    * - U1
      - Power-down discharges the start-up capacitor C1 so that start-up fires on wake, but the PMOS kicker M9 drives tens of uA (about 70 uA at tt) into the bias core for the whole sleep, against a 1 uA budget.
      - high
-     - A PMOS switch in M9's source leg, off in power-down, with C1 discharged behind it, so that the kick comes only on wake.
-     - open: power-down is not built yet, so no power-down current row runs
+     - A PMOS switch (M22) in M9's source leg, off in power-down, with C1 emptied behind it by M25, so that the kick comes only on wake.
+     - iref_power_down, iref_bias_off and power_down_current in `signoff/spurt.toml`: the whole channel draws 0.53 nA in power-down at tt (iref_pd); a run outside the project read 1.9 pA through M9 at tt and 26.5 pA at ff_hot during sleep
    * - U2
      - Each R_T segment was one straight rppd of 0.5 by 196.6 um, which cannot lie in a compact reference, and a folded one fails LVS.
      - high
      - Each segment is four series units of 49.15 um and R0 three of 46.67 um, in the schematic and the layout alike, in chain order with a dummy at each end. The reference is 80.0 by 86.0 um. The extra contact heads lower Iref by 0.42 % at tt.
-     - LVS of spurt_iref in `signoff/spurt_channel.toml`; the range ratio (code 11 against 00) of the extracted reference is 2.4963 at tt and 2.4968 at ss_cold from startup and iref_step; the range-ratio row with mismatch is not built yet
+     - LVS of spurt_iref in `signoff/spurt_channel.toml`; range_ratio in `signoff/spurt.toml`, 30 mismatch samples at every corner on the drawn reference (0.023 to 0.375 % from 1.5, 2.0 and 2.5 at tt)
    * - U3
      - With the mux and the reference extracted, the channel configuration would rerun the four-channel convert for its gain row and double its CPU time.
      - high
@@ -116,12 +116,12 @@ The plan was read before design by reviewers who had only the specification and 
      - Wake is judged on Iref alone, so a first count 3 % off after wake would pass the gain row.
      - medium
      - N_WAKE is set from the first conversion after wake, which must lie within 1 count of a steady-state conversion at ss_cold.
-     - open: wake is not built yet
+     - wake_conversion in `signoff/spurt_channel.toml` on the drawn channel: 228 counts after a wake of N_WAKE = 250 cycles and 228 in the steady state at ss_cold; iref_wake: Iref within 0.1 % 2.66 us after pd falls at tt
    * - U5
      - An electrode tied to vdda is held at ground by its reset switch, which then carries 3.3 mA or more through the shared vssa strap.
      - medium
-     - The tied-high case measures the reset current on the drawn vssa, or the controller leaves the reset of a flagged channel open.
-     - open: the electrode-fault row is not built yet. The drawn MNR source strap (0.3 um Metal1) and the ch columns (0.2 um Metal2) are not sized for 3.3 mA
+     - The tied-high case measures the reset current on the drawn channel, and the reset path of every mux slice is drawn for 1.6 mA by the maximum current densities of the kit's process specification (section 2.15): a 2.15 um Metal1 source plate and a parallel Metal2 plate to the vssa rail, a Metal1 and Metal2 drain plate with eight via1, seven via2 to a Metal3 plate over the ch pin, and the substrate ring tied to the rail every 0.5 um.
+     - electrode_tied_high and electrode_fault_shift in `signoff/spurt_channel.toml`: 1.27 mA through the reset switch at tt with the electrode tied to vdda, cerr at Cstart, and the other channels within 0 counts of their fault-free counts
    * - U6
      - signoff's LVS fails on ideal elements, but spurt_ls carried Cw1 to Cw3 and spurt_channel.spice carried cw_iref, cw_ibb and cw_ibc.
      - high
@@ -130,10 +130,35 @@ The plan was read before design by reviewers who had only the specification and 
    * - U7
      - A shorted electrode at C_ER 4000 counts for 80 us on transistors, 22 to 40 CPU-minutes in one run; codes 10 and 11 at full scale need 38 to 46 us.
      - high
-     - The transistor overrun case is to run with C_ER = 200, and per-code conversions with small electrodes.
-     - open: neither case is built yet; C_ER of 4094 and 4095 stay in the logic bench
+     - The transistor overrun case runs with C_ER = 200, and the per-code conversions with 5 and 10 pF, outside CI.
+     - electrode_shorted in `signoff/spurt_channel.toml` (the shorted electrode counts 202 and raises cerr); `make codes` (30.2, 40.2 and 50.2 counts/pF at codes 01, 10 and 11 at tt); C_ER of 4094 and 4095 stay in the logic bench
    * - U8
      - Nine level shifters in one row are wider than the mux, and the channel side by side was estimated at 97 % of 0.045 mm2 before rails, shields and ports.
      - medium
      - The eight level shifters stand in two rows of four, the resistors are split into units, and the channel's gaps carry the shielded tracks.
      - spurt_channel.area_um2 from its GDS: 382.4 by 86.0 um, 32,886 um2 (0.0329 mm2) with rails, shields and ports
+   * - V1
+     - The csen driver is an inverter on vddl whose input lies in the vdda domain, so with vddl up and vdda absent csen reads high; every channel is then flagged at Cstart and skipped until a restart, and a count taken while Iref still starts is latched valid.
+     - high
+     - A vddl-side node (noa) is held low by an NMOS whose gate is vdda and otherwise pulled to vddl, and it gates the csen stage, so csen is low while vdda is absent. The controller waits N_WAKE after reset as after a wake, and a channel flagged at Cstart is tried again at the next scan while an overrun stays skipped. rst_n may be released as soon as vdda is in its range, because Iref is within 0.1 % 2.56 us after a 1 us supply ramp ends at ss_cold (startup), inside the 5 us of N_WAKE.
+     - comparator_unpowered (csen 15 uV at tt while vdda is below 1 V); logic cases with csen high through the first scans after reset; the transistor run with vdda ramped after reset is not built (signoff/pending)
+   * - V2
+     - Power-down reached only the reference, and with ibias_comp off the comparator's second-stage node, nbias and the buffer's output gates c2 and d2 rested where leakage put them, so an inverter could sit at mid-supply.
+     - high
+     - spurt_core gains pd_h and pd_hb. In power-down, pulls take the comparator's y, nbias and latch output q to vssa and its x2 and ibias to vdda, the buffer's c2, vabp and ibias to vdda and its d2 and vabn to vssa, and the pump's iref_p to vdda. The ninth level shifter stands alone in a third row of the mux above vc.
+     - core_power_down, core_wake_current, core_csen_power_down and power_down_current; core_pd lists the 22 core nets that rest between the rails in power-down, each a diode of an unbiased chain, a node at vc's level or a node inside a stack that the pulls turn off, none the input of a logic gate; buffer_pm and buffer_tracking on the redrawn core in CI
+   * - V3
+     - Full scale (4095 counts) ramps at 0.0244 V/us at every range code, below the comparator table's first slope of 0.025 V/us, so the model stopped near full scale at codes 01 to 11.
+     - medium
+     - comp_delay starts at 0.02 V/us and the model's table adds a 300 pF ramp (0.0165 V/us at tt).
+     - the model bench at ss_cold gives 4391 counts for 80 pF at code 11 with no table error
+   * - V4
+     - `make install` ran pip in the first python3 on PATH, which a Debian interpreter refuses outside a virtual environment (PEP 668).
+     - medium
+     - `make install` makes `.venv` with python3 -m venv and installs into it; every make target and `.ci/run` put `.venv/bin` first on PATH.
+     - `make install test` in a clean clone with PATH of the system folders and an empty HOME, and the final `.ci/run` run the same way
+   * - V5
+     - signoff runs no antenna rules, and the project had no check of its own, though vc and the bias lines run over 300 um of Metal4 to gates.
+     - low
+     - `make rules` runs the kit's KLayout antenna deck on spurt_channel on one thread and fails on any violation, a missing or unreadable report, or a run that stopped early.
+     - `make rules` in CI and in the layout fault's run (31 rules, no violation); tests/test_antenna.py flags a gate with a 100 by 100 um poly plate

@@ -21,6 +21,15 @@ Core current 26 % high
 Loop gain near 55 dB
    The PMOS pair is in strong inversion and its load near the edge of saturation, so a longer pair did not help. A 2u/16u load mirror gained 4 dB. The rest is accepted, because the finite gain costs only -0.15 % of Iref.
 
+Power-down bench started asleep
+   The first power-down bench held pd high from time zero, and its operating point failed every method, the transient start included, because the core then had no power-down pins and some of its nodes lost their DC path with the bias off. The bench now starts awake and enters power-down in the transient, and the core's own pulls (see the comparator's and buffer's entries of the drawn channel's review) give those nodes a path.
+
+Extra Via1 on the power-down clamps
+   KLayout flagged V1.b four times on the first drawing of the clamps, because the kit's hv NMOS PCell already puts Via1 on the strips of a 1 um device. The added vias were removed, and the PCell's own join the start and gate columns.
+
+Op-amp fault out of context
+   The kicker's source switch moved the strip list and the vn track, so the layout hunk of the op-amp fault no longer applied. The patch was regenerated, passes DRC and LVS, and still fails startup at every corner.
+
 Class-AB buffer (spurt_buffer)
 ------------------------------
 
@@ -90,8 +99,17 @@ Clock root over its fanout limit
 Hold slack of 92 ps at the fast corner
    HOLD_SLACK_MARGIN = 0.1 left 0.092 ns of hold slack at the fast corner once the 5 % derate was applied. At 0.2 the slack is 0.18 ns, for about 90 hold buffers.
 
+N_SENSE of 2 accepted
+   Elaboration accepted N_SENSE = 2, with which the two-stage synchroniser never shows a charged electrode before chg rises. The controller now requires N_SENSE of at least 3.
+
+Cleared channel converted before channel 0
+   The logic case of a range change in the middle of a scan found that the channels cleared by the new code were converted from where the scan stood, so a cleared channel came before channel 0. A new range code now starts the next scan from the first enabled channel.
+
 Model and its bench
 -------------------
+
+Full scale searched beyond the comparator table
+   The first search for the electrode at 4095 counts started at 1 pF, whose ramp of 3.7 V/us lies above the comparator table's 1.4 V/us, and the model stopped. The search now starts at 5 pF and grows its bracket by 10 % a step, so it never asks for a ramp far past full scale either.
 
 Pump noise read from a parked pump
    The first noise deck held vc of the core at 1.0 V with chg_h high, and the pump current noise came out near 1e-17 A per root hertz. The trip latch has two stable states while chg_h is high, and the operating point picked the set state even with nodesets on the latch, so the pump was steered into vcp. The pump noise now comes from the leaf pump with its trip_h pin held low, fed by the reference as in the core. The comparator noise still comes from the extracted core, where the latch state does not matter.
@@ -165,3 +183,9 @@ Op-amp fault drawn by exchanging the gates
 
 Transmission-gate fault built without the controller
    The first run of the TG phase fault stopped before simulating, because its build remade the netlists and the layout but not the controller that the conversion bench loads through d_cosim. The fault's build now includes the rtl target.
+
+Range ratio operating point with mismatch
+   The first 30-sample run of iref_ratio at tt failed the operating point of samples 2, 12 and 13 by every method, ending with NaN on every node. Removing the mux, a 1 TOhm shunt on chg_h alone, a nodeset on chg_h or the KLU solver each let sample 2 converge, and chg_h is driven by an inverter in every state, so the failure lies in the default solver's gmin stepping and not in a node without a DC path. The bench now solves with KLU, and all 30 samples converge.
+
+Tie of the electrode-fault bench inside a compared conversion
+   The bench first closed the tie of electrode 3 at 13 us, meant for channel 3's own first conversion, but at tt that conversion ran from 11.5 to 14.1 us in a later run and the tie cut it to 123 counts for 159, leaving channel 3 with no fault-free count. The tie now closes during channel 0's second conversion, so that conversion sees the tie's edge as well as the tie, and the bench checks that each fault switched where it means to. In the same run the tie current was not found, because the conversion record is written from a linearised plot; the bench returns to the transient plot first.
