@@ -6,7 +6,7 @@ from pathlib import Path
 
 sys.path.insert(0, str(Path(__file__).resolve().parents[1]))
 
-from spurt.measure import GAIN_CPF, MeasureError, conversions, judge_scan, mean_between, read_wrdata
+from spurt.measure import GAIN_CPF, MeasureError, judge_scan, mean_between, post_setting, run_records
 
 ELECTRODES_PF = [10.0, 22.0, 5.0, 5.0]
 
@@ -17,7 +17,6 @@ CODE_RESISTANCE = [200e3, 300e3, 400e3, 500e3]
 def main():
     # the bench's electrodes in pF, channel 0 first, when they are not the four above
     electrodes = [float(value) for value in sys.argv[1:]] or ELECTRODES_PF
-    folder = Path(os.environ.get("SIGNOFF_DIR", "."))
     try:
         code = int(float(os.environ.get("SIGNOFF_RNG", "0")))
         if not 0 <= code < len(CODE_RESISTANCE):
@@ -27,14 +26,12 @@ def main():
         print(f"convert_post: range code {os.environ.get('SIGNOFF_RNG')!r} is not 0 to 3", file=sys.stderr)
         return 2
     try:
-        vddl = float(os.environ["SIGNOFF_VDDL"])
-    except (KeyError, ValueError):
-        print("convert_post: SIGNOFF_VDDL is not set", file=sys.stderr)
+        folder, vddl = post_setting()
+    except MeasureError as error:
+        print(f"convert_post: {error}", file=sys.stderr)
         return 2
     try:
-        digital = read_wrdata(folder / "convert_digital.txt")
-        analog = read_wrdata(folder / "convert_analog.txt")
-        found = conversions(digital, analog["time"], analog["v(csen)"], vddl)
+        digital, analog, found = run_records(folder, vddl)
         if not found:
             raise MeasureError("no conversion finished")
         for channel, conversion in enumerate(found[:len(electrodes)]):

@@ -1,6 +1,5 @@
 """Figures of the electrode-fault bench from its waveform files."""
 
-import os
 import sys
 from pathlib import Path
 
@@ -8,7 +7,7 @@ import numpy as np
 
 sys.path.insert(0, str(Path(__file__).resolve().parents[1]))
 
-from spurt.measure import MeasureError, conversions, read_wrdata
+from spurt.measure import MeasureError, post_setting, read_wrdata, run_records
 
 ELECTRODES_PF = [5.0, 7.5, 5.0, 7.5]
 C_ER = 200
@@ -22,17 +21,14 @@ def during(conversion, time):
 
 
 def main():
-    folder = Path(os.environ.get("SIGNOFF_DIR", "."))
     try:
-        vddl = float(os.environ["SIGNOFF_VDDL"])
-    except (KeyError, ValueError):
-        print("faults_post: SIGNOFF_VDDL is not set", file=sys.stderr)
+        folder, vddl = post_setting()
+    except MeasureError as error:
+        print(f"faults_post: {error}", file=sys.stderr)
         return 2
     try:
-        digital = read_wrdata(folder / "convert_digital.txt")
-        analog = read_wrdata(folder / "convert_analog.txt")
+        digital, analog, found = run_records(folder, vddl)
         tie = read_wrdata(folder / "convert_tie.txt")
-        found = conversions(digital, analog["time"], analog["v(csen)"], vddl)
         # The first two scans must finish; the third may not, if the shorted channel never overruns.
         if len(found) < 8:
             raise MeasureError(f"{len(found)} conversions finished, not the first two scans of four")

@@ -1,12 +1,11 @@
 """Figures of the wake bench from its waveform files."""
 
-import os
 import sys
 from pathlib import Path
 
 sys.path.insert(0, str(Path(__file__).resolve().parents[1]))
 
-from spurt.measure import MeasureError, conversions, read_wrdata, rising_edges
+from spurt.measure import MeasureError, post_setting, rising_edges, run_records
 
 ELECTRODE_PF = 10.0
 
@@ -15,16 +14,13 @@ RELEASE = 1e-6
 
 
 def main():
-    folder = Path(os.environ.get("SIGNOFF_DIR", "."))
     try:
-        vddl = float(os.environ["SIGNOFF_VDDL"])
-    except (KeyError, ValueError):
-        print("wake_post: SIGNOFF_VDDL is not set", file=sys.stderr)
+        folder, vddl = post_setting()
+    except MeasureError as error:
+        print(f"wake_post: {error}", file=sys.stderr)
         return 2
     try:
-        digital = read_wrdata(folder / "convert_digital.txt")
-        analog = read_wrdata(folder / "convert_analog.txt")
-        found = conversions(digital, analog["time"], analog["v(csen)"], vddl)
+        digital, analog, found = run_records(folder, vddl)
         if len(found) < 2:
             raise MeasureError(f"{len(found)} conversions finished, not two")
         first, steady = found[0], found[1]

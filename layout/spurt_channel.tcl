@@ -59,24 +59,13 @@ proc channel_draw {} {
     }
     lassign $pin(spurt_iref/iref_p) iref_east
 
-    # Range bits from the mux's shifters to the reference, on Metal2 across the bias gap
-    foreach {x net} {80.8 d0_hb 81.6 d1_hb} {
+    # Range bits and power-down from the mux's shifters to the reference, on Metal2 across the bias gap
+    foreach {x net} {80.8 d0_hb 81.6 d1_hb 82.3 pd_h 83.0 pd_hb} {
         set y_ref [lindex $pin(spurt_iref/$net) 1]
         set y_mux [lindex $pin(spurt_mux/$net) 1]
         draw_path metal3 $iref_east $y_ref $x $y_ref
         draw_via2 $x $y_ref
-        draw_vwire metal2 $x $y_ref $y_mux
-        draw_via2 $x $y_mux
-        draw_path metal3 $x $y_mux [lindex $pin(spurt_mux/$net) 0] $y_mux
-    }
-
-    # Power-down from the mux's shifter to the reference, on Metal2 across the bias gap
-    foreach {x net} {82.3 pd_h 83.0 pd_hb} {
-        set y_ref [lindex $pin(spurt_iref/$net) 1]
-        set y_mux [lindex $pin(spurt_mux/$net) 1]
-        draw_path metal3 $iref_east $y_ref $x $y_ref
-        draw_via2 $x $y_ref
-        draw_vwire metal2 $x $y_mux $y_ref
+        draw_vwire metal2 $x [expr {min($y_ref, $y_mux)}] [expr {max($y_ref, $y_mux)}]
         draw_via2 $x $y_mux
         draw_path metal3 $x $y_mux [lindex $pin(spurt_mux/$net) 0] $y_mux
     }

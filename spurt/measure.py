@@ -1,6 +1,8 @@
 """Conversion measurements from ngspice wrdata files."""
 
+import os
 from dataclasses import dataclass
+from pathlib import Path
 
 import numpy as np
 
@@ -137,3 +139,20 @@ def judge_scan(found, capacitances_pf, gain_cpf=GAIN_CPF):
         if channel < len(found) and found[channel].ok(channel, capacitance, gain_cpf):
             passed += 1
     return passed
+
+
+def post_setting():
+    """Run folder and vddl of a post script that signoff starts after a conversion deck."""
+    folder = Path(os.environ.get("SIGNOFF_DIR", "."))
+    try:
+        vddl = float(os.environ["SIGNOFF_VDDL"])
+    except (KeyError, ValueError):
+        raise MeasureError("SIGNOFF_VDDL is not set") from None
+    return folder, vddl
+
+
+def run_records(folder, vddl):
+    """Controller and csen records of a conversion run, and the conversions read from them."""
+    digital = read_wrdata(Path(folder) / "convert_digital.txt")
+    analog = read_wrdata(Path(folder) / "convert_analog.txt")
+    return digital, analog, conversions(digital, analog["time"], analog["v(csen)"], vddl)

@@ -9,8 +9,10 @@ from spurt.measure import (
     conversions,
     judge_scan,
     mean_between,
+    post_setting,
     read_wrdata,
     rising_edges,
+    run_records,
     word,
 )
 
@@ -162,3 +164,21 @@ def test_conversion_ok_needs_every_flag():
     assert not Conversion(**{**good.__dict__, "cend": 0}).ok(2, 5.0)
     assert not Conversion(**{**good.__dict__, "swad": 1}).ok(2, 5.0)
     assert not good.ok(2, 10.0)
+
+
+def test_post_setting_needs_vddl(monkeypatch, tmp_path):
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    monkeypatch.setenv("SIGNOFF_VDDL", "1.08")
+    assert post_setting() == (tmp_path, 1.08)
+    monkeypatch.setenv("SIGNOFF_VDDL", "one volt")
+    with pytest.raises(MeasureError):
+        post_setting()
+    monkeypatch.delenv("SIGNOFF_VDDL")
+    with pytest.raises(MeasureError):
+        post_setting()
+
+
+def test_run_records_need_both_files(tmp_path):
+    (tmp_path / "convert_digital.txt").write_text("time cstart\n0 0\n1e-9 0\n")
+    with pytest.raises(MeasureError):
+        run_records(tmp_path, 1.2)

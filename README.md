@@ -13,20 +13,20 @@ While a channel is not charging, the pump current is steered into the dump node 
 ```
  ch0..ch3 --> spurt_mux --vc--> spurt_core: spurt_pump --Ip--> vc or vcp
               4 TGs, resets,               spurt_buffer   vc --> vcp follower, class AB
-              DSW, 8 level                 spurt_comp     vc against vth, trip latch --> csen
-              shifters                     ^ iref_p, ibias
- vref, d1, d0 ----------------> spurt_iref (op-amp forces VREF on R_T in rppd, bias core)
- clk --> spurt_ctrl (SystemVerilog, 1.2 V) --> sel[3:0] dsw chg d1 d0 ; reads csen, rng, c_er
+              DSW, 9 level                 spurt_comp     vc against vth, trip latch --> csen
+              shifters                     ^ iref_p, ibias            ^ pd_h, pd_hb
+ vref, d1, d0, pd ------------> spurt_iref (op-amp forces VREF on R_T in rppd, bias core)
+ clk --> spurt_ctrl (SystemVerilog, 1.2 V) --> sel[3:0] dsw chg d1 d0 pd ; reads csen, rng, c_er
 ```
 
 | Cell | Form | Contents |
 |---|---|---|
 | spurt_ls | xschem, Magic | 1.2-to-3.3 V level shifter with true and complement outputs |
-| spurt_mux | xschem, Magic | four transmission gates, four reset switches, the DSW switch, a stack that holds vc at ground while no channel is selected, and eight level shifters |
-| spurt_iref | xschem, Magic | beta-multiplier bias core with start-up, PMOS-input op-amp, NMOS pass device, R_T of 200 to 500 kOhm in rppd units of 49.15 um |
-| spurt_pump | xschem | cascoded 1:1 PMOS mirror, steering pair to vc and vcp, cascoded NMOS dump leg |
-| spurt_buffer | xschem | complementary input pairs with constant-gm current switch and keep-alive, folded cascode, Monticelli class-AB output |
-| spurt_comp | xschem | NMOS-input preamplifier with keep-alive sinks on its outputs, second stage, set-dominant trip latch, csen driver on vddl |
+| spurt_mux | xschem, Magic | four transmission gates, four reset switches, the DSW switch, a stack that holds vc at ground while no channel is selected, and nine level shifters (the ninth takes pd) |
+| spurt_iref | xschem, Magic | beta-multiplier bias core with start-up, PMOS-input op-amp, NMOS pass device, R_T of 200 to 500 kOhm in rppd units of 49.15 um, and power-down switches that hold vn and the op-amp output at vssa and vp at vdda, open the source of the start-up kicker M9 and empty C1 |
+| spurt_pump | xschem | cascoded 1:1 PMOS mirror, steering pair to vc and vcp, cascoded NMOS dump leg, iref_p pulled to vdda in power-down |
+| spurt_buffer | xschem | complementary input pairs with constant-gm current switch and keep-alive, folded cascode, Monticelli class-AB output, its output gates and class-AB bias pulled to the rails in power-down |
+| spurt_comp | xschem | NMOS-input preamplifier with keep-alive sinks on its outputs, second stage, set-dominant trip latch, csen driver on vddl that holds csen low while vdda is absent, and power-down pulls that keep csen low and the latch clear |
 | spurt_core | SPICE, Magic | pump, buffer and comparator, drawn by `layout/spurt_core.tcl` |
 | spurt_channel | SPICE, Magic | mux, reference and core, drawn by `layout/spurt_channel.tcl` |
 | spurt_ctrl | SystemVerilog | conversion sequence, synchroniser, 12-bit saturating counter |
@@ -41,7 +41,10 @@ While a channel is not charging, the pump current is steered into the dump node 
 | vref | input | 1.0 V | reference for Ip |
 | vth | input | 2.0 V | comparator threshold |
 | sel0..sel3, dsw, chg, d1, d0 | input | 1.2 V | one-hot select, discharge, charge enable, range code |
-| csen | output | 1.2 V | high once vc has reached vth |
+| pd | input | 1.2 V | power-down of the reference, the buffer, the comparator and the pump bias; DSW must be high with it |
+| csen | output | 1.2 V | high once vc has reached vth, low while vdda is absent or pd is high |
+
+rst_n of the controller may be released as soon as vdda is within its range. At ss_cold Iref is within 0.1 % of its final value 2.56 us after a 1 us supply ramp ends (the startup bench), and the first Cstart comes N_WAKE = 250 cycles (5 us) after reset. An electrode pin can sink up to 1.6 mA through its reset switch when the electrode is tied to a supply, so the metal that joins it must carry that current too (0.8 um of Metal3 at the kit's 2 mA/um).
 
 ## Controller
 
@@ -61,11 +64,11 @@ While a channel is not charging, the pump current is steered into the dump node 
 | cstart, cadr[1:0], cnt_en, latch_valid, cend, cerr | output | conversion status |
 | count[11:0], swad[1:0] | output | result and its channel, valid with latch_valid |
 
-Reset counts as a wake: every sel stays low and DSW high for the largest of N_GAP, N_RANGE and N_WAKE, so no count is reported within N_WAKE = 1000 cycles (20 us, the wake-time budget at ss_cold) of reset. Each conversion starts with Cstart, waits N_SENSE = 4 cycles for the synchronised csen to show the selected electrode (at least 3, behind the two-stage synchroniser), then raises chg and CNT_EN together. A channel whose csen is already high then raises cerr for that conversion and is tried again at the next scan. A channel whose count passes c_er or reaches 4095 raises cerr and is skipped until a restart or a new range code. A new range code is taken between scans, clears the skipped channels, starts the next scan from the first enabled channel and is followed by N_RANGE = 160 cycles before the next Cstart, three times the 51 cycles that Iref needs at ss_cold to settle within 0.1 % (the iref_step row).
+Reset counts as a wake: every sel stays low and DSW high for the largest of N_GAP, N_RANGE and N_WAKE, so no count is reported within N_WAKE = 250 cycles (5 us) of reset. N_WAKE is set from the wake bench on the drawn channel at ss_cold, where the first conversion of 10 pF after a wake reads the same count as the next one (228), and Iref alone is back within 0.1 % 2.7 to 3.0 us after pd falls. Each conversion starts with Cstart, waits N_SENSE = 4 cycles for the synchronised csen to show the selected electrode (at least 3, behind the two-stage synchroniser), then raises chg and CNT_EN together. A channel whose csen is already high then raises cerr for that conversion and is tried again at the next scan. A channel whose count passes c_er or reaches 4095 raises cerr and is skipped until a restart or a new range code. A new range code is taken between scans, clears the skipped channels, starts the next scan from the first enabled channel and is followed by N_RANGE = 160 cycles before the next Cstart, three times the 51 cycles that Iref needs at ss_cold to settle within 0.1 % (the iref_step row).
 
 While pd is high, DSW is high and every sel, chg and CNT_EN low: pd moves only on a falling edge, and when it cuts a conversion it rises with DSW, half a cycle after sel and chg fall. Whenever pd falls, the controller waits N_WAKE cycles before the next Cstart; a range code taken under power-down or during the wake runs its N_RANGE wait alongside, and the first Cstart comes after the later of the two. With sleep_mode low, pd is low and the channels are scanned continuously. With sleep_mode high, pd stays high until a rising edge of scan_request; then pd falls, the controller waits N_WAKE, converts each enabled channel once from the first, and raises pd with the last Cend (a request with no channel left to convert is dropped). Requests that come before the first Cstart of a scan (during the wake, say) are served by that scan; one that comes later gets a second scan straight after, without sleeping. While power_down is high, pd is high from the falling edge after the first rising edge that sees it; a conversion in progress is abandoned at that rising edge with sel, chg, CNT_EN and cerr low and no LatchValid or Cend. When power_down falls, the controller wakes and starts a whole new scan from the first enabled channel in continuous scanning, and in scan with sleep if a scan was owed (requested, or cut by the power-down); otherwise it stays asleep. In reset pd equals power_down or sleep_mode, so a reset neither powers down a continuously scanning channel nor wakes one under power-down. Each wait counter is as wide as its parameter needs, and elaboration fails on a wait that the sequence cannot run.
 
-The conversion decks build the controller with N_WAKE = 160 (a `-P` override in the Makefile), because they start from a settled operating point with vdda up and the reference running; they tie sleep_mode, scan_request and power_down low, and pd drives a node that nothing reads until the channel has a pd pin.
+The conversion decks build the controller with N_WAKE = 160 (a `-P` override in the Makefile), because they start from a settled operating point with vdda up and the reference running, except the wake bench, which uses the controller's own N_WAKE. Each deck sets the range code, C_ER, the enabled channels and a host power-down for its first microsecond through parameters (rng, c_er, chan_en and host_pd) that `bench/convert_channel.inc` turns into the controller's inputs. sleep_mode, scan_request and restart are tied low, and pd drives the channel's pd pin through an interface cell.
 
 ## Layout
 
@@ -73,14 +76,14 @@ The channel is drawn in Magic on the kit's PCells, 382.4 um by 86.0 um (32,886 u
 
 ![Layout of spurt_channel](doc/spurt_channel_layout.png)
 
-From west to east the channel holds the reference, a 6 um gap, the mux, a 5 um gap and the core. The electrode pins lie on the south edge and the logic pins, vref, vth and csen on the north edge. The bias lines iref_p, ibias_buf and ibias_comp leave the reference on Metal4, cross the first gap on Metal5 and run over the mux and the core on Metal4 tracks with a vssa shield 0.8 um above and below. vc runs the same way from the mux to the core's vc trunk, and chg_h reaches the core on its own Metal4 track, separated from vc by vc's shield. The shields are tied to vssa through a Metal5 strap in the second gap, which also carries vth and csen up to the north edge on Metal3.
+From west to east the channel holds the reference, a 6 um gap, the mux, a 5 um gap and the core. The electrode pins lie on the south edge and the logic pins, vref, vth and csen on the north edge. The bias lines iref_p, ibias_buf and ibias_comp leave the reference on Metal4, cross the first gap on Metal5 and run over the mux and the core on Metal4 tracks with a vssa shield 0.8 um above and below. vc runs the same way from the mux to the core's vc trunk, and chg_h reaches the core on its own Metal4 track, separated from vc by vc's shield. pd_h and pd_hb leave the mux's west edge, reach the reference across the bias gap on Metal2, and run on Metal4 between vc's upper shield and chg_h to the core's pd trunks. The shields are tied to vssa through a Metal5 strap in the second gap, which also carries vth and csen up to the north edge on Metal3.
 
 | Block | Size, um | Drawing |
 |---|---|---|
-| spurt_iref | 80.0 x 86.0 | 25 vertical rppd units in one row (dummy, R0 as three units of 46.67 um, R_T as twenty units of 49.15 um in chain order, dummy); the bias core's 4u/4u NMOS as B B A B B; the op-amp pair as A B B A halves between dummies; C1 and C2 stacked beside the resistors |
-| spurt_mux | 44.4 x 86.0 | the four TG/reset slices side by side in one orientation at a 5 um pitch, each in a substrate ring and a well ring; the hold stack and DSW beside vc; the eight level shifters in two rows of four on the logic side |
+| spurt_iref | 80.0 x 86.0 | 25 vertical rppd units in one row (dummy, R0 as three units of 46.67 um, R_T as twenty units of 49.15 um in chain order, dummy); the bias core's 4u/4u NMOS as B B A B B; the op-amp pair as A B B A halves between dummies; C1 and C2 stacked beside the resistors; the power-down clamps east of the bias core's NMOS row, and the kicker's source switch and the vp pull-up in the well under M9 and M8 |
+| spurt_mux | 44.4 x 86.0 | the four TG/reset slices side by side in one orientation at a 5 um pitch, each in a substrate ring and a well ring, with a reset path drawn for 1.6 mA (Metal1 and Metal2 plates on MNR, seven via2 to a Metal3 plate over the ch pin); the hold stack and DSW beside vc; eight level shifters in two rows of four on the logic side and the power-down shifter alone in a third row above vc |
 | spurt_ls | 10.0 x 13.35 | one cell, one orientation, rails across its full width |
-| spurt_core | 247.0 x 86.0 | comparator (mirrored) under the pump on the left, a channel of Metal2 trunks for vc, vcp, trip_h and chg_h, the buffer on the right |
+| spurt_core | 247.0 x 86.0 | comparator (mirrored) under the pump on the left, a channel of Metal2 trunks for vc, vcp, trip_h, chg_h, pd_h and pd_hb, the buffer on the right |
 | spurt_pump | 39.5 x 42.4 | MP0 and MP1 as 4u/4u units in the order dummy, A, B, B, A, dummy, with their cascodes below in the same order; MN4 with its mirror references |
 | spurt_buffer | 170.0 x 86.0 | both input pairs, MN1/MN2 and MP1/MP2 as ABBA arrays with dummies; a substrate-tie ring around the input pairs |
 | spurt_comp | 70.5 x 25.0 | the input pair as 2u/1u fingers, dummy, A B B A A B B A, dummy |
