@@ -134,8 +134,8 @@ def range_codes(channel, tables):
 def sleep_current(channel, tables, rtl):
     """Mean supply current of a scan of four 40 pF electrodes at 120 Hz, asleep in between.
 
-    Each scan is awake for the controller's wake and the four conversions; the channel draws
-    its awake current for that time whether the pump charges an electrode or the dump node.
+    Each scan is awake for the controller's wake and the four conversions, and the channel
+    draws the current of a conversion for all of that time.
     """
     awake, asleep = scalar(tables, "supply_awake"), scalar(tables, "supply_sleep")
     if asleep <= 0 or awake <= asleep:
