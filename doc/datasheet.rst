@@ -53,10 +53,13 @@ voltage to VTH, less the start charge over Ip and less (R_TG + R_trace) Cs, the 
 runs ahead of the electrode behind the gate and the trace.
 
 A conversion of four channels at 140 pF takes 4 (count + N_SENSE + N_DSW + 3) clock periods. A new
-range code is followed by N_RANGE = 160 cycles before the next Cstart, and after reset every
-channel stays idle for N_GAP = 160 cycles. A channel whose csen is already high at the end of
-N_SENSE, or whose count passes c_er or reaches 4095, raises cerr and is skipped until restart or a
-new range code.
+range code is taken between scans, starts the next scan from the first enabled channel and is
+followed by N_RANGE = 160 cycles before the next Cstart. Reset counts as a wake, so the first Cstart
+comes N_WAKE = 250 cycles (5 us) after reset. A channel whose csen is already high at the end of
+N_SENSE raises cerr for that conversion and is tried again at the next scan. A channel whose count
+passes c_er or reaches 4095 raises cerr and is skipped until restart or a new range code. You may
+release rst_n as soon as vdda is within its range, because Iref settles within 0.1 % 2.6 us after
+a 1 us supply ramp at ss_cold, inside N_WAKE.
 
 Ports
 -----
@@ -92,10 +95,14 @@ Ports
      - input
      - vddl
      - one-hot select, reset switch, charge enable, range code
+   * - pd
+     - input
+     - vddl
+     - power-down of the reference, buffer, comparator and pump bias; DSW must be high with it
    * - csen
      - output
      - vddl
-     - high once vc has reached vth, cleared by chg low
+     - high once vc has reached vth, cleared by chg low; low while vdda is absent or pd is high
 
 .. list-table:: Controller (``spurt_ctrl``)
    :header-rows: 1
@@ -112,9 +119,12 @@ Ports
    * - rng[1:0], c_er[11:0], chan_en[3:0], restart
      - input
      - range code, overrun limit, enabled channels, restart of skipped channels
-   * - sel[3:0], dsw, chg, d1, d0
+   * - sleep_mode, scan_request, power_down
+     - input
+     - scan with sleep, one scan for each rising edge of scan_request, and the host's power-down
+   * - sel[3:0], dsw, chg, d1, d0, pd
      - output
-     - channel controls, DSW on the falling edge
+     - channel controls, DSW and pd on the falling edge
    * - cstart, cadr[1:0], cnt_en, latch_valid, cend, cerr
      - output
      - conversion status
@@ -143,7 +153,7 @@ Operating conditions
    * - Electrode
      - 5 to 140 pF, behind up to 1 kOhm of trace
    * - Range code
-     - 00 (every figure below)
+     - 00 for every figure of the characteristics table; 01 to 11 under Range codes
 
 The corners are tt (3.3 V, 27 C), ss_cold (slow devices, worst-case passives, 3.0 V, -20 C) and
 ff_hot (fast devices, best-case passives, 3.6 V, 85 C).

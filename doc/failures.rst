@@ -54,6 +54,9 @@ Switch node left at zero current
 Supply trimmed the wrong way
    Shrinking the output replica diode raised the quiescent current. The quiescent current is the replica current times the output-to-replica ratio, so the replica was widened to 3u instead, which gives 44.9 uA at tt.
 
+Class-AB devices conducting in power-down
+   With c2 pulled to vdda and d2 to vssa, the class-AB bias devices MA and MB still carried about 3 uA from c2 to d2, because their gates floated. vabp and vabn are pulled to the rails in power-down too.
+
 Comparator (spurt_comp)
 -----------------------
 
@@ -80,6 +83,15 @@ Model-moving fault out of reach of a sizing slip in the drawn footprint
 
 Operating point of the comparator fault
    With the preamplifier of the comparator fault, outn floats within a few millivolts of vdda while vinp is low, because the wide load carries almost no current. For most placements of the pair and loads ngspice needed its transient fallback for the operating point of the vc charge table at tt, and one placement stopped comp_table at ff_hot with "timestep too small". The fault places the pair at 9.7 um with the loads half a pitch east of it, where every deck converges at every corner. A later change to the core can tip the fault back into a failed operating point, so the faults check must be rerun after any change to the core. Since the keep-alive sinks were added, outn of the fault sits at 2.67 V with vinp low at tt instead of floating, and the placement is kept. The sinks also lowered the fault's noise, which now gives 0.519 to 0.545 count at the three corners.
+
+csen read vddl with vdda absent
+   The csen inverter runs on vddl, but its input lies in the vdda domain, so with vdda at 0 V the input read 0 V and csen read vddl. A vddl-side node (noa), pulled low by an NMOS whose gate is vdda and latched by a keeper, now gates a NOR on vddl that drives csen. It releases once vdda passes 1.3 to 1.9 V over the corners and then draws no static current. csen still pulses high for about 250 ns while vdda passes 1.6 V if pd is low during the ramp, because the comparator has no bias yet, so rst_n is to be released only once vdda is within its range; with pd held through the ramp there is no pulse.
+
+NOR drawn in the wrong order
+   The NOR's series PMOS were first drawn in the opposite order to the schematic, and LVS caught it.
+
+pd_hb stub on the vc via
+   A stub of the comparator's pd_hb first ran at y 30.8 um, where the channel's vc via stack lands on the core's vc trunk, and the channel extraction shorted pd_hb to vc. The stubs now keep clear of y 30.5 um.
 
 Controller (spurt_ctrl)
 -----------------------

@@ -44,7 +44,7 @@ While a channel is not charging, the pump current is steered into the dump node 
 | pd | input | 1.2 V | power-down of the reference, the buffer, the comparator and the pump bias; DSW must be high with it |
 | csen | output | 1.2 V | high once vc has reached vth, low while vdda is absent or pd is high |
 
-rst_n of the controller may be released as soon as vdda is within its range. At ss_cold Iref is within 0.1 % of its final value 2.56 us after a 1 us supply ramp ends (the startup bench), and the first Cstart comes N_WAKE = 250 cycles (5 us) after reset. An electrode pin can sink up to 1.6 mA through its reset switch when the electrode is tied to a supply, so the metal that joins it must carry that current too (0.8 um of Metal3 at the kit's 2 mA/um).
+Hold the controller's rst_n low until vdda is within its range: while vdda passes about 1.6 V with pd low, csen can pulse high for about 250 ns because the comparator has no bias yet. rst_n may then be released at once. At ss_cold Iref is within 0.1 % of its final value 2.56 us after a 1 us supply ramp ends (the startup bench), and the first Cstart comes N_WAKE = 250 cycles (5 us) after reset. An electrode pin can sink up to 1.6 mA through its reset switch when the electrode is tied to a supply, so the metal that joins it must carry that current too (0.8 um of Metal3 at the kit's 2 mA/um).
 
 ## Controller
 
@@ -86,7 +86,7 @@ From west to east the channel holds the reference, a 6 um gap, the mux, a 5 um g
 | spurt_core | 247.0 x 86.0 | comparator (mirrored) under the pump on the left, a channel of Metal2 trunks for vc, vcp, trip_h, chg_h, pd_h and pd_hb, the buffer on the right |
 | spurt_pump | 39.5 x 42.4 | MP0 and MP1 as 4u/4u units in the order dummy, A, B, B, A, dummy, with their cascodes below in the same order; MN4 with its mirror references |
 | spurt_buffer | 170.0 x 86.0 | both input pairs, MN1/MN2 and MP1/MP2 as ABBA arrays with dummies; a substrate-tie ring around the input pairs |
-| spurt_comp | 70.5 x 25.0 | the input pair as 2u/1u fingers, dummy, A B B A A B B A, dummy |
+| spurt_comp | 70.5 x 39.5 | the input pair as 2u/1u fingers, dummy, A B B A A B B A, dummy; a second row under the pump with the power-down pulls and the vddl-side vdda sense of csen |
 
 The kit's KLayout DRC finds no error in the channel, the mux, the level shifter, the reference or the core, and each matches its schematic in LVS (`signoff/spurt_channel.toml` and `signoff/spurt_core.toml`). `make rules` measures two of the kit's rules on every drawn block with `layout/rules.py`: every point of an N+ area lies within 19.9 um of a substrate tie in the reference and the channel, 15.0 um in the core and 3.1 um in the mux (LU.b allows 20 um), and the space beside wide lines meets its rule on every metal. In CI the faults check runs `make rules` on the clean copy as well as on the copy with the tie ring left out, so the measurement covers every drawn block. signoff runs no antenna rules, so `make rules` also runs the kit's KLayout antenna deck on spurt_channel on one thread (`layout/antenna.py`), and fails on any violation, on a report that is missing or unreadable, or on a run that stopped before its first rule. It finds no violation in the 31 rules of the deck (`make rules` on commit 98eea22 with this change). signoff does not check the voltage across devices or a gate that floats in the schematic as well, and no project check stands in for those two. The layout Tcl of all blocks is 1,468 lines. The channel script takes every block pin it joins from the position that the block script recorded when it drew the port.
 
@@ -94,7 +94,7 @@ Note that signoff's extraction gives the body of every rppd resistor a node of i
 
 | Port of spurt_core | Layer, edge |
 |---|---|
-| vc, vcp, chg_h | Metal2 trunks in the channel |
+| vc, vcp, chg_h, pd_h, pd_hb | Metal2 trunks in the channel |
 | vth, csen, ibias_comp | Metal3, left edge |
 | vddl | Metal2, left edge |
 | iref_p | Metal3, left edge |
