@@ -84,9 +84,8 @@ drift: all install
 
 # one conversion of 5 and 10 pF at each of range codes 01, 10 and 11 on the drawn channel, outside CI
 codes: all install
-	@mkdir -p build/codes
 	signoff sim bench/codes.toml convert_code --corner tt --samples 0 -j 3 --at rng=1,2,3 \
-	  --out build/codes | tee build/codes/codes.log
+	  --out build/codes | tee build/codes.log
 
 # one conversion of the four electrodes at typical
 convert: all

@@ -162,7 +162,7 @@ Characteristics
 ---------------
 
 The table gives every row of the specification at the three corners, with the limit it is held
-to. Transistor figures come from CI (``.ci/run``) on a clean clone of commit d498d34, model figures
+to. Transistor figures come from CI (``.ci/run``) on a clean clone of commit 2b2ffe5, model figures
 from the model bench in the same run, and the controller's from its logic and flow benches there.
 Ranges give the least and greatest of the mismatch samples.
 
@@ -184,49 +184,49 @@ Ranges give the least and greatest of the mismatch samples.
    * - Count at 10 and 22 pF
      -
      - extracted
-     - 208, 449
+     - 209, 449
      - 227, 490
      - 190, 409
    * - Gain, counts/pF, 5 mismatch samples
      - 14 to 26
      - extracted
-     - 19.83 to 20.17
-     - 21.67 to 22.00
-     - 18.08 to 18.33
+     - 19.92 to 20.17
+     - 21.75 to 21.92
+     - 18.17 to 18.25
    * - Gain of the whole channel drawn, 10 and 22 pF, counts/pF
      - 14 to 26
      - extracted channel
-     - 20.00
+     - 20.08
      - 21.83
      - 18.25
    * - Count at 5 and 140 pF
      -
      - model
-     - 108, 2810
+     - 108, 2811
      - 118, 3067
      - 99, 2558
    * - INL over 5 to 140 pF, % of full scale
      - 0.3 (stretch 0.1)
      - model
-     - 0.0072
-     - 0.0069
-     - 0.0073
+     - 0.0080
+     - 0.0077
+     - 0.0081
    * - Count noise at 40 pF, counts rms (estimated from .noise)
      - 0.5
      - model
-     - 0.113
-     - 0.120
-     - 0.107
+     - 0.114
+     - 0.121
+     - 0.108
    * - Model against transistors at 22 pF, %
      - 1.0
      - model, extracted
      - 0 (449 and 449)
-     - 0 (489 and 489)
+     - 0 (490 and 490)
      - 0 (409 and 409)
    * - Scan of four channels at 140 pF, us
      -
      - model
-     - 225.7
+     - 225.8
      - 246.2
      - 205.5
    * - Supply current, logic excluded, uA
@@ -235,24 +235,24 @@ Ranges give the least and greatest of the mismatch samples.
      - 83.9
      -
      -
-   * - Pump current change over Vc = 0.05 to 2.0 V at 3.0 V, %
+   * - Pump current change over Vc = 0.05 to 2.0 V at 3.0 V, fed by the reference, %
      - 1.0
      - extracted
-     - 0.189
-     - 0.174
-     - 0.205
+     - 0.190
+     - 0.178
+     - 0.203
    * - Buffer tracking at 3.0 V, 10 uA load, mean + 3 sigma of 30, mV
      - 10 (stretch 3)
      - extracted
-     - 3.44
-     - 3.41
-     - 3.53
+     - 3.27
+     - 3.26
+     - 3.34
    * - Buffer phase margin, 140 pF switched in, degrees
      - 55
      - extracted
      - 73.5
      - 76.0
-     - 66.6
+     - 66.5
    * - Reference loop phase margin, degrees
      - 55
      - extracted
@@ -269,14 +269,14 @@ Ranges give the least and greatest of the mismatch samples.
      - 80
      - extracted
      -
-     - 51.0
+     - 51.1
      -
    * - Comparator input noise, uV rms
      -
      - extracted
-     - 182
-     - 171
-     - 196
+     - 187
+     - 175
+     - 200
    * - Controller bench failures, RTL and gate level
      - 0
      - RTL, flow
@@ -286,7 +286,7 @@ Ranges give the least and greatest of the mismatch samples.
    * - Routed controller: violations, setup and hold slack (slow, fast), ns
      - 0, 0, 0
      - flow
-     - 0, 2.909 and 3.467, 0.507 and 0.182
+     - 0, 2.752 and 3.406, 0.490 and 0.171
      -
      -
 
@@ -294,6 +294,218 @@ The buffer tracking misses its stretch limit of 3 mV at every corner. Every othe
 limit, the INL row also its stretch limit. The gain row is also held on the whole channel drawn
 and extracted as one block, on two electrodes of 10 and 22 pF. Every operating point converged
 without ngspice's transient fallback.
+
+Modes
+-----
+
+Range codes
+~~~~~~~~~~~
+
+The range code d1 d0 adds R2 and R3 to R_T, so Ip falls to 1/1.5, 1/2 and 1/2.5 of its code-00
+value and the gain rises to 30, 40 and 50 counts/pF for small electrodes. Full scale (4095 counts)
+then lies near 136, 102 and 82 pF at tt. The controller applies a new code between scans and waits
+N_RANGE = 160 cycles before the next Cstart.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Characteristic
+     - Limit
+     - Tag
+     - tt
+     - ss_cold
+     - ff_hot
+   * - Ip(00)/Ip(code) from 1.5, 2.0 and 2.5, largest distance of 30 mismatch samples, %
+     - 1.0
+     - extracted
+     - 0.332
+     - 0.314
+     - 0.359
+   * - Gain at codes 00, 01, 10, 11, counts/pF
+     - 
+     - model
+     - 20.0, 30.0, 40.0, 50.1
+     - 21.8, 32.8, 43.7, 54.7
+     - 18.2, 27.3, 36.4, 45.5
+   * - Full scale (4095 counts) at codes 00, 01, 10, 11, pF
+     - 
+     - model
+     - 204, 136, 102, 81.5
+     - 187, 125, 93.3, 74.6
+     - 224, 150, 112, 89.6
+   * - INL at codes 00, 01, 10, 11, 5 pF to 140 pF or full scale, % of full scale
+     - 0.3 at code 00
+     - model
+     - 0.0080, 0.0055, 0.0046, 0.0041
+     - 0.0077, 0.0055, 0.0046, 0.0041
+     - 0.0081, 0.0055, 0.0044, 0.0040
+   * - Gain at codes 01, 10, 11 from 5 and 10 pF, counts/pF
+     - 
+     - extracted channel
+     - 30.0, 40.2, 50.2 (counts 162 and 312, 214 and 415, 267 and 518)
+     - 
+     - 
+
+The range ratios hold to 0.36 % with mismatch on the drawn reference, so a count taken at one code
+can be compared with one taken at another within that figure. Range-code figures of the model come
+from the CI run of commit 2b2ffe5, and the transistor gains from ``make codes`` (run at tt on commit 4d14e39).
+
+Power-down and wake
+~~~~~~~~~~~~~~~~~~~
+
+With pd high the reference turns its bias core and op-amp off, opens the source of its start-up
+kicker and empties the start-up capacitor, so that start-up fires again on wake and not during
+sleep. The core pulls every gate that would float to a rail, keeps the trip latch clear and csen
+low, and DSW (high with pd) holds vc at ground. When pd falls, the reference restarts through its
+own start-up, and the controller waits N_WAKE = 250 cycles before the next Cstart.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Characteristic
+     - Limit
+     - Tag
+     - tt
+     - ss_cold
+     - ff_hot
+   * - Channel supply current in power-down, uA
+     - 1 at tt, 5 at ff_hot
+     - extracted
+     - 0.00053
+     - 
+     - 0.0026
+   * - Reference, mux and core in power-down, nA
+     - 
+     - extracted
+     - 0.011, 0.012, 0.89
+     - 0.0096, 0.0032, 0.73
+     - 0.082, 1.17, 1.73
+   * - Wake, pd falling to Iref within 0.1 %, us
+     - 20
+     - extracted
+     - 2.66
+     - 2.96
+     - 2.38
+   * - First count of 10 pF after a wake against the next, counts
+     - 1
+     - extracted channel
+     - 
+     - 0 (228, 228)
+     - 
+   * - Pump current after a power-down against before, %
+     - -0.5 to 0.5
+     - extracted
+     - -0.10
+     - -0.05
+     - -0.16
+   * - csen while vdda is below 1 V, % of vddl
+     - 10
+     - schematic
+     - 0.0013
+     - 0.0024
+     - 0.0096
+
+The power-down figures come from the CI run of commit 2b2ffe5. The csen row holds the comparator
+with vddl at its corner value and vdda at 0 V until a 10 us ramp.
+
+Scan with sleep
+~~~~~~~~~~~~~~~
+
+With sleep_mode high the controller keeps pd high until a rising edge of scan_request, wakes,
+converts each enabled channel once and raises pd again with the last Cend. The model gives the
+mean supply current of such scans from the channel's current during a conversion and in
+power-down, both simulated at the model's corner (CI run of commit 2b2ffe5).
+
+.. list-table::
+   :header-rows: 1
+
+   * - Characteristic
+     - Tag
+     - tt
+     - ss_cold
+     - ff_hot
+   * - Supply current while converting 40 pF, uA
+     - model, extracted
+     - 83.6
+     - 67.4
+     - 107.5
+   * - Awake time of one scan of four 40 pF electrodes, wake included, us
+     - model
+     - 70.6
+     - 76.5
+     - 64.8
+   * - Mean supply current at 120 Hz, uA
+     - model
+     - 0.71
+     - 0.62
+     - 0.84
+
+Electrode faults
+~~~~~~~~~~~~~~~~
+
+An electrode shorted to ground never reaches VTH, so its count passes c_er and the controller
+raises cerr and skips the channel until restart or a new range code. An electrode tied to a supply
+already holds csen high when its channel is selected, so the controller raises cerr at Cstart and
+tries it again at the next scan. While its channel is not selected, the reset switch holds the pin
+at ground and sinks the current that the short supplies, up to 1.6 mA, for which the reset path of
+every mux slice is drawn. The other channels convert as usual. The electrode-fault bench runs three
+scans of 5, 7.5, 5 and 7.5 pF with C_ER = 200 on the drawn channel: a fault-free scan, a scan with
+electrode 3 tied to vdda (the tie closing during channel 0's conversion), and a scan with electrode
+0 shorted to ground through 1 kOhm.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Characteristic
+     - Limit
+     - Tag
+     - tt
+     - ff_hot
+   * - Counts of 5, 7.5, 5, 7.5 pF in the fault-free scan
+     - 
+     - extracted channel
+     - 109, 159, 109, 160
+     - 99, 145, 100, 145
+   * - Tied electrode: cerr at Cstart, count
+     - 1 case
+     - extracted channel
+     - yes, 0
+     - yes, 0
+   * - Shorted electrode: cerr past C_ER = 200, count
+     - 1 case
+     - extracted channel
+     - yes, 202
+     - yes, 202
+   * - Largest change of the other channels' counts
+     - 1 count
+     - extracted channel
+     - 0
+     - 1
+   * - Reset switch current of the tied electrode, mA
+     - 1.6
+     - extracted channel
+     - 1.28
+     - 1.59
+
+The tt column comes from the CI run of commit 2b2ffe5, and the ff_hot column from one run of the
+same bench at ff_hot (``signoff sim signoff/spurt_channel.toml faults --corner ff_hot``) on commit
+6d770f4, which has the same bench, the same channel and the reset path drawn for 1.6 mA.
+
+Drift
+~~~~~
+
+.. figure:: spurt_gain_drift.png
+
+   Gain of the drawn channel against temperature at 3.3 V and against vdda at 27 C, at tt, from 10
+   and 22 pF (extracted channel).
+
+The gain is the difference of the counts at 22 and 10 pF over 12 pF, so it moves in steps of 1/12
+count/pF. It rises from 19.92 counts/pF at -20 C to 20.25 at 85 C, 1.7 % over the range, and stays
+within one step (20.00 to 20.08) from 3.0 to 3.6 V. The count at 22 pF moves by 8 counts over
+temperature and by 1 count over supply. The curves come from
+``make drift`` at commit 4d14e39, which runs the two-electrode conversion of
+``signoff/spurt_channel.toml`` at tt over the temperatures and supplies with ``signoff sim`` and
+draws them with ``doc/drift_plots.py``.
 
 Curves
 ------

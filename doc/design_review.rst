@@ -131,7 +131,7 @@ The plan was read before design by reviewers who had only the specification and 
      - A shorted electrode at C_ER 4000 counts for 80 us on transistors, 22 to 40 CPU-minutes in one run; codes 10 and 11 at full scale need 38 to 46 us.
      - high
      - The transistor overrun case runs with C_ER = 200, and the per-code conversions with 5 and 10 pF, outside CI.
-     - electrode_shorted in `signoff/spurt_channel.toml` (the shorted electrode counts 202 and raises cerr); `make codes` (30.2, 40.2 and 50.2 counts/pF at codes 01, 10 and 11 at tt); C_ER of 4094 and 4095 stay in the logic bench
+     - electrode_shorted in `signoff/spurt_channel.toml` (the shorted electrode counts 202 and raises cerr); `make codes` at commit 4d14e39 (30.0, 40.2 and 50.2 counts/pF at codes 01, 10 and 11 at tt); C_ER of 4094 and 4095 stay in the logic bench
    * - U8
      - Nine level shifters in one row are wider than the mux, and the channel side by side was estimated at 97 % of 0.045 mm2 before rails, shields and ports.
      - medium

@@ -88,7 +88,7 @@ From west to east the channel holds the reference, a 6 um gap, the mux, a 5 um g
 | spurt_buffer | 170.0 x 86.0 | both input pairs, MN1/MN2 and MP1/MP2 as ABBA arrays with dummies; a substrate-tie ring around the input pairs |
 | spurt_comp | 70.5 x 39.5 | the input pair as 2u/1u fingers, dummy, A B B A A B B A, dummy; a second row under the pump with the power-down pulls and the vddl-side vdda sense of csen |
 
-The kit's KLayout DRC finds no error in the channel, the mux, the level shifter, the reference or the core, and each matches its schematic in LVS (`signoff/spurt_channel.toml` and `signoff/spurt_core.toml`). `make rules` measures two of the kit's rules on every drawn block with `layout/rules.py`: every point of an N+ area lies within 19.9 um of a substrate tie in the reference and the channel, 15.0 um in the core and 3.1 um in the mux (LU.b allows 20 um), and the space beside wide lines meets its rule on every metal. In CI the faults check runs `make rules` on the clean copy as well as on the copy with the tie ring left out, so the measurement covers every drawn block. signoff runs no antenna rules, so `make rules` also runs the kit's KLayout antenna deck on spurt_channel on one thread (`layout/antenna.py`), and fails on any violation, on a report that is missing or unreadable, or on a run that stopped before its first rule. It finds no violation in the 31 rules of the deck (`make rules` on commit 98eea22 with this change). signoff does not check the voltage across devices or a gate that floats in the schematic as well, and no project check stands in for those two. The layout Tcl of all blocks is 1,468 lines. The channel script takes every block pin it joins from the position that the block script recorded when it drew the port.
+The kit's KLayout DRC finds no error in the channel, the mux, the level shifter, the reference or the core, and each matches its schematic in LVS (`signoff/spurt_channel.toml` and `signoff/spurt_core.toml`). `make rules` measures two of the kit's rules on every drawn block with `layout/rules.py`: every point of an N+ area lies within 19.9 um of a substrate tie in the reference and the channel, 15.0 um in the core and 3.1 um in the mux (LU.b allows 20 um), and the space beside wide lines meets its rule on every metal. In CI the faults check runs `make rules` on the clean copy as well as on the copy with the tie ring left out, so the measurement covers every drawn block. signoff runs no antenna rules, so `make rules` also runs the kit's KLayout antenna deck on spurt_channel on one thread (`layout/antenna.py`), and fails on any violation, on a report that is missing or unreadable, or on a run that stopped before its first rule. It finds no violation in the 31 rules of the deck (`make rules` on commit 98eea22 with this change). signoff does not check the voltage across devices or a gate that floats in the schematic as well, and no project check stands in for those two. The layout Tcl of all blocks is 1,670 lines, over the 1,500 that the shared drawing vocabulary aimed at: the power-down pulls, the ninth level shifter and the mux's reset plates added about 200. The channel script takes every block pin it joins from the position that the block script recorded when it drew the port.
 
 Note that signoff's extraction gives the body of every rppd resistor a node of its own, with its capacitance to vssa (about 5 fF for a 49.15 um unit) and to its neighbours, tied to ground through 1 POhm (Rfloat in `build/signoff/spurt_channel/netlists/spurt_channel.spice`), instead of spreading that capacitance over the resistor's ends. The 25 bodies of the reference and the Miller-zero resistors RZ1 and RZ2 of the buffer (about 18 fF each) are extracted this way. At the reference's force node 100 fF would put a pole near 16 MHz with 100 kOhm of R_T, far above its loop's crossover of 0.50 MHz at tt (iref_ac in the CI run of d498d34), so no figure here rests on that capacitance, but it is not simulated. The pictures are made by `make picture` from the GDS.
 
@@ -105,72 +105,98 @@ Note that signoff's extraction gives the body of every rppd resistor a node of i
 
 ## Results
 
-Every block of the channel is drawn. The rows of `signoff/spurt.toml` simulate the extracted level shifter, mux, reference and core, joined by the hand-written channel netlist with its three estimated bias-line loads (`spice/spurt_channel_wires.spice`). Only the controller's interface cells (sg13g2_buf_1 and sg13g2_buf_2) stay schematics, which is why signoff tags the conversion rows "schematic". The rows of `signoff/spurt_core.toml` hold the extracted core alone. The gain row of `signoff/spurt_channel.toml` holds the whole channel drawn and extracted as one block, on two electrodes of 10 and 22 pF.
+Every block of the channel is drawn. The rows of `signoff/spurt.toml` simulate the extracted level shifter, mux, reference and core, joined by the hand-written channel netlist with its three estimated bias-line loads (`spice/spurt_channel_wires.spice`). Only the controller's interface cells (sg13g2_buf_1 and sg13g2_buf_2) and the comparator benches' stand-alone spurt_comp stay schematics, which is why signoff tags those rows "schematic". The rows of `signoff/spurt_core.toml` hold the extracted core alone. The rows of `signoff/spurt_channel.toml` hold the whole channel drawn and extracted as one block.
 
-The figures come from `.ci/run` on a clean clone of commit d498d34 with an empty HOME, on this machine's 8 cores. The last column gives the figures of the CI run of commit 6c78d68, with the core drawn and the mux and reference as schematics. Ranges give the least and greatest of the mismatch samples.
+The figures come from `.ci/run` on a clean clone of commit 2b2ffe5 beside the shared folder, with an empty HOME, PATH holding only the system folders, and this machine's 8 cores. The last column gives the figures of the CI run of commit d498d34, before the power-down. Ranges give the least and greatest of the mismatch samples.
 
-| Row | Limit | tt | ss_cold | ff_hot | CI of 6c78d68 (tt, ss_cold, ff_hot) |
+| Row | Limit | tt | ss_cold | ff_hot | CI of d498d34 (tt, ss_cold, ff_hot) |
 |---|---|---|---|---|---|
-| conversion_tt, channels (counts at 10, 22, 5, 5 pF) | 4 | 4 (208, 449, 109, 109) | | | 4 (208, 448, 109, 109) |
-| conversion, channels | 4 | 4 | 4 (227, 490, 118, 118) | 4 (190, 409, 99, 99) | 4, 4, 4 |
-| gain, counts/pF, 5 mismatch samples | 14 to 26 | 19.83 to 20.17 | 21.67 to 22.00 | 18.08 to 18.33 | 19.92 to 20.25, 21.75 to 22.00, 18.08 to 18.33 |
-| gain of the whole channel drawn, counts/pF (`spurt_channel.toml`) | 14 to 26 | 20.00 (209, 449) | 21.83 (228, 490) | 18.25 (190, 409) | open |
-| supply_current, uA | 130 max | 83.9 | | | 84.4 |
+| conversion_tt, channels (counts at 10, 22, 5, 5 pF) | 4 | 4 (209, 449, 109, 109) | | | 4 (208, 449, 109, 109) |
+| conversion, channels | 4 | 4 | 4 (227, 490, 118, 119) | 4 (190, 409, 99, 99) | 4, 4, 4 |
+| gain, counts/pF, 5 mismatch samples | 14 to 26 | 19.92 to 20.17 | 21.75 to 21.92 | 18.17 to 18.25 | 19.83 to 20.17, 21.67 to 22.00, 18.08 to 18.33 |
+| gain of the whole channel drawn, counts/pF (`spurt_channel.toml`) | 14 to 26 | 20.08 (209, 450) | 21.83 (228, 490) | 18.25 (190, 409) | 20.00, 21.83, 18.25 |
+| supply_current, uA | 130 max | 83.9 | | | 83.9 |
 | pump_flatness at 3.0 V, %, core alone (`spurt_core.toml`) | 1.0 max | 0.189 | 0.174 | 0.205 | 0.189, 0.174, 0.205 |
 | pump_flatness at 3.0 V, %, fed by the reference | 1.0 max | 0.190 | 0.178 | 0.203 | 0.190, 0.178, 0.203 |
-| buffer_tracking at 3.0 V, mV, mean + 3 sigma of 30 | 10 max | 3.44 | 3.41 | 3.53 | 3.75, 3.69, 3.95 |
-| buffer_tracking_stretch, mV (printed, gates nothing) | 3 max | 3.44, missed | 3.41, missed | 3.53, missed | missed at every corner |
-| buffer_tracking_nominal at 3.0 V, mV, no mismatch (project row) | 10 max | 0.029 | 0.019 | 0.302 | |
-| buffer_pm, degrees | 55 min | 73.5 | 76.0 | 66.6 | 73.6, 76.1, 66.4 |
-| iref_pm, degrees | 55 min | 79.2 | 80.1 | 78.0 | 79.5, 80.5, 78.3 |
-| startup, uA (tramp 1 us and 100 us) | 3.5 to 6.5 | 4.97 | 4.55 | 5.45 | 4.99, 4.57, 5.48 |
-| iref_step, cycles to 0.1 % (project row) | 80 max | | 51.0 | | 50.6 at ss_cold |
-| comparator_delay at 1 V/us, ns (project row, schematic comparator) | 30 max | 7.64 | 8.18 | 7.19 | |
-| comparator_delay_spread, 0.025 to 1.5 V/us, ns (project row) | 40 max | 10.9 | 11.3 | 10.3 | |
-| comparator_edges, csen edges in one trip (project row) | 1 | 1 | 1 | 1 | |
-| comparator_noise, uV rms (project row, schematic comparator) | 300 max | 258 | 246 | 273 | |
+| buffer_tracking at 3.0 V, mV, mean + 3 sigma of 30 | 10 max | 3.27 | 3.26 | 3.34 | 3.44, 3.41, 3.53 |
+| buffer_tracking_stretch, mV (printed, gates nothing) | 3 max | 3.27, missed | 3.26, missed | 3.34, missed | missed at every corner |
+| buffer_tracking_nominal at 3.0 V, mV, no mismatch (project row) | 10 max | 0.029 | 0.019 | 0.302 | 0.029, 0.019, 0.302 |
+| buffer_pm, degrees | 55 min | 73.5 | 76.0 | 66.5 | 73.5, 76.0, 66.6 |
+| iref_pm, degrees | 55 min | 79.2 | 80.1 | 78.0 | 79.2, 80.1, 78.0 |
+| startup, uA (tramp 1 us and 100 us) | 3.5 to 6.5 | 4.97 | 4.55 | 5.45 | 4.97, 4.55, 5.45 |
+| iref_step, cycles to 0.1 % (project row) | 80 max | | 51.1 | | 51.0 at ss_cold |
+| comparator_delay at 1 V/us, ns (project row, schematic comparator) | 30 max | 7.88 | 8.55 | 7.39 | 7.64, 8.18, 7.19 |
+| comparator_delay_spread, ns (project row; 0.02 to 1.5 V/us, before 0.025) | 40 max | 12.2 | 12.7 | 11.5 | 10.9, 11.3, 10.3 |
+| comparator_edges, csen edges in one trip (project row) | 1 | 1 | 1 | 1 | 1, 1, 1 |
+| comparator_noise, uV rms (project row, schematic comparator) | 300 max | 259 | 247 | 274 | 258, 246, 273 |
 | logic_bench, failures (defaults and N_RANGE = 300) | 0 | 0 | | | 0 |
 | logic_reset, unknown outputs | 0 | 0 | | | 0 |
 
-No row moved by more than its noise. Splitting each R_T segment into four units added the resistance of three more pairs of contact heads to it (about 420 Ohm in 100 kOhm), which lowered Iref by 0.42 % at tt (startup 4.99 to 4.97 uA) and raised the count at 22 pF by one. The gain moves in steps of 1/12 count/pF, so it stays within one step of the run of 6c78d68. The buffer tracking fell by 0.3 to 0.4 mV, which is the sampling noise of a mean plus three sigma from 30 samples (sigma about 0.77 mV). The reference's phase margins fell by 0.3 to 0.4 degrees with its extracted wiring (367 fF).
+The new csen stage (a NOR on vddl gated by the vdda sense) slows the comparator by 0.2 to 0.4 ns, and the spread now starts at 0.02 V/us, where the delay is longest, so it grew by 1.2 to 1.4 ns. The tracking's mean plus three sigma fell by 0.2 mV, which is the sampling noise of 30 samples after the new devices in the core reordered the mismatch draws. The gain samples moved by one step of 1/12 count/pF for the same reason. No other row moved by more than its noise.
 
-The model rows come from the model bench, which at each corner simulates its tables on the extracted reference, mux and core, builds the model of `spurt/model.py` from them and runs one transistor conversion of a 22 pF electrode on channel 0 for the agreement row. Its pump noise is now taken from a second drawn core with its trip latch held clear. The count noise is an estimate from .noise, because ngspice has no periodic noise analysis and its devices are silent in transient. The flow rows come from the flow bench, which runs the stock OpenROAD flow on spurt_ctrl at 50 MHz (`flow/run.sh`) and times the routed controller at the slow (1.08 V, 125 C) and fast (1.32 V, -40 C) Liberty corners, one at a time, with a 5 % derate and the flow's extracted parasitics.
+The rows of the modes are project rows, held at every corner unless the table says otherwise.
+
+| Row | Limit | tt | ss_cold | ff_hot |
+|---|---|---|---|---|
+| range_ratio, largest distance of Ip(00)/Ip(code) from 1.5, 2.0, 2.5, %, 30 mismatch samples | 1.0 max | 0.030 to 0.332 | 0.016 to 0.314 | 0.026 to 0.359 |
+| power_down_current, whole channel, uA (transient, late in a 30 us sleep) | 1 max at tt, 5 max at ff_hot | 0.00053 | | 0.0026 |
+| iref_power_down, reference, nA | 100 max | 0.011 | 0.0096 | 0.082 |
+| iref_bias_off, largest bias-line current in sleep, nA | 10 max | 0.0002 | 0.00001 | 0.035 |
+| mux_power_down, nA | 100 max | 0.012 | 0.0032 | 1.17 |
+| core_power_down, core with its bias at zero, nA | 500 max | 0.89 | 0.73 | 1.73 |
+| core_wake_current, pump current after a power-down against before, % | -0.5 to 0.5 | -0.10 | -0.05 | -0.16 |
+| core_csen_power_down, highest csen in power-down, mV | 10 max | 1e-7 | 2e-9 | 8e-6 |
+| iref_wake, pd falling to Iref within 0.1 %, us | 20 max | 2.66 | 2.96 | 2.38 |
+| wake_conversion, first count after N_WAKE = 250 cycles against the next, counts (`spurt_channel.toml`) | 1 max | | 0 (228, 228) | |
+| comparator_unpowered, highest csen while vdda is below 1 V, % of vddl (schematic comparator) | 10 max | 0.0013 | 0.0024 | 0.0096 |
+| electrode_tied_high, electrode_shorted, cases (`spurt_channel.toml`) | 1 each | 1, 1 | | |
+| electrode_fault_shift, counts (`spurt_channel.toml`) | 1 max | 0 | | |
+| electrode_reset_current, mA (`spurt_channel.toml`) | 1.6 max | 1.28 | | |
+
+The model rows come from the model bench, which at each corner simulates its tables on the extracted reference, mux and core, builds the model of `spurt/model.py` from them and runs one transistor conversion of a 22 pF electrode on channel 0 for the agreement row. Its pump noise is taken from a second drawn core with its trip latch held clear. The count noise is an estimate from .noise, because ngspice has no periodic noise analysis and its devices are silent in transient. It also takes the pump current at every range code and the channel's supply current while it converts 40 pF and in power-down. The flow rows come from the flow bench, which runs the stock OpenROAD flow on spurt_ctrl at 50 MHz (`flow/run.sh`) and times the routed controller at the slow (1.08 V, 125 C) and fast (1.32 V, -40 C) Liberty corners, one at a time, with a 5 % derate and the flow's extracted parasitics.
 
 | Row | Limit | Source | tt | ss_cold | ff_hot |
 |---|---|---|---|---|---|
-| inl, % of full scale (line through 5 and 140 pF) | 0.3 max | model | 0.0072 | 0.0069 | 0.0073 |
-| inl_stretch (printed, gates nothing) | 0.1 max | model | 0.0072, met | 0.0069, met | 0.0073, met |
-| count_noise at 40 pF, counts rms (estimated from .noise) | 0.5 max | model | 0.113 | 0.120 | 0.107 |
-| model_agreement at 22 pF, % (model and transistor counts) | 1.0 max | model, extracted | 0 (449, 449) | 0 (489, 489) | 0 (409, 409) |
-| scan of four channels at 140 pF, us (no row) | | model | 225.7 | 246.2 | 205.5 |
-| comparator input noise, uV rms (no row) | | extracted | 182 | 171 | 196 |
+| inl, % of full scale (line through 5 and 140 pF) | 0.3 max | model | 0.0080 | 0.0077 | 0.0081 |
+| inl_stretch (printed, gates nothing) | 0.1 max | model | 0.0080, met | 0.0077, met | 0.0081, met |
+| count_noise at 40 pF, counts rms (estimated from .noise) | 0.5 max | model | 0.114 | 0.121 | 0.108 |
+| model_agreement at 22 pF, % (model and transistor counts) | 1.0 max | model, extracted | 0 (449, 449) | 0 (490, 490) | 0 (409, 409) |
+| scan of four channels at 140 pF, us (no row) | | model | 225.8 | 246.2 | 205.5 |
+| gain at codes 00, 01, 10, 11, counts/pF (no row) | | model | 20.0, 30.0, 40.0, 50.1 | 21.8, 32.8, 43.7, 54.7 | 18.2, 27.3, 36.4, 45.5 |
+| full scale at codes 00, 01, 10, 11, pF (no row) | | model | 204, 136, 102, 81.5 | 187, 125, 93.3, 74.6 | 224, 150, 112, 89.6 |
+| INL at codes 00, 01, 10, 11, % of full scale (5 pF to 140 pF or full scale) | | model | 0.0080, 0.0055, 0.0046, 0.0041 | 0.0077, 0.0055, 0.0046, 0.0041 | 0.0081, 0.0055, 0.0044, 0.0040 |
+| mean supply current, four 40 pF electrodes scanned at 120 Hz with sleep, uA (no row) | | model | 0.71 (83.6 awake for 70.6 us, 0.00043 asleep) | 0.62 (67.4, 76.5 us, 0.00043) | 0.84 (107.5, 64.8 us, 0.0025) |
+| comparator input noise, uV rms (no row) | | extracted | 187 | 175 | 200 |
 | flow_violations, routing, DRC and antenna | 0 | flow | 0 | | |
-| flow_setup, ns (slow, fast) | 0 min | flow | 2.909 (2.909, 3.467) | | |
-| flow_hold, ns (slow, fast) | 0 min | flow | 0.182 (0.507, 0.182) | | |
+| flow_setup, ns (slow, fast) | 0 min | flow | 2.752 (2.752, 3.406) | | |
+| flow_hold, ns (slow, fast) | 0 min | flow | 0.171 (0.490, 0.171) | | |
 
-The faults check catches all seven planted faults of `signoff/spurt.toml`, each a patch to a copy that changes the schematic and the layout script alike:
+The faults check catches all eight planted faults of `signoff/spurt.toml` and `signoff/spurt_channel.toml`, each a patch to a copy that changes the schematic and the layout script alike, or the RTL:
 
 | Fault | Caught by | Figure with the fault |
 |---|---|---|
-| buffer_single_pair (PMOS input pair strapped off) | buffer_tracking_nominal | 296.8 to 522.9 mV |
+| buffer_single_pair (PMOS input pair strapped off) | buffer_tracking_nominal | 296.9 to 522.9 mV |
 | pump_bias_short (cascode bias shorted to the pump output) | pump_flatness | 55.2 to 93.5 % |
-| comparator_swapped_preamp (pair and loads with sizes exchanged) | comparator_noise | 1566 to 1844 uV |
+| comparator_swapped_preamp (pair and loads with sizes exchanged) | comparator_noise | 1568 to 1846 uV |
 | tg_pmos_phase (MPT0 driven by sel0_h) | conversion_tt | 1 channel |
 | iref_opamp_swapped (op-amp inputs swapped) | startup | 2e-5 to 8e-5 uA |
 | layout_tie_ring (tie ring beside the buffer pairs left out) | own LU.b measurement | "LU.b violated" |
-| dsw_rising_edge (DSW on the rising edge) | logic_bench | 109 failures |
+| dsw_rising_edge (DSW on the rising edge) | logic_bench | 311 failures |
+| no_overrun_check (the controller no longer compares the count with C_ER) | electrode_shorted (`spurt_channel.toml`) | 0 cases: the shorted channel counts on past 200 |
 
-Both faults of `signoff/spurt_core.toml` are caught as well (pump_flatness at 56.3 to 113.5 %, and LU.b). All three configurations end SIGNOFF PASS, and `signoff/pending` is empty. `signoff run --release signoff/spurt.toml`, run on the same clean clone after CI, ended SIGNOFF PASS as well (spec and faults each passed, 35 minutes). Every operating point converged without ngspice's transient fallback. An operating point of the core in 13 states (comparator low, tripped, chg_h low and high, range switches off, power-up with and without vref) at the three corners found nodes that carry under 1 nA only where they are expected: the inner nodes of the logic gates' series stacks, which share charge only with an output that another device holds, stage and logic outputs held at a rail by a conducting device, and the pump's bias with vref at ground, which follows iref_p. None needed a fix, so the core gained no keep-alive device. That search was run on scratch decks outside the repository.
+Both faults of `signoff/spurt_core.toml` are caught as well (pump_flatness, and LU.b). All three configurations end SIGNOFF PASS. `signoff/pending` holds two project items: the transistor power-up run of design review V1, which is not built, and the power-down pulls of the core's schematics, which are placed with a net label on every pin instead of wired into the drawings. Every operating point converged without ngspice's transient fallback.
 
 | Phase of `.ci/run` | Wall time |
 |---|---|
-| tools, install, build, tests | 12 s |
-| `signoff run signoff/spurt.toml` (spec 29.6 min, faults 8.2 min) | 37 min 50 s |
-| `signoff run signoff/spurt_channel.toml`, side by side | 13 min 24 s |
-| `signoff run signoff/spurt_core.toml`, side by side | 1 min 24 s |
-| whole run | 38 min 2 s (219 CPU-minutes) |
+| tools, install, build, tests | 36 s |
+| `signoff run signoff/spurt.toml` (spec 42.0 min, faults 10.9 min) | 52 min 49 s |
+| `signoff run signoff/spurt_channel.toml`, side by side (spec 19.8 min, faults 17.2 min) | 36 min 58 s |
+| `signoff run signoff/spurt_core.toml`, side by side | 2 min 29 s |
+| whole run | 53 min 25 s (337.2 CPU-minutes) |
 
-The three configurations run side by side, so the whole run takes as long as `signoff/spurt.toml`, which misses the aim of 30 minutes but stays under 45. The clean-clone run of commit b170f2d, after the channel script was changed to read its pins from the blocks and the conversion decks to share their control section, ended SIGNOFF PASS on all three configurations in 41.8 minutes. An earlier clean-clone run, at commit 6bf8630, gave the same figures for every other row but failed the model rows at ff_hot, where the noise deck's trip latch had settled in its set state (see `doc/failures.rst`). The two-channel convert of the extracted channel took 7.0, 13.3 and 6.5 minutes of wall time at tt, ss_cold and ff_hot, each one ngspice thread running beside the other configurations' runs, so its CPU time is at most that.
+The run misses both of its budgets, 45 minutes on 8 cores and 200 CPU-minutes. The 19 runs of the four-channel convert (three corners and five mismatch samples at each, which the locked gain row sets) took 8 to 12 minutes each beside the other runs, about 190 CPU-minutes, and the channel's electrode-fault bench took 20 minutes and its overrun fault 17. The CI run of d498d34 took 38 minutes and 219 CPU-minutes. On a machine with 2 cores the whole run would take near 170 minutes, past CI's 120. The fix still to be made is a cheaper conversion deck, for example by solver tolerance checked against the counts at every corner, since the gain row fixes the number of runs. The range-code conversions (`make codes`) were taken out of CI for the same reason.
+
+Outside CI, `make codes` converts 5 and 10 pF at codes 01, 10 and 11 on the drawn channel at tt, and `make drift` takes the gain of the drawn channel against temperature and supply at tt; their results are in the datasheet.
 
 ## Getting started
 
