@@ -32,12 +32,12 @@ vthsrc vth_s 0 2.0
 rth vth_s vth 1k
 cth vth 0 10p
 
-* level-shifter outputs on vdda: power-down off (or held until 16 us), charge off until 20 us, then on for 5 us
-vhold hold 0 pwl(0 1 16u 1 16.01u 0)
-bpd pd_s 0 v={pd_ramp}*v(vdda)*v(hold)
-bpdb pdb_s 0 v=v(vdda)*(1 - {pd_ramp}*v(hold))
-rpd pd_s pd_h 1k
-rpdb pdb_s pd_hb 1k
+* power-down through the mux's level shifter on vdda: off, or held from 1.2 V logic until 16 us
+vpd pd_s 0 pwl(0 {pd_ramp*vddl} 16u {pd_ramp*vddl} 16.0005u 0)
+rpd pd_s pd 1k
+xpd pd pd_h pd_hb vddl vdda 0 spurt_ls
+
+* charge off until 20 us, then on for 5 us
 vchg chg_s 0 pwl(0 0 20u 0 20.001u {vdd} 25u {vdd} 25.001u 0)
 rchg chg_s chg_h 1k
 
