@@ -402,11 +402,12 @@ own start-up, and the controller waits N_WAKE = 250 cycles before the next Cstar
      - 10
      - schematic
      - 0.0013
-     - 0.0024
-     - 0.0096
+     - 0.0025
+     - 0.019
 
-The power-down figures come from the CI run of commit 2b2ffe5. The csen row holds the comparator
-with vddl at its corner value and vdda at 0 V until a 10 us ramp.
+The power-down figures come from the CI run of commit 2b2ffe5. The csen row holds the core with
+vddl at its corner value and vdda at 0 V until a 10 us ramp, with pd low through the mux's level
+shifter, and comes from ``signoff sim`` of that bench at commit 1799231.
 
 Scan with sleep
 ~~~~~~~~~~~~~~~

@@ -141,7 +141,7 @@ The plan was read before design by reviewers who had only the specification and 
      - The csen driver is an inverter on vddl whose input lies in the vdda domain, so with vddl up and vdda absent csen reads high; every channel is then flagged at Cstart and skipped until a restart, and a count taken while Iref still starts is latched valid.
      - high
      - A vddl-side node (noa) is held low by an NMOS whose gate is vdda and otherwise pulled to vddl, and it gates the csen stage, so csen is low while vdda is absent. The controller waits N_WAKE after reset as after a wake, and a channel flagged at Cstart is tried again at the next scan while an overrun stays skipped. rst_n may be released as soon as vdda is in its range, because Iref is within 0.1 % 2.56 us after a 1 us supply ramp ends at ss_cold (startup), inside the 5 us of N_WAKE.
-     - comparator_unpowered (csen 15 uV at tt while vdda is below 1 V); logic cases with csen high through the first scans after reset; the transistor run with vdda ramped after reset is not built (signoff/pending)
+     - comparator_unpowered (csen under 0.02 % of vddl at every corner while vdda is below 1 V); logic cases with csen high through the first scans after reset; the transistor run with vdda ramped after reset is not built (signoff/pending)
    * - V2
      - Power-down reached only the reference, and with ibias_comp off the comparator's second-stage node, nbias and the buffer's output gates c2 and d2 rested where leakage put them, so an inverter could sit at mid-supply.
      - high

@@ -148,7 +148,7 @@ The rows of the modes are project rows, held at every corner unless the table sa
 | core_csen_power_down, highest csen in power-down, mV | 10 max | 1e-7 | 2e-9 | 8e-6 |
 | iref_wake, pd falling to Iref within 0.1 %, us | 20 max | 2.66 | 2.96 | 2.38 |
 | wake_conversion, first count after N_WAKE = 250 cycles against the next, counts (`spurt_channel.toml`) | 1 max | | 0 (228, 228) | |
-| comparator_unpowered, highest csen while vdda is below 1 V, % of vddl (schematic comparator) | 10 max | 0.0013 | 0.0024 | 0.0096 |
+| comparator_unpowered, highest csen while vdda is below 1 V, % of vddl (schematic comparator; `signoff sim` at 1799231, pd through the mux's level shifter) | 10 max | 0.0013 | 0.0025 | 0.019 |
 | electrode_tied_high, electrode_shorted, cases (`spurt_channel.toml`) | 1 each | 1, 1 | | |
 | electrode_fault_shift, counts (`spurt_channel.toml`) | 1 max | 0 | | |
 | electrode_reset_current, mA (`spurt_channel.toml`) | 1.6 max | 1.28 | | |
