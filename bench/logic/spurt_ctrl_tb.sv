@@ -340,6 +340,14 @@ module spurt_ctrl_tb;
             fail($sformatf("first Cstart %0.1f cycles after the later wait ended", (t_cstart - ready) / PERIOD));
     endtask
 
+    // the first Cstart after a wake and a range change comes when the later of the two waits ends
+    task automatic first_start_after_wake_and_range();
+        real ready;
+        ready = t_pd_fall + n_wake * PERIOD;
+        if (t_range + n_range * PERIOD > ready) ready = t_range + n_range * PERIOD;
+        first_start_by(ready, 20000);
+    endtask
+
     task automatic reset_for(input int n);
         @(negedge clk);
         rst_n = 1'b0;
@@ -367,7 +375,6 @@ module spurt_ctrl_tb;
 
     initial begin
         int earlier;
-        real ready;
 
         // reset test: every output known within the reset
         cycles(2);
@@ -504,9 +511,7 @@ module spurt_ctrl_tb;
         if ({d1, d0} != rng) fail("range code not taken under power_down");
         @(negedge clk) power_down = 1'b0;
         cycles(2);
-        ready = t_pd_fall + n_wake * PERIOD;
-        if (t_range + n_range * PERIOD > ready) ready = t_range + n_range * PERIOD;
-        first_start_by(ready, 20000);
+        first_start_after_wake_and_range();
         wait_conversions(4, 20000);
 
         start_case("power_down with a range change during the wake", 0);
@@ -516,9 +521,7 @@ module spurt_ctrl_tb;
         cycles(n_wake - n_range / 2);
         @(negedge clk) rng[1] = 1'b0;
         cycles(2);
-        ready = t_pd_fall + n_wake * PERIOD;
-        if (t_range + n_range * PERIOD > ready) ready = t_range + n_range * PERIOD;
-        first_start_by(ready, 20000);
+        first_start_after_wake_and_range();
         wait_conversions(4, 20000);
 
         start_case("scan with sleep", 0);
