@@ -201,3 +201,9 @@ Range ratio operating point with mismatch
 
 Tie of the electrode-fault bench inside a compared conversion
    The bench first closed the tie of electrode 3 at 13 us, meant for channel 3's own first conversion, but at tt that conversion ran from 11.5 to 14.1 us in a later run and the tie cut it to 123 counts for 159, leaving channel 3 with no fault-free count. The tie now closes during channel 0's second conversion, so that conversion sees the tie's edge as well as the tie, and the bench checks that each fault switched where it means to. In the same run the tie current was not found, because the conversion record is written from a linearised plot; the bench returns to the transient plot first.
+
+pd driven twice in the conversion include
+   When the controller's pd output and the mux's pd input met in `bench/convert_channel.inc`, the include held pd low with a digital tie and also drove it from the controller, with a second interface cell on the same node. The tie and the second cell are gone, and pd reaches the channel through one interface cell from the controller.
+
+Power-down stood in by behavioural sources
+   The first unpowered-csen bench made pd_h and pd_hb with behavioural sources that followed vdda, standing in for the mux's level shifter. The bench now drives pd from 1.2 V logic through a drawn spurt_ls on the ramping vdda, and csen stays under 0.02 % of vddl at every corner while vdda is below 1 V.

@@ -107,7 +107,7 @@ Note that signoff's extraction gives the body of every rppd resistor a node of i
 
 Every block of the channel is drawn. The rows of `signoff/spurt.toml` simulate the extracted level shifter, mux, reference and core, joined by the hand-written channel netlist with its three estimated bias-line loads (`spice/spurt_channel_wires.spice`). Only the controller's interface cells (sg13g2_buf_1 and sg13g2_buf_2) and the comparator benches' stand-alone spurt_comp stay schematics, which is why signoff tags those rows "schematic". The rows of `signoff/spurt_core.toml` hold the extracted core alone. The rows of `signoff/spurt_channel.toml` hold the whole channel drawn and extracted as one block.
 
-The figures come from `.ci/run` on a clean clone of commit 2b2ffe5 beside the shared folder, with an empty HOME, PATH holding only the system folders, and this machine's 8 cores. The last column gives the figures of the CI run of commit d498d34, before the power-down. Ranges give the least and greatest of the mismatch samples.
+The figures come from `.ci/run` on a clean clone of commit 2b2ffe5 beside the shared folder, with an empty HOME, PATH holding only the system folders, and this machine's 8 cores. After that run the unpowered-csen bench was changed to drive pd through the mux's level shifter and was rerun at the three corners with `signoff sim`, and two logic cases were made to share one check, after which the logic bench and the flow bench were rerun; no whole CI run covers those two changes. The last column gives the figures of the CI run of commit d498d34, before the power-down. Ranges give the least and greatest of the mismatch samples.
 
 | Row | Limit | tt | ss_cold | ff_hot | CI of d498d34 (tt, ss_cold, ff_hot) |
 |---|---|---|---|---|---|
