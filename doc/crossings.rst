@@ -70,7 +70,7 @@ The limits of pump flatness, phase margins and start-up are the specification's 
      - 0.31
      - 0.02
      - 0.08
-   * - buffer phase margin, deg
+   * - buffer phase margin, worst of vc = 0.05, 0.5, 1.0, 1.5 and 2.0 V with the pump parked (lower between 1.0 and 1.5 V, which these levels do not sample), deg
      - 55 min
      - 76.1
      - 66.6

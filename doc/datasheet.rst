@@ -247,7 +247,7 @@ Ranges give the least and greatest of the mismatch samples.
      - 3.27
      - 3.26
      - 3.34
-   * - Buffer phase margin, 140 pF switched in, degrees
+   * - Buffer phase margin, 140 pF switched in, worst of Vc = 0.05, 0.5, 1.0, 1.5 and 2.0 V with the pump parked (lower between 1.0 and 1.5 V, which these levels do not sample), degrees
      - 55
      - extracted
      - 73.5

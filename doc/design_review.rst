@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan was read before design by reviewers who had only the specification and the plan. Each finding below was worked as a concrete case against the plan's own numbers, and the plan was fixed before the circuits were drawn. A second reading of the plan added the cases S1 and S2, and a reading of the steps that draw the core and build the model added T1 to T5. A reading of the steps that draw the whole channel and add its modes added U1 to U8, and a reading of the drawn channel added V1 to V5. No limit was eased.
+The plan was read before design by reviewers who had only the specification and the plan. Each finding below was worked as a concrete case against the plan's own numbers, and the plan was fixed before the circuits were drawn. A second reading of the plan added the cases S1 and S2, and a reading of the steps that draw the core and build the model added T1 to T5. A reading of the steps that draw the whole channel and add its modes added U1 to U8, and a reading of the drawn channel added V1 to V6. No limit was eased.
 
 .. list-table::
    :header-rows: 1
@@ -162,3 +162,8 @@ The plan was read before design by reviewers who had only the specification and 
      - low
      - `make rules` runs the kit's KLayout antenna deck on spurt_channel on one thread and fails on any violation, a missing or unreadable report, or a run that stopped early.
      - `make rules` in CI and in the layout fault's run (31 rules, no violation); tests/test_antenna.py flags a gate with a 100 by 100 um poly plate
+   * - V6
+     - Buffer phase margin figures were the worst of vc = 0.05, 0.5, 1.0, 1.5 and 2.0 V, which miss a lower margin between 1.0 and 1.5 V.
+     - low
+     - Each figure says so.
+     - Results, Characteristics, Crossings

@@ -121,7 +121,7 @@ The figures come from `.ci/run` on a clean clone of commit 2b2ffe5 beside the sh
 | buffer_tracking at 3.0 V, mV, mean + 3 sigma of 30 | 10 max | 3.27 | 3.26 | 3.34 | 3.44, 3.41, 3.53 |
 | buffer_tracking_stretch, mV (printed, gates nothing) | 3 max | 3.27, missed | 3.26, missed | 3.34, missed | missed at every corner |
 | buffer_tracking_nominal at 3.0 V, mV, no mismatch (project row) | 10 max | 0.029 | 0.019 | 0.302 | 0.029, 0.019, 0.302 |
-| buffer_pm, degrees | 55 min | 73.5 | 76.0 | 66.5 | 73.5, 76.0, 66.6 |
+| buffer_pm, degrees, worst of vc = 0.05, 0.5, 1.0, 1.5 and 2.0 V with the pump parked (lower between 1.0 and 1.5 V, which these levels do not sample) | 55 min | 73.5 | 76.0 | 66.5 | 73.5, 76.0, 66.6 |
 | iref_pm, degrees | 55 min | 79.2 | 80.1 | 78.0 | 79.2, 80.1, 78.0 |
 | startup, uA (tramp 1 us and 100 us) | 3.5 to 6.5 | 4.97 | 4.55 | 5.45 | 4.97, 4.55, 5.45 |
 | iref_step, cycles to 0.1 % (project row) | 80 max | | 51.1 | | 51.0 at ss_cold |
